@@ -1,0 +1,353 @@
+"""The AKIS primitive library: each builder draws one cell and writes its netlist."""
+
+import klayout.db as kdb
+
+from akis import devices as dev
+from akis.draw import DBU, Drawing
+from akis.tech import RULES as R
+
+RING_MARGIN = 0.60
+
+# what the structure check expects of each cell
+STRUCTURE = {
+    "prim_mirror": {"rings": {"ptap": 1}, "dummies": "mos"},
+    "prim_pair": {"rings": {"ptap": 1}, "dummies": "mos"},
+    "prim_rarray": {"rings": {"ptap": 1}, "dummies": "rppd"},
+    "prim_carray": {"rings": {"ptap": 1}, "dummies": None},
+    "prim_guard": {"rings": {"ptap": 1, "ntap": 1}, "dummies": None},
+}
+
+
+class Cell:
+    def __init__(self, name, ports):
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.d = Drawing(self.layout, name)
+        self.name = name
+        self.ports = ports
+        self.devices = []
+        self.pins = {}
+
+    def add(self, drawn):
+        self.devices.extend(drawn.devices)
+        for net, box in drawn.pins.items():
+            self.pins.setdefault(net, box)
+
+    def ring(self, kind, inner, net):
+        ring = dev.tap_ring(self.d, kind, inner, net)
+        self.pins.setdefault(net, ring["pin"])
+        return ring
+
+    def tie(self, ring, bus):
+        """Run a row's Metal2 bus out to the ring's left side."""
+        _, right, y = bus
+        ring_x = (ring["outer"][0] + ring["inner"][0]) / 2
+        half = dev.BUS / 2
+        self.d.box("Metal2", ring_x - dev.VIA_PAD / 2, y - half, right, y + half)
+        dev.via1(self.d, ring_x, y)
+
+    def finish(self):
+        missing = [port for port in self.ports if port not in self.pins]
+        if missing:
+            raise RuntimeError(f"{self.name}: no Metal1 for ports {missing}")
+        for port in self.ports:
+            self.d.label(port, *self.pins[port])
+        return self
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.spice() for device in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write(self, gds_path, spice_path):
+        self.layout.write(str(gds_path))
+        with open(spice_path, "w") as handle:
+            handle.write(f"* {self.name}: written by akis.primitives with its layout\n")
+            handle.write(self.spice())
+
+
+def grown(box, margin):
+    x1, y1, x2, y2 = box
+    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+# MIRROR
+
+def prim_mirror(w=8.0, l=8.0):
+    """hv nmos 1:4 mirror, B B A B B with one dummy finger at each row end."""
+    cell = Cell("prim_mirror", ["IIN", "IOUT", "VSS"])
+    islands = [
+        (["VSS", "VSS", "IOUT", "VSS"], ["VSS", "IIN", "IIN"]),
+        (["IIN", "VSS", "IOUT", "VSS", "VSS"], ["IIN", "IIN", "IIN", "VSS"]),
+    ]
+    row = dev.mos_row(cell.d, "nmos", w, l, islands, bulk="VSS")
+    cell.add(row)
+    ring = cell.ring("ptap", grown(row.bbox, RING_MARGIN), "VSS")
+    cell.tie(ring, row.extra["buses"][("lower", "VSS")])
+    return cell.finish()
+
+
+
+
+def grid_join(cell, rows, nets, right):
+    """Join each net's buses over all rows with a Metal1 column right of x = right."""
+    columns = {}
+    for k, net in enumerate(nets):
+        x = right + 0.6 + k * dev.BUS_PITCH
+        buses = [row.extra["buses"][key] for row in rows for key in row.extra["buses"] if key[1] == net]
+        ys = [bus[2] for bus in buses]
+        if len(ys) < 2:
+            continue
+        for left, _, y in buses:
+            dev.via1(cell.d, x, y)
+            cell.d.box("Metal2", left, y - dev.BUS / 2, x, y + dev.BUS / 2)
+        cell.d.box("Metal1", x - dev.STRAP / 2, min(ys), x + dev.STRAP / 2, max(ys))
+        columns[net] = x
+    return columns
+
+
+def union(*boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+# COMMON-CENTROID PAIR
+
+def prim_pair(w=10.0, l=4.0):
+    """hv nmos pair, ABBA over BAAB, four fingers a side, drain-shared dummies at the row ends."""
+    cell = Cell("prim_pair", ["DA", "DB", "GA", "GB", "S", "VSS"])
+    row1 = [(["DA", "DA", "S", "DB", "S", "DA", "DA"], ["VSS", "GA", "GB", "GB", "GA", "VSS"])]
+    row2 = [(["DB", "DB", "S", "DA", "S", "DB", "DB"], ["VSS", "GB", "GA", "GA", "GB", "VSS"])]
+    lower = dev.mos_row(cell.d, "nmos", w, l, row1, bulk="VSS", prefix="MA")
+    top_bus = max(lower.extra["upper"].values())
+    y0 = top_bus + dev.BUS / 2 + 0.4 + dev.R["Gat.c"] + dev.BUS_CLEAR + 3 * dev.BUS_PITCH
+    upper = dev.mos_row(cell.d, "nmos", w, l, row2, bulk="VSS", y0=y0, prefix="MB")
+    cell.add(lower)
+    cell.add(upper)
+    right = max(lower.extra["activ"][2], upper.extra["activ"][2]) + 0.3
+    grid_join(cell, [lower, upper], ["DA", "DB", "GA", "GB", "S", "VSS"], right)
+    box = union(cell.d.bbox("Activ", "GatPoly", "Metal1", "Metal2", "ThickGateOx"))
+    ring = cell.ring("ptap", grown(box, RING_MARGIN), "VSS")
+    cell.tie(ring, lower.extra["buses"][("upper", "VSS")])
+    return cell.finish()
+
+
+# INTERDIGITATED RPPD ARRAY
+
+RARRAY_PATTERN = "ABBAABBA" * 2
+RARRAY_SPACE = 0.60
+
+
+def series_joins(positions):
+    """Head joins that chain the units at these positions: (side, left, right)."""
+    joins = []
+    for k in range(len(positions) - 1):
+        side = "top" if k % 2 == 0 else "bottom"
+        joins.append((side, positions[k], positions[k + 1]))
+    return joins
+
+
+def prim_rarray(w=1.0, l=10.0, pattern=RARRAY_PATTERN):
+    """Two rppd resistors of equal units, interdigitated, with a dummy unit at each end."""
+    dev.check_rppd(w, l)
+    cell = Cell("prim_rarray", ["A1", "A2", "B1", "B2", "VSS"])
+    d = cell.d
+    slots = ["D"] + list(pattern) + ["D"]
+    pitch = w + RARRAY_SPACE
+    pads = []
+    for slot, kind in enumerate(slots):
+        pads.append(dev.rppd_strip(d, slot * pitch, 0.0, w, l))
+    dev.rppd_layers(d, 0.0, 0.0, (len(slots) - 1) * pitch + w, 0.0, l)
+
+    centre = [slot * pitch + w / 2 for slot in range(len(slots))]
+    tracks = {"top": {}, "bottom": {}}
+    head_top = max(p[1][3] for p in pads)
+    head_bottom = min(p[0][1] for p in pads)
+    for name in "AB":
+        positions = [slot for slot, kind in enumerate(slots) if kind == name]
+        chain = series_joins(positions)
+        for side, first, second in chain:
+            track = tracks[side].setdefault(name, len(tracks[side]))
+            if side == "top":
+                y = head_top + 0.6 + dev.BUS / 2 + track * dev.BUS_PITCH
+                starts = [pads[first][1][3], pads[second][1][3]]
+            else:
+                y = head_bottom - 0.6 - dev.BUS / 2 - track * dev.BUS_PITCH
+                starts = [pads[first][0][1], pads[second][0][1]]
+            for slot, start in zip((first, second), starts):
+                x = centre[slot]
+                d.box("Metal1", x - dev.STRAP / 2, start, x + dev.STRAP / 2, y)
+                dev.via1(d, x, y)
+            d.box("Metal2", centre[first] - dev.VIA_PAD / 2, y - dev.BUS / 2, centre[second] + dev.VIA_PAD / 2, y + dev.BUS / 2)
+        # the chain's free ends are the ports
+        ends = [positions[0], positions[-1]]
+        free = "bottom" if chain[0][0] == "top" else "top"
+        last_free = "top" if chain[-1][0] == "bottom" else "bottom"
+        cell.pins[f"{name}1"] = pads[ends[0]][0 if free == "bottom" else 1]
+        cell.pins[f"{name}2"] = pads[ends[1]][0 if last_free == "bottom" else 1]
+        for k in range(len(positions)):
+            cell.devices.append(dev.Device(f"R{name}{k + 1}", "rppd", None, {"w": dev.um(w), "l": dev.um(l), "b": 0}))
+        # nets along the chain
+        nodes = [f"{name}1"] + [f"{name}_{k}" for k in range(1, len(positions))] + [f"{name}2"]
+        for k, device in enumerate(cell.devices[-len(positions):]):
+            device.nets = (nodes[k], nodes[k + 1], "VSS")
+
+    box = d.bbox("GatPoly", "PolyRes", "Metal1", "Metal2", "SalBlock", "pSD", "EXTBlock")
+    ring = cell.ring("ptap", grown(box, RING_MARGIN), "VSS")
+    # dummies: both heads to the ring sides
+    ring_left = (ring["outer"][0] + ring["inner"][0]) / 2
+    ring_right = (ring["outer"][2] + ring["inner"][2]) / 2
+    for slot, edge in ((0, ring_left), (len(slots) - 1, ring_right)):
+        for pad in pads[slot]:
+            mid = (pad[1] + pad[3]) / 2
+            d.box("Metal1", min(edge, pad[0]), mid - 0.15, max(edge, pad[2]), mid + 0.15)
+        cell.devices.append(dev.Device(f"RD{slot}", "rppd", ("VSS", "VSS", "VSS"), {"w": dev.um(w), "l": dev.um(l), "b": 0}))
+    return cell.finish()
+
+
+
+# CAP_CMIM ARRAY
+
+CARRAY_CORE = ["ABBA", "BAAB"]
+CARRAY_GAP = 4.00            # two Metal5 risers 0.6 um from the bottom plates (M5.f)
+CARRAY_CHANNEL = 8.20        # two TopMetal1 lanes and three TM1.b spaces
+LANE_OFFSET = dev.R["TM1.b"]
+RISER = dev.R["TV1.a"] + 2 * dev.R["TV1.c"]
+
+
+def topvia(d, x, y):
+    """TopVia1 with its Metal5 and TopMetal1 pads, centred at (x, y)."""
+    half = dev.R["TV1.a"] / 2
+    d.box("TopVia1", x - half, y - half, x + half, y + half)
+    d.box("Metal5", x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
+    pad = dev.R["TM1.a"] / 2
+    d.box("TopMetal1", x - pad, y - pad, x + pad, y + pad)
+
+
+def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
+    """Two cap_cmim of four units each, ABBA over BAAB, in a ring of dummy units.
+
+    The routing is symmetric under a half turn about the array centre, which
+    swaps A and B, so the wiring adds the same capacitance to both.
+    """
+    dev.check_cmim(w, l)
+    cell = Cell("prim_carray", ["TA", "TB", "BOT", "VSS"])
+    d = cell.d
+    tm = dev.R["TM1.a"]
+    rows, columns = len(core) + 2, len(core[0]) + 2
+    xs = [c * (w + CARRAY_GAP) for c in range(columns)]
+    ys = [(rows - 1 - r) * (l + CARRAY_CHANNEL) for r in range(rows)]   # row 0 on top
+    units = {}
+    for r in range(rows):
+        for c in range(columns):
+            inside = 0 < r < rows - 1 and 0 < c < columns - 1
+            kind = core[r - 1][c - 1] if inside else "D"
+            units[(r, c)] = (kind, dev.cmim_unit(d, xs[c], ys[r], w, l))
+            net = {"A": "TA", "B": "TB", "D": "BOT"}[kind]
+            cell.devices.append(dev.Device(f"C{kind}{r}{c}", "cap_cmim", (net, "BOT"), {"w": dev.um(w), "l": dev.um(l)}))
+    grow = dev.R["MIM.c"]
+    centre_x = (xs[0] + xs[-1] + w) / 2
+    centre_y = (ys[-1] + ys[0] + l) / 2
+
+    def turn(box):
+        x1, y1, x2, y2 = box
+        return (2 * centre_x - x2, 2 * centre_y - y2, 2 * centre_x - x1, 2 * centre_y - y1)
+
+    def both(layer, box):
+        d.rect(layer, box)
+        d.rect(layer, turn(box))
+
+    # bottom plates joined along rows, and down the outer columns
+    middle_gap = (len(core[0]) // 2)
+    for r in range(rows):
+        for c in range(columns - 1):
+            if 0 < r < rows - 1 and c == middle_gap:
+                continue
+            mid = ys[r] + l / 2
+            d.box("Metal5", xs[c] + w + grow, mid - 1.0, xs[c + 1] - grow, mid + 1.0)
+    for c in (0, columns - 1):
+        for r in range(rows - 1):
+            mid = xs[c] + w / 2
+            d.box("Metal5", mid - 1.0, ys[r + 1] + l + grow, mid + 1.0, ys[r] - grow)
+
+    # dummy top plates shorted to the bottom plate on their outer side
+    for (r, c), (kind, _) in units.items():
+        if kind != "D":
+            continue
+        if r == 0 or r == rows - 1:
+            sign = 1 if r == 0 else -1
+            x = xs[c] + w / 2
+            edge = ys[r] + (l if sign > 0 else 0)
+            via_y = edge + sign * (grow + 0.75)
+            d.box("Metal5", x - 1.0, edge + sign * grow, x + 1.0, edge + sign * (grow + 1.5))
+            d.box("TopMetal1", x - tm / 2, edge, x + tm / 2, via_y + sign * 0.63)
+            topvia(d, x, via_y)
+        else:
+            sign = -1 if c == 0 else 1
+            y = ys[r] + l / 2
+            edge = xs[c] + (w if sign > 0 else 0)
+            via_x = edge + sign * (grow + 0.75)
+            d.box("Metal5", edge + sign * grow, y - 1.0, edge + sign * (grow + 1.5), y + 1.0)
+            d.box("TopMetal1", edge, y - tm / 2, via_x + sign * 0.63, y + tm / 2)
+            topvia(d, via_x, y)
+
+    # A on top: its track above core row 1, its lane below core row 2; B by the half turn
+    first, last = xs[1], xs[columns - 2] + w
+    inner_left, inner_right = xs[middle_gap], xs[middle_gap + 1] + w
+    track_y = ys[1] + l + tm
+    port_x = xs[0] - grow - 3.0
+    both("TopMetal1", (port_x - tm / 2, track_y, last, track_y + tm))
+    for c in range(1, columns - 1):
+        if core[0][c - 1] == "A":
+            x = xs[c] + w / 2
+            both("TopMetal1", (x - tm / 2, ys[1] + l, x + tm / 2, track_y))
+    lane_y = ys[2] + l + LANE_OFFSET
+    both("TopMetal1", (inner_left, lane_y, inner_right, lane_y + tm))
+    for c in range(1, columns - 1):
+        if core[1][c - 1] == "A":
+            x = xs[c] + w / 2
+            both("TopMetal1", (x - tm / 2, ys[2] + l, x + tm / 2, lane_y))
+    riser_x = centre_x - (RISER + dev.R["Mx.e"]) / 2
+    low, high = lane_y + tm / 2, track_y + tm / 2
+    for x, y in ((riser_x, low), (riser_x, high), (port_x, high)):
+        topvia(d, x, y)
+        x2, y2 = 2 * centre_x - x, 2 * centre_y - y
+        topvia(d, x2, y2)
+    both("Metal5", (riser_x - RISER / 2, low - RISER / 2, riser_x + RISER / 2, high + RISER / 2))
+
+    # ports down to Metal1
+    for net, (x, y) in (("TA", (port_x, high)), ("TB", (2 * centre_x - port_x, 2 * centre_y - high))):
+        dev.via_stack(d, x, y, "Metal5")
+        cell.pins[net] = (x - dev.VIA_PAD / 2, y - dev.VIA_PAD / 2, x + dev.VIA_PAD / 2, y + dev.VIA_PAD / 2)
+    bot_x, bot_y = xs[0] + w / 2, ys[rows - 2] - CARRAY_CHANNEL / 2
+    dev.via_stack(d, bot_x, bot_y, "Metal5")
+    cell.pins["BOT"] = (bot_x - dev.VIA_PAD / 2, bot_y - dev.VIA_PAD / 2, bot_x + dev.VIA_PAD / 2, bot_y + dev.VIA_PAD / 2)
+
+    box = d.bbox("Metal5", "TopMetal1", "Metal1")
+    cell.ring("ptap", grown(box, 1.0), "VSS")
+    return cell.finish()
+
+
+# GUARD RINGS
+
+def prim_guard(w=2.0, l=1.0, fingers=2):
+    """An hv nmos in a ptap ring beside an hv pmos in an ntap ring."""
+    cell = Cell("prim_guard", ["ND", "NG", "NS", "VSS", "PD", "PG", "PS", "VDD"])
+    nmos = dev.mos_row(cell.d, "nmos", w, l, dev.finger_islands(fingers, 0, "ND", "NG", "NS"), bulk="VSS", prefix="MN")
+    cell.add(nmos)
+    ptap = cell.ring("ptap", grown(nmos.bbox, RING_MARGIN), "VSS")
+    x0 = ptap["outer"][2] + 2.0 + dev.R["NW.e"] + dev.RING_ACTIV + RING_MARGIN + 1.0
+    pmos = dev.mos_row(cell.d, "pmos", w, l, dev.finger_islands(fingers, 0, "PD", "PG", "PS"), bulk="VDD", x0=x0, prefix="MP")
+    cell.add(pmos)
+    ntap = cell.ring("ntap", grown(pmos.bbox, RING_MARGIN), "VDD")
+    cell.d.rect("NWell", grown(ntap["outer"], 0.3))
+    return cell.finish()
+
+
+BUILDERS = {
+    "prim_mirror": prim_mirror,
+    "prim_pair": prim_pair,
+    "prim_rarray": prim_rarray,
+    "prim_carray": prim_carray,
+    "prim_guard": prim_guard,
+}
