@@ -6,7 +6,7 @@ the netlist and the Metal1 boxes where each net can be labelled.
 
 from dataclasses import dataclass, field
 
-from akis.draw import Drawing, RuleError, check_count, check_size, snap
+from akis.draw import RuleError, check_count, check_size, snap
 from akis.tech import RULES as R
 
 # MOS ROW GEOMETRY (um)
@@ -276,6 +276,7 @@ def check_rppd(w, l):
 
 def rppd_strip(d, x, y, w, l):
     """One straight rppd segment, body from y to y + l; returns its two head pads."""
+    check_rppd(w, l)
     d.box("PolyRes", x, y, x + w, y + l)
     pads = []
     for base, sign in ((y, -1), (y + l, 1)):
@@ -308,6 +309,7 @@ def check_cmim(w, l):
 
 def cmim_unit(d, x, y, w, l):
     """One MIM plate on its own Metal5 bottom plate; the TopMetal1 top plate covers the Vmim array."""
+    check_cmim(w, l)
     d.box("MIM", x, y, x + w, y + l)
     grow = R["MIM.c"]
     bottom = d.box("Metal5", x - grow, y - grow, x + w + grow, y + l + grow)

@@ -23,7 +23,7 @@ def snap(value, grid=GRID):
 
 
 def check_size(name, value, minimum=None, maximum=None, rule=""):
-    if not isinstance(value, (int, float)) or math.isnan(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
         raise RuleError(f"{name} = {value!r} is not a number")
     if minimum is not None and value < minimum - 1e-9:
         raise RuleError(f"{name} = {value} um is under {minimum} um ({rule})")

@@ -4,7 +4,6 @@ import klayout.db as kdb
 
 from akis import devices as dev
 from akis.draw import DBU, Drawing
-from akis.tech import RULES as R
 
 RING_MARGIN = 0.60
 
@@ -213,6 +212,9 @@ CARRAY_GAP = 4.00            # two Metal5 risers 0.6 um from the bottom plates (
 CARRAY_CHANNEL = 8.20        # two TopMetal1 lanes and three TM1.b spaces
 LANE_OFFSET = dev.R["TM1.b"]
 RISER = dev.R["TV1.a"] + 2 * dev.R["TV1.c"]
+TAB = 1.50                   # Metal5 tab beyond a dummy's bottom plate, for its short
+TAB_VIA = TAB / 2            # TopVia1 centre in that tab
+TAB_TOP = dev.R["TV1.a"] / 2 + dev.R["TV1.d"]
 
 
 def topvia(d, x, y):
@@ -258,7 +260,7 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
         d.rect(layer, turn(box))
 
     # bottom plates joined along rows, and down the outer columns
-    middle_gap = (len(core[0]) // 2)
+    middle_gap = len(core[0]) // 2
     for r in range(rows):
         for c in range(columns - 1):
             if 0 < r < rows - 1 and c == middle_gap:
@@ -278,21 +280,21 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
             sign = 1 if r == 0 else -1
             x = xs[c] + w / 2
             edge = ys[r] + (l if sign > 0 else 0)
-            via_y = edge + sign * (grow + 0.75)
-            d.box("Metal5", x - 1.0, edge + sign * grow, x + 1.0, edge + sign * (grow + 1.5))
-            d.box("TopMetal1", x - tm / 2, edge, x + tm / 2, via_y + sign * 0.63)
+            via_y = edge + sign * (grow + TAB_VIA)
+            d.box("Metal5", x - 1.0, edge + sign * grow, x + 1.0, edge + sign * (grow + TAB))
+            d.box("TopMetal1", x - tm / 2, edge, x + tm / 2, via_y + sign * TAB_TOP)
             topvia(d, x, via_y)
         else:
             sign = -1 if c == 0 else 1
             y = ys[r] + l / 2
             edge = xs[c] + (w if sign > 0 else 0)
-            via_x = edge + sign * (grow + 0.75)
-            d.box("Metal5", edge + sign * grow, y - 1.0, edge + sign * (grow + 1.5), y + 1.0)
-            d.box("TopMetal1", edge, y - tm / 2, via_x + sign * 0.63, y + tm / 2)
+            via_x = edge + sign * (grow + TAB_VIA)
+            d.box("Metal5", edge + sign * grow, y - 1.0, edge + sign * (grow + TAB), y + 1.0)
+            d.box("TopMetal1", edge, y - tm / 2, via_x + sign * TAB_TOP, y + tm / 2)
             topvia(d, via_x, y)
 
-    # A on top: its track above core row 1, its lane below core row 2; B by the half turn
-    first, last = xs[1], xs[columns - 2] + w
+    # A: track above core row 1, lane above core row 2; B by the half turn
+    last = xs[columns - 2] + w
     inner_left, inner_right = xs[middle_gap], xs[middle_gap + 1] + w
     track_y = ys[1] + l + tm
     port_x = xs[0] - grow - 3.0

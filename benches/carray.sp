@@ -1,6 +1,5 @@
 * prim_carray ratio: top plate to bottom plate, sensed at a grounded bottom plate
 * two copies: one drives TA, the other TB, with the other top plate held at 0 V
-vsup vdd 0 {vdd}
 vta ta1 0 dc 0 ac 1
 xdut1 ta1 0 bot1 0 prim_carray
 vbot1 bot1 0 0
