@@ -1,0 +1,13 @@
+# CI budget
+
+CI must end within 60 minutes on a machine of 2 to 8 cores. `.ci/run` installs the Python packages, builds every layout, runs pytest and the structure check, then runs `signoff run` on each configuration in `signoff/` one after another.
+
+Only the primitive library exists at this commit. The figures below are from `.ci/run` on a clean clone of commit 19d6dc4, on a machine with 8 cores, with an empty HOME.
+
+| configuration | wall time, 8 cores | wall time, 2 cores | CPU time | rows that miss |
+|---|---|---|---|---|
+| whole `.ci/run` | 14 s | 30 s | 50 s | none binding |
+| primitives (`signoff run`) | 8 s | not timed alone | 45 s | stretch row rarray_mismatch (0.68 % against 0.5 %) |
+| tag_regulator, rectifier, otp_read | not built | | | |
+
+The 2-core figure was taken with the whole run pinned to two cores by `taskset -c 0,1`. The 8-core signoff run used 45 s of CPU in 8 s of wall time, so it spread over about 6 cores. DRC runs its rule groups side by side, and the 40 mismatch samples of each stretch row run in parallel. On 2 cores the same work took 30 s for the whole run.
