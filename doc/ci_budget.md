@@ -7,7 +7,7 @@ Only the primitive library exists at this commit. The figures below are from `.c
 | configuration | wall time, 8 cores | wall time, 2 cores | CPU time | rows that miss |
 |---|---|---|---|---|
 | whole `.ci/run` | 14 s | 30 s | 50 s | none binding |
-| primitives (`signoff run`) | 8 s | not timed alone | 45 s | stretch row rarray_mismatch (0.68 % against 0.5 %) |
+| primitives (`signoff run`) | 8 s | not timed alone | 44 s | stretch row rarray_mismatch (0.68 % against 0.5 %) |
 | tag_regulator, rectifier, otp_read | not built | | | |
 
-The 2-core figure was taken with the whole run pinned to two cores by `taskset -c 0,1`. The 8-core signoff run used 45 s of CPU in 8 s of wall time, so it spread over about 6 cores. DRC runs its rule groups side by side, and the 40 mismatch samples of each stretch row run in parallel. On 2 cores the same work took 30 s for the whole run.
+The 2-core figure was taken with the whole run pinned to two cores by `taskset -c 0,1`. The primitives signoff run was also timed alone in the working tree at the same commit, where it used 44 s of CPU in 8 s of wall time, so it spread over about 5 to 6 cores.

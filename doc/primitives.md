@@ -79,4 +79,4 @@ prim_guard has no bench. It is held by DRC, LVS and the structure check only.
 
 ### Crossings
 
-The shortest run of each bench was made once outside CI at crossings of the locked ranges (`make crossings`, configuration `signoff/crossings/primitives.toml`, on commit 19d6dc4). These were ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C, and ff at 50 C and ss at -30 C with the bench supply at 1.5 V. Every binding row held at all seven corners. The worst figures were rarray_ratio 0.0151 % (ss with bcs passives) and mirror_ratio 0.0199 % (ss_cold), and the other rows moved by less than their printed digits.
+The shortest run of each bench was made once outside CI at crossings of the locked ranges (`make crossings`, configuration `signoff/crossings/primitives.toml`, on commit 19d6dc4). These were ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C, and ff at 50 C and ss at -30 C with the bench supply at 1.5 V. Every binding row held at all seven corners. The worst rarray_ratio moved to 0.0151 % (ss with bcs passives), and the worst figures of mirror_ratio, pair_offset and carray_ratio stayed at the locked corners given above.
