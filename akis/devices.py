@@ -203,7 +203,7 @@ def mos_row(d, kind, w, l, islands, bulk, x0=0.0, y0=0.0, prefix="M"):
 
 
 def finger_islands(fingers, dummies, drain="D", gate="G", source="S"):
-    """One island of a multi-finger device with dummy fingers tied to the source."""
+    """One island of a multi-finger device; the end dummies have their gates at the source."""
     check_count("fingers", fingers, 1)
     check_count("dummies", dummies, 0, 4)
     diffusions = [source]
@@ -224,10 +224,10 @@ def finger_islands(fingers, dummies, drain="D", gate="G", source="S"):
 
 RING_ACTIV = 0.50
 RING_METAL = 0.40
-RING_CONTACT_PITCH = R["Cnt.a"] + R["Cnt.b"] + 0.16
+RING_CONTACT_PITCH = 0.50    # well inside the structure check's 1.0 um gap limit
 
 
-def tap_ring(d, kind, inner, net, drawn=None):
+def tap_ring(d, kind, inner):
     """A closed ptap or ntap ring of Activ around the inner box, contacted all round."""
     if kind not in ("ptap", "ntap"):
         raise RuleError(f"kind = {kind!r} is neither ptap nor ntap")
@@ -259,8 +259,6 @@ def tap_ring(d, kind, inner, net, drawn=None):
         for sx1, sy1, sx2, sy2 in sides:
             d.box("pSD", sx1 - grow, sy1 - grow, sx2 + grow, sy2 + grow)
     metal = (ox1 + inset, oy1 + inset, ox2 - inset, y1 - inset)
-    if drawn is not None:
-        drawn.add_pin(net, metal)
     return {"outer": (ox1, oy1, ox2, oy2), "inner": (x1, y1, x2, y2), "pin": metal}
 
 

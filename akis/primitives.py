@@ -33,7 +33,7 @@ class Cell:
             self.pins.setdefault(net, box)
 
     def ring(self, kind, inner, net):
-        ring = dev.tap_ring(self.d, kind, inner, net)
+        ring = dev.tap_ring(self.d, kind, inner)
         self.pins.setdefault(net, ring["pin"])
         return ring
 
@@ -148,7 +148,6 @@ def series_joins(positions):
 
 def prim_rarray(w=1.0, l=10.0, pattern=RARRAY_PATTERN):
     """Two rppd resistors of equal units, interdigitated, with a dummy unit at each end."""
-    dev.check_rppd(w, l)
     cell = Cell("prim_rarray", ["A1", "A2", "B1", "B2", "VSS"])
     d = cell.d
     slots = ["D"] + list(pattern) + ["D"]
@@ -232,7 +231,6 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
     The routing is symmetric under a half turn about the array centre, which
     swaps A and B, so the wiring adds the same capacitance to both.
     """
-    dev.check_cmim(w, l)
     cell = Cell("prim_carray", ["TA", "TB", "BOT", "VSS"])
     d = cell.d
     tm = dev.R["TM1.a"]

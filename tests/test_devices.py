@@ -97,7 +97,7 @@ def test_wrong_kind():
     with pytest.raises(RuleError, match=r"^kind = 'nokit' is neither nmos nor pmos"):
         dev.mos_row(drawing(), "nokit", 1.0, 1.0, one_finger(), bulk="B")
     with pytest.raises(RuleError, match=r"^kind = 'nokit' is neither ptap nor ntap"):
-        dev.tap_ring(drawing(), "nokit", (0.0, 0.0, 5.0, 5.0), "VSS")
+        dev.tap_ring(drawing(), "nokit", (0.0, 0.0, 5.0, 5.0))
 
 
 @pytest.mark.parametrize("w, l, message", [
