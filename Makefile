@@ -1,16 +1,18 @@
 PYTHON ?= python3
 BUILD := build
-CELLS := prim_mirror prim_pair prim_rarray prim_carray prim_guard
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the library cells and their size variants, read when a recipe runs, after the install
+CELLS = $(shell $(PYTHON) -m akis.build --list)
 
 .PHONY: all gds install pytest structure signoff crossings test clean
 
 all: gds
 
-gds: $(CELLS:%=$(BUILD)/gds/%.gds)
+gds: $(BUILD)/gds/.built
 
-$(BUILD)/gds/%.gds: akis/*.py
-	$(PYTHON) -m akis.build $(BUILD) $*
+$(BUILD)/gds/.built: akis/*.py
+	$(PYTHON) -m akis.build $(BUILD)
+	touch $@
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -6,7 +6,7 @@ the netlist and the Metal1 boxes where each net can be labelled.
 
 from dataclasses import dataclass, field
 
-from akis.draw import RuleError, check_count, check_size, snap
+from akis.draw import RuleError, check_count, check_size, middle, snap, snap_up
 from akis.tech import RULES as R
 
 # MOS ROW GEOMETRY (um)
@@ -144,7 +144,7 @@ def mos_row(d, kind, w, l, islands, bulk, x0=0.0, y0=0.0, prefix="M"):
                 pad_low = min(c[1] for c in heads) - R["M1.c1"]
                 pad_high = max(c[3] for c in heads) + R["M1.c1"]
                 d.box("Metal1", left, pad_low, right, pad_high)
-                gate_taps.append(((left + right) / 2, gate_net, pad_low))
+                gate_taps.append((middle(left, right), gate_net, pad_low))
                 source, drain = diffusions[position], diffusions[position + 1]
                 index += 1
                 drawn.devices.append(Device(f"{prefix}{index}", model, (drain, gate_net, source, bulk),
@@ -303,6 +303,8 @@ def rppd_layers(d, x1, y1, x2, y2, l):
 def check_cmim(w, l):
     check_size("w", w, R["MIM.a"], 75.0, "MIM.a")
     check_size("l", l, R["MIM.a"], 75.0, "MIM.a")
+    if w * l < R["MIM.f"] - 1e-9:
+        raise RuleError(f"w x l = {w * l:.4f} um2 is under {R['MIM.f']} um2 (MIM.f)")
 
 
 def cmim_unit(d, x, y, w, l):
@@ -313,5 +315,15 @@ def cmim_unit(d, x, y, w, l):
     bottom = d.box("Metal5", x - grow, y - grow, x + w + grow, y + l + grow)
     d.cuts("Vmim", x + R["MIM.d"] + 0.06, y + R["MIM.d"] + 0.06, x + w - R["MIM.d"] - 0.06, y + l - R["MIM.d"] - 0.06,
            R["Vmim.a"], R["Vmim.b"])
-    top = d.box("TopMetal1", x, y, x + w, y + l)
+    top = d.rect("TopMetal1", cmim_plate(x, y, w, l))
     return {"top": top, "bottom": bottom}
+
+
+def cmim_plate(x, y, w, l):
+    """TopMetal1 of a top plate: the MIM itself, grown evenly to TM1.a on a side that is narrower."""
+    def span(low, size):
+        over = snap_up(max(0.0, R["TM1.a"] - size) / 2)
+        return low - over, low + size + over
+
+    (x1, x2), (y1, y2) = span(x, w), span(y, l)
+    return (x1, y1, x2, y2)

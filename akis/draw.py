@@ -13,6 +13,10 @@ class RuleError(ValueError):
     """A size that a generator refuses to draw."""
 
 
+class GridError(RuntimeError):
+    """A shape that a generator placed off the drawing grid."""
+
+
 def on_grid(value, grid=GRID):
     steps = value / grid
     return abs(steps - round(steps)) < 1e-6
@@ -20,6 +24,19 @@ def on_grid(value, grid=GRID):
 
 def snap(value, grid=GRID):
     return round(value / grid) * grid
+
+
+def snap_down(value, grid=GRID):
+    return math.floor(value / grid + 1e-6) * grid
+
+
+def snap_up(value, grid=GRID):
+    return math.ceil(value / grid - 1e-6) * grid
+
+
+def middle(low, high):
+    """Centre of a span on the grid; an odd span's centre moves half a step down."""
+    return snap_down((low + high) / 2)
 
 
 def check_size(name, value, minimum=None, maximum=None, rule=""):
@@ -42,6 +59,14 @@ def check_count(name, value, minimum=1, maximum=None):
         raise RuleError(f"{name} = {value} is over {maximum}")
 
 
+def dbu_on_grid(layer, value):
+    """The coordinate in database units; a coordinate off the grid is a generator bug, so it stops the build."""
+    units = round(value / DBU)
+    if units % round(GRID / DBU):
+        raise GridError(f"{layer} coordinate {value:.4f} um is off the {GRID * 1000:.0f} nm grid")
+    return units
+
+
 class Drawing:
     """A cell with helpers for boxes, contact arrays and labels, in um."""
 
@@ -59,7 +84,7 @@ class Drawing:
     def box(self, name, x1, y1, x2, y2):
         left, right = sorted((x1, x2))
         bottom, top = sorted((y1, y2))
-        shape = kdb.Box(round(left / DBU), round(bottom / DBU), round(right / DBU), round(top / DBU))
+        shape = kdb.Box(*(dbu_on_grid(name, value) for value in (left, bottom, right, top)))
         self.cell.shapes(self.layer(name)).insert(shape)
         return (left, bottom, right, top)
 
@@ -68,16 +93,16 @@ class Drawing:
 
     def label(self, net, x1, y1, x2, y2):
         self.box("Metal1.pin", x1, y1, x2, y2)
-        text = kdb.Text(net, kdb.Trans(round((x1 + x2) / 2 / DBU), round((y1 + y2) / 2 / DBU)))
-        self.cell.shapes(self.layer("Metal1.text")).insert(text)
+        x, y = (dbu_on_grid("Metal1.text", middle(low, high)) for low, high in ((x1, x2), (y1, y2)))
+        self.cell.shapes(self.layer("Metal1.text")).insert(kdb.Text(net, kdb.Trans(x, y)))
 
     def cuts(self, name, x1, y1, x2, y2, size, space):
         """Centred array of square cuts inside the box; at least one cut."""
         pitch = size + space
         nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-        x0 = snap((x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2)
-        y0 = snap((y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2)
+        x0 = snap_down((x1 + x2 - (nx - 1) * pitch - size) / 2)
+        y0 = snap_down((y1 + y2 - (ny - 1) * pitch - size) / 2)
         placed = []
         for i in range(nx):
             for j in range(ny):

@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from akis import devices as dev
-from akis.draw import DBU, Drawing
+from akis.draw import DBU, Drawing, middle, snap_down
 
 RING_MARGIN = 0.60
 
@@ -73,9 +73,9 @@ def grown(box, margin):
 
 # MIRROR
 
-def prim_mirror(w=8.0, l=8.0):
+def prim_mirror(w=8.0, l=8.0, name="prim_mirror"):
     """hv nmos 1:4 mirror, B B A B B with one dummy finger at each row end."""
-    cell = Cell("prim_mirror", ["IIN", "IOUT", "VSS"])
+    cell = Cell(name, ["IIN", "IOUT", "VSS"])
     islands = [
         (["VSS", "VSS", "IOUT", "VSS"], ["VSS", "IIN", "IIN"]),
         (["IIN", "VSS", "IOUT", "VSS", "VSS"], ["IIN", "IIN", "IIN", "VSS"]),
@@ -112,9 +112,9 @@ def union(*boxes):
 
 # COMMON-CENTROID PAIR
 
-def prim_pair(w=10.0, l=4.0):
+def prim_pair(w=10.0, l=4.0, name="prim_pair"):
     """hv nmos pair, ABBA over BAAB, four fingers a side, drain-shared dummies at the row ends."""
-    cell = Cell("prim_pair", ["DA", "DB", "GA", "GB", "S", "VSS"])
+    cell = Cell(name, ["DA", "DB", "GA", "GB", "S", "VSS"])
     row1 = [(["DA", "DA", "S", "DB", "S", "DA", "DA"], ["VSS", "GA", "GB", "GB", "GA", "VSS"])]
     row2 = [(["DB", "DB", "S", "DA", "S", "DB", "DB"], ["VSS", "GB", "GA", "GA", "GB", "VSS"])]
     lower = dev.mos_row(cell.d, "nmos", w, l, row1, bulk="VSS", prefix="MA")
@@ -146,9 +146,9 @@ def series_joins(positions):
     return joins
 
 
-def prim_rarray(w=1.0, l=10.0, pattern=RARRAY_PATTERN):
+def prim_rarray(w=1.0, l=10.0, pattern=RARRAY_PATTERN, name="prim_rarray"):
     """Two rppd resistors of equal units, interdigitated, with a dummy unit at each end."""
-    cell = Cell("prim_rarray", ["A1", "A2", "B1", "B2", "VSS"])
+    cell = Cell(name, ["A1", "A2", "B1", "B2", "VSS"])
     d = cell.d
     slots = ["D"] + list(pattern) + ["D"]
     pitch = w + RARRAY_SPACE
@@ -157,7 +157,7 @@ def prim_rarray(w=1.0, l=10.0, pattern=RARRAY_PATTERN):
         pads.append(dev.rppd_strip(d, slot * pitch, 0.0, w, l))
     dev.rppd_layers(d, 0.0, 0.0, (len(slots) - 1) * pitch + w, 0.0, l)
 
-    centre = [slot * pitch + w / 2 for slot in range(len(slots))]
+    centre = [middle(slot * pitch, slot * pitch + w) for slot in range(len(slots))]
     tracks = {"top": {}, "bottom": {}}
     head_top = max(p[1][3] for p in pads)
     head_bottom = min(p[0][1] for p in pads)
@@ -197,7 +197,7 @@ def prim_rarray(w=1.0, l=10.0, pattern=RARRAY_PATTERN):
     ring_right = (ring["outer"][2] + ring["inner"][2]) / 2
     for slot, edge in ((0, ring_left), (len(slots) - 1, ring_right)):
         for pad in pads[slot]:
-            mid = (pad[1] + pad[3]) / 2
+            mid = middle(pad[1], pad[3])
             d.box("Metal1", min(edge, pad[0]), mid - 0.15, max(edge, pad[2]), mid + 0.15)
         cell.devices.append(dev.Device(f"RD{slot}", "rppd", ("VSS", "VSS", "VSS"), {"w": dev.um(w), "l": dev.um(l), "b": 0}))
     return cell.finish()
@@ -225,18 +225,19 @@ def topvia(d, x, y):
     d.box("TopMetal1", x - pad, y - pad, x + pad, y + pad)
 
 
-def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
+def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE, name="prim_carray"):
     """Two cap_cmim of four units each, ABBA over BAAB, in a ring of dummy units.
 
     The routing is symmetric under a half turn about the array centre, which
     swaps A and B, so the wiring adds the same capacitance to both.
     """
-    cell = Cell("prim_carray", ["TA", "TB", "BOT", "VSS"])
+    cell = Cell(name, ["TA", "TB", "BOT", "VSS"])
     d = cell.d
     tm = dev.R["TM1.a"]
     rows, columns = len(core) + 2, len(core[0]) + 2
+    plate = dev.cmim_plate(0.0, 0.0, w, l)
     xs = [c * (w + CARRAY_GAP) for c in range(columns)]
-    ys = [(rows - 1 - r) * (l + CARRAY_CHANNEL) for r in range(rows)]   # row 0 on top
+    ys = [(rows - 1 - r) * (plate[3] - plate[1] + CARRAY_CHANNEL) for r in range(rows)]   # row 0 on top
     units = {}
     for r in range(rows):
         for c in range(columns):
@@ -257,17 +258,26 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
         d.rect(layer, box)
         d.rect(layer, turn(box))
 
+    def lead(r, c, vertical=True):
+        """Span of a TopMetal1 lead off a top plate: TM1.a wide about its centre, or the whole plate if no wider."""
+        top = units[(r, c)][1]["top"]
+        low, high = (top[0], top[2]) if vertical else (top[1], top[3])
+        if high - low > tm + 1e-6:
+            centre = middle(low, high)
+            low, high = centre - tm / 2, centre + tm / 2
+        return low, high
+
     # bottom plates joined along rows, and down the outer columns
     middle_gap = len(core[0]) // 2
     for r in range(rows):
         for c in range(columns - 1):
             if 0 < r < rows - 1 and c == middle_gap:
                 continue
-            mid = ys[r] + l / 2
+            mid = middle(ys[r], ys[r] + l)
             d.box("Metal5", xs[c] + w + grow, mid - 1.0, xs[c + 1] - grow, mid + 1.0)
     for c in (0, columns - 1):
         for r in range(rows - 1):
-            mid = xs[c] + w / 2
+            mid = middle(xs[c], xs[c] + w)
             d.box("Metal5", mid - 1.0, ys[r + 1] + l + grow, mid + 1.0, ys[r] - grow)
 
     # dummy top plates shorted to the bottom plate on their outer side
@@ -276,38 +286,39 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
             continue
         if r == 0 or r == rows - 1:
             sign = 1 if r == 0 else -1
-            x = xs[c] + w / 2
+            x = middle(xs[c], xs[c] + w)
+            left, right = lead(r, c)
             edge = ys[r] + (l if sign > 0 else 0)
             via_y = edge + sign * (grow + TAB_VIA)
             d.box("Metal5", x - 1.0, edge + sign * grow, x + 1.0, edge + sign * (grow + TAB))
-            d.box("TopMetal1", x - tm / 2, edge, x + tm / 2, via_y + sign * TAB_TOP)
+            d.box("TopMetal1", left, edge, right, via_y + sign * TAB_TOP)
             topvia(d, x, via_y)
         else:
             sign = -1 if c == 0 else 1
-            y = ys[r] + l / 2
+            y = middle(ys[r], ys[r] + l)
+            bottom, top = lead(r, c, vertical=False)
             edge = xs[c] + (w if sign > 0 else 0)
             via_x = edge + sign * (grow + TAB_VIA)
             d.box("Metal5", edge + sign * grow, y - 1.0, edge + sign * (grow + TAB), y + 1.0)
-            d.box("TopMetal1", edge, y - tm / 2, via_x + sign * TAB_TOP, y + tm / 2)
+            d.box("TopMetal1", edge, bottom, via_x + sign * TAB_TOP, top)
             topvia(d, via_x, y)
 
     # A: track above core row 1, lane above core row 2; B by the half turn
-    last = xs[columns - 2] + w
-    inner_left, inner_right = xs[middle_gap], xs[middle_gap + 1] + w
-    track_y = ys[1] + l + tm
+    track_leads = [lead(1, c) for c in range(1, columns - 1) if core[0][c - 1] == "A"]
+    lane_leads = [lead(2, c) for c in range(1, columns - 1) if core[1][c - 1] == "A"]
+    track_y = units[(1, 1)][1]["top"][3] + tm
+    lane_y = units[(2, 1)][1]["top"][3] + LANE_OFFSET
     port_x = xs[0] - grow - 3.0
+    last = max([xs[columns - 2] + w] + [right for _, right in track_leads])
     both("TopMetal1", (port_x - tm / 2, track_y, last, track_y + tm))
-    for c in range(1, columns - 1):
-        if core[0][c - 1] == "A":
-            x = xs[c] + w / 2
-            both("TopMetal1", (x - tm / 2, ys[1] + l, x + tm / 2, track_y))
-    lane_y = ys[2] + l + LANE_OFFSET
+    for left, right in track_leads:
+        both("TopMetal1", (left, ys[1] + l, right, track_y))
+    inner_left = min([xs[middle_gap]] + [left for left, _ in lane_leads])
+    inner_right = max([xs[middle_gap + 1] + w] + [right for _, right in lane_leads])
     both("TopMetal1", (inner_left, lane_y, inner_right, lane_y + tm))
-    for c in range(1, columns - 1):
-        if core[1][c - 1] == "A":
-            x = xs[c] + w / 2
-            both("TopMetal1", (x - tm / 2, ys[2] + l, x + tm / 2, lane_y))
-    riser_x = centre_x - (RISER + dev.R["Mx.e"]) / 2
+    for left, right in lane_leads:
+        both("TopMetal1", (left, ys[2] + l, right, lane_y))
+    riser_x = snap_down(centre_x - (RISER + dev.R["Mx.e"]) / 2)
     low, high = lane_y + tm / 2, track_y + tm / 2
     for x, y in ((riser_x, low), (riser_x, high), (port_x, high)):
         topvia(d, x, y)
@@ -319,7 +330,7 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
     for net, (x, y) in (("TA", (port_x, high)), ("TB", (2 * centre_x - port_x, 2 * centre_y - high))):
         dev.via_stack(d, x, y, "Metal5")
         cell.pins[net] = (x - dev.VIA_PAD / 2, y - dev.VIA_PAD / 2, x + dev.VIA_PAD / 2, y + dev.VIA_PAD / 2)
-    bot_x, bot_y = xs[0] + w / 2, ys[rows - 2] - CARRAY_CHANNEL / 2
+    bot_x, bot_y = middle(xs[0], xs[0] + w), ys[rows - 2] - CARRAY_CHANNEL / 2
     dev.via_stack(d, bot_x, bot_y, "Metal5")
     cell.pins["BOT"] = (bot_x - dev.VIA_PAD / 2, bot_y - dev.VIA_PAD / 2, bot_x + dev.VIA_PAD / 2, bot_y + dev.VIA_PAD / 2)
 
@@ -330,9 +341,9 @@ def prim_carray(w=10.0, l=10.0, core=CARRAY_CORE):
 
 # GUARD RINGS
 
-def prim_guard(w=2.0, l=1.0, fingers=2):
+def prim_guard(w=2.0, l=1.0, fingers=2, name="prim_guard"):
     """An hv nmos in a ptap ring beside an hv pmos in an ntap ring."""
-    cell = Cell("prim_guard", ["ND", "NG", "NS", "VSS", "PD", "PG", "PS", "VDD"])
+    cell = Cell(name, ["ND", "NG", "NS", "VSS", "PD", "PG", "PS", "VDD"])
     nmos = dev.mos_row(cell.d, "nmos", w, l, dev.finger_islands(fingers, 0, "ND", "NG", "NS"), bulk="VSS", prefix="MN")
     cell.add(nmos)
     ptap = cell.ring("ptap", grown(nmos.bbox, RING_MARGIN), "VSS")
@@ -351,3 +362,44 @@ BUILDERS = {
     "prim_carray": prim_carray,
     "prim_guard": prim_guard,
 }
+
+# SIZE VARIANTS
+# Each primitive at fixed sizes, for DRC, LVS and the structure check: the sizes of review case P1,
+# every parameter at its minimum and near its maximum, and odd multiples of the 5 nm grid.
+SIZES = {
+    "size_mirror_w9400_l7085": ("prim_mirror", {"w": 9.4, "l": 7.085}),
+    "size_mirror_w300_l450": ("prim_mirror", {"w": 0.3, "l": 0.45}),
+    "size_mirror_w9995_l9995": ("prim_mirror", {"w": 9.995, "l": 9.995}),
+    "size_mirror_w1005_l455": ("prim_mirror", {"w": 1.005, "l": 0.455}),
+    "size_pair_w3395_l5815": ("prim_pair", {"w": 3.395, "l": 5.815}),
+    "size_pair_w300_l450": ("prim_pair", {"w": 0.3, "l": 0.45}),
+    "size_pair_w9995_l9995": ("prim_pair", {"w": 9.995, "l": 9.995}),
+    "size_pair_w4445_l1235": ("prim_pair", {"w": 4.445, "l": 1.235}),
+    "size_rarray_w1015_l29045": ("prim_rarray", {"w": 1.015, "l": 29.045}),
+    "size_rarray_w500_l500": ("prim_rarray", {"w": 0.5, "l": 0.5}),
+    "size_rarray_w99995_l500": ("prim_rarray", {"w": 99.995, "l": 0.5}),
+    "size_rarray_w500_l999995": ("prim_rarray", {"w": 0.5, "l": 999.995}),
+    "size_rarray_w2505_l10005": ("prim_rarray", {"w": 2.505, "l": 10.005}),
+    "size_carray_w11125_l13560": ("prim_carray", {"w": 11.125, "l": 13.56}),
+    "size_carray_w9175_l5325": ("prim_carray", {"w": 9.175, "l": 5.325}),
+    "size_carray_w16765_l22655": ("prim_carray", {"w": 16.765, "l": 22.655}),
+    "size_carray_w1140_l1145": ("prim_carray", {"w": 1.14, "l": 1.145}),     # MIM.f sets l at w = 1.14
+    "size_carray_w1140_l74995": ("prim_carray", {"w": 1.14, "l": 74.995}),
+    "size_carray_w74995_l74995": ("prim_carray", {"w": 74.995, "l": 74.995}),
+    "size_carray_w1645_l2005": ("prim_carray", {"w": 1.645, "l": 2.005}),
+    "size_guard_w1235_l9665_f5": ("prim_guard", {"w": 1.235, "l": 9.665, "fingers": 5}),
+    "size_guard_w300_l450_f1": ("prim_guard", {"w": 0.3, "l": 0.45, "fingers": 1}),
+    "size_guard_w9995_l9995_f32": ("prim_guard", {"w": 9.995, "l": 9.995, "fingers": 32}),
+    "size_guard_w2005_l455_f3": ("prim_guard", {"w": 2.005, "l": 0.455, "fingers": 3}),
+}
+
+CELLS = list(BUILDERS) + list(SIZES)
+STRUCTURE.update({name: STRUCTURE[primitive] for name, (primitive, _) in SIZES.items()})
+
+
+def build(name):
+    """The library cell or size variant of that name."""
+    if name in BUILDERS:
+        return BUILDERS[name]()
+    primitive, sizes = SIZES[name]
+    return BUILDERS[primitive](name=name, **sizes)

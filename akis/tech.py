@@ -96,6 +96,7 @@ RULES = {
     "MIM.b": 0.60,    # MIM space
     "MIM.c": 0.60,    # Metal5 enclosure of MIM
     "MIM.d": 0.36,    # MIM enclosure of Vmim
+    "MIM.f": 1.30,    # MIM area per device, um2
     "Vmim.a": 0.42,
     "Vmim.b": 0.84,   # Vmim pitch gap as the kit draws it
 }

@@ -126,7 +126,7 @@ def test_cmim_size_refused():
         dev.cmim_unit(drawing(), 0.0, 0.0, 1.135, 10.0)
     with pytest.raises(RuleError, match=r"^l = 1\.1 um is under 1\.14 um \(MIM\.a\)"):
         BUILDERS["prim_carray"](w=10.0, l=1.1)
-    dev.check_cmim(1.14, 1.14)
+    dev.check_cmim(1.14, 1.145)
 
 
 # NETLIST AGAINST DRAWING
