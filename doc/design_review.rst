@@ -9,10 +9,11 @@ failing case. We fixed the plan after each finding, and no limit was eased.
 Table 1 keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
-Only the primitive library is being built now. None of the rows, faults and
+Only the primitive library is built now. None of the rows, faults and
 studies of tag_regulator, rectifier and otp_read named below exists yet, and
 each is marked (to be built). They stand in ``signoff/pending`` under their
-block until they are met.
+block until they are met. Tables 2 and 4 give each case's fix as the plan now
+stands, which in places replaces the fix of an earlier table.
 
 Review of the plan
 ------------------
@@ -103,8 +104,10 @@ Review of the plan
        from a diode-connected hv pmos stack against the regulator's VREF and
        drives a wide hv nmos leak-off device, aimed at 3.0 V. A diode backstop
        acts until VREF is up. The regulator's rows now run to VRAW = 3.3 V.
-     - * rectifier rows limiter_clamp, limiter_leak and limiter_peak
-         (stretch) (to be built)
+       Case T2 replaced the diode backstop with one that senses the rate of
+       rise.
+     - * rectifier rows limiter_clamp, limiter_leak and limiter_peak, binding
+         since case S3 (to be built)
        * tag_regulator row vout at VRAW 3.3 V (to be built)
        * fault limiter_leakoff_sized (to be built)
    * - R8
@@ -153,7 +156,8 @@ Review of the plan
        Each issue states the CI time it leaves. The initial condition is not
        used for limiter_peak (case S3).
      - * CI time of each configuration, measured after every change that
-         moves it (to be built)
+         moves it: primitives in the CI budget note, the other three
+         configurations (to be built)
 
 Second review of the plan
 -------------------------
@@ -165,97 +169,204 @@ to start, to flag its rail or to read its ID in a field where it is meant to
 work. Medium means a false pass or a failure confined to the edge of the
 operating range.
 
-None of the blocks concerned (dc_limiter, rectifier, otp_read and the PGOOD of
-tag_regulator) exists yet, so the status of every case is not built yet. Its
-bench is (to be built), and the case stands in ``signoff/pending`` under its
-block's rows (``rectifier:*``, ``otp_read:*``, ``tag_regulator:*``) until that
-bench passes.
+Table 2 gives the fix of each case as the plan now stands, after the review of
+the changed plan (Table 4), and the locked row that now covers it. None of the
+blocks concerned exists yet, so every row is (to be built) and stands in
+``signoff/pending`` under its block (``rectifier:*``, ``otp_read:*``,
+``tag_regulator:*``) until it passes.
 
 .. list-table:: Table 2. Cases of the second review of the plan
    :header-rows: 1
-   :widths: 5 33 10 37 15
+   :widths: 5 32 9 36 18
 
    * - No.
      - Failing case
      - Severity
-     - Fix the design will take
-     - Status
+     - Fix in the plan
+     - Covered by
    * - S1
      - The limiter shorts VRAW before VREF is up, so the tag may never start.
-       VRAW and VREF start at 0 V at -10 dBm. The limiter compares about
-       VRAW/5 with VREF, and while VREF is 0 any VRAW reads too high. The
-       comparator turns the wide leak-off nmos on and VRAW sticks near 0.7 V.
-       The reference needs about 1.3 V (1.44 V at ss_cold), so VREF never
-       rises. No row shows this, because limiter_leak has VREF present and the
-       RF benches start VRAW near its settled value.
+       VRAW and VREF start at 0 V at -10 dBm. The limiter compares VRAW/5
+       with VREF, and while VREF is 0 any VRAW reads too high. The comparator
+       turns the leak-off nmos on and VRAW sticks near 0.7 V, below the 1.3
+       to 1.44 V that the reference needs.
      - high, because the tag stays dead at its normal input power
-     - The leak-off gate is held at VSS until the regulator's reference-ready
-       signal is asserted, so tag_regulator gives that signal to dc_limiter.
-       Only the diode backstop limits VRAW before then. A bench starts
-       rectifier, dc_limiter and tag_regulator together from 0 V at -10 dBm,
-       and VOUT and PGOOD must rise.
-     - Not built yet. The start-up bench is (to be built) and stands under
-       ``rectifier:*``.
+     - tag_regulator gives REFOK, which rises at VRAW level once VREF is
+       within 2 % of its final value. The comparator's drive of the leak-off
+       gate is held at VSS until REFOK. Before that only the rate-sensing
+       backstop acts, and it drives the same single shunt device (cases T2
+       and T3).
+     - * rectifier row cold_start, from every node at 0 V at -10 dBm until
+         PGOOD rises (to be built)
+       * tag_regulator row refok_vref (to be built)
    * - S2
-     - The OTP read can drain VRAW and restart without end in a weak field. At
-       -21 dBm the rectifier gives about 3.6 uW (2.4 uA at 1.5 V), all taken
-       by the 1 Mohm load and the regulator. The rows allow 20 uA for 10 us
-       (200 pC), and even the 50 pJ stretch target is 42 pC. With 100 pF on
-       VRAW, 42 pC takes 0.42 V, so VRAW falls from 1.5 V to about 1.1 V. The
-       headroom detector drops PGOOD and EN, VRAW recovers and the read
-       restarts, again and again. The chained bench fixes VRAW at 1.5 V, so it
-       passes, and the plan sets no storage capacitance.
+     - The OTP read can drain VRAW and restart without end in a weak field.
+       The rectifier then just carries the 1 Mohm load and the regulator, so
+       the read is paid from the capacitance on VRAW. A read of 42 to 200 pC
+       from 100 pF takes VRAW from 1.5 V to about 1.1 V, PGOOD and EN drop,
+       VRAW recovers and the read starts again.
      - medium, because it appears only near the sensitivity limit, but there
        the ID is never read
-     - VRAW gets a minimum storage capacitance, set from the read charge and
-       the headroom detector's hysteresis, so that one read cannot take VRAW
-       below the detector's falling threshold. A chained run feeds VRAW from
-       that capacitor and a weak source.
-     - Not built yet. The chained run is (to be built) and stands under
-       ``otp_read:*``.
+     - A storage capacitor, vraw_store, of 100 pF (hv MOS gate capacitance
+       under cap_cmim, about 16,000 um2). The read charge is held to 10 pC,
+       so one read takes VRAW from 1.6 V no lower than 1.5 V. The headroom
+       detector falls near 1.35 V and rises near 1.47 V.
+     - * otp_read rows weak_field_reads and weak_field_errors, VRAW fed by
+         2.6 uA alone from every node at 0 V (to be built)
+       * rectifier cell vraw_store (to be built)
    * - S3
-     - The RF bench starts near the settled VRAW, so limiter_peak cannot see
-       the start-up overshoot. The row takes the highest VRAW over the whole
-       +9 dBm drive, start included. Starting at 3.0 V with the reference
-       biased hides the real start, where only the diode chain limits VRAW.
-       That chain needs about 3.5 V to sink 100 uA at ss_cold, while +9 dBm
-       at 40 % gives about 1 mA. VRAW therefore passes 3.3 V at each entry
-       into a strong field.
-     - medium, because it is a false pass of a stretch row, though the
+     - limiter_peak started near the settled VRAW, so it could not see the
+       start, where only the backstop limits VRAW. A four-diode backstop needs
+       about 3.5 V for 100 uA at ss_cold, while +9 dBm brings about 1 mA, so
+       VRAW passes 3.3 V at each entry into a strong field.
+     - medium, because it was a false pass of a stretch row, though the
        overshoot stresses the 3.3 V devices
-     - limiter_peak runs from VRAW = 0 V with every internal node discharged.
-       The initial condition near the settled VRAW is kept only for settled
-       figures. The diode backstop is sized to hold VRAW under 3.3 V with the
-       +9 dBm current (about 1 mA at ss_cold) before VREF is up.
-     - Not built yet. The start-from-zero run of limiter_peak is (to be built)
-       and stands under ``rectifier:*``.
+     - limiter_peak is binding and runs from every node at 0 V. The initial
+       condition near the settled VRAW is kept only for the settled figures.
+       The backstop senses the rate of rise (case T2), so VRAW rises at most
+       about 60 mV/us until REFOK.
+     - * rectifier row limiter_peak (to be built)
    * - S4
      - PGOOD is judged against VREF, so it cannot tell that VOUT is out of
-       band. At ss_cold VREF is 5.7 % high, VOUT settles at 1.268 V and PGOOD
-       goes high. No row checks VOUT above 1.26 V while PGOOD is high. At
-       ff_hot VOUT settles at 1.13 V and PGOOD rises too. PGOOD judged against
-       the same VREF cannot detect an out-of-band VOUT caused by VREF error.
-       This contradicts the trim sequence of the AKIS architecture (section
-       Accuracy and trim), which rests on PGOOD being unable to rise while the
-       untrimmed VOUT is out of band.
-     - high, because PGOOD is asserted on a rail outside 1.14 to 1.26 V and
-       the trim sequence rests on the opposite
-     - The trim section of the AKIS architecture is to be corrected. Only a
-       trimmed VREF makes PGOOD valid, so the trimmed release must gate PGOOD
-       with trim-done. Until then PGOOD's band is unmet and listed. A separate
-       check fails whenever PGOOD is high with VOUT above 1.26 V.
-     - Not built yet. The check of PGOOD above 1.26 V is (to be built) and
-       PGOOD's band stands under ``tag_regulator:*``.
+       band through an error of VREF itself. At ss_cold VREF is 5.7 % high,
+       VOUT settles at 1.268 V and PGOOD goes high. At ff_hot VOUT settles
+       near 1.13 V and PGOOD rises too.
+     - high, because PGOOD is asserted on a rail outside 1.14 to 1.26 V
+     - The plan states that PGOOD is valid only as far as VREF is. Two rows
+       check the highest VOUT while PGOOD is high, and they fail wherever the
+       untrimmed vout rows fail. The trimmed release reads the OTP on REFOK
+       and a read-ready threshold below PGOOD, applies the trim at DONE, and
+       gates PGOOD with trim-done.
+     - * tag_regulator rows pgood_start_high and pgood_brownout_high (to be
+         built)
    * - S5
-     - The OTP path has no output that tells the logic when the ID is valid.
-       PGOOD both tells the logic that the rail is good and starts the read,
-       which may take 10 us. Logic that leaves reset on PGOOD samples the
-       latches before they resolve. read_errors and chain_errors look at the
-       bits after the read, so they pass.
+     - The OTP path had no output that tells the logic when the ID is valid.
+       Logic that leaves reset on PGOOD samples the latches up to 10 us
+       before they resolve, while the bit rows checked the bits after the
+       read and passed.
      - high, because the logic can take a wrong ID
-     - otp_read gets a port table with a DONE output. DONE is low from
-       power-up and whenever EN is low, and rises only once all eight latches
-       have resolved. The logic samples the ID on DONE. The chained bench
-       checks that the bits are right when DONE rises.
-     - Not built yet. The DONE check in the chained bench is (to be built)
-       and stands under ``otp_read:*``.
+     - otp_read has a DONE output, low from power-up and while EN is low, and
+       high once all eight latches have resolved. The logic leaves reset on
+       DONE. Every bench samples the bits at DONE's rising edge, and read_time
+       ends at DONE.
+     - * otp_read rows read_errors, chain_errors and weak_field_errors at
+         DONE (to be built)
+       * otp_read rows done_disabled and read_time (to be built)
+
+Review of the first primitives
+------------------------------
+
+Fifteen primitives at sizes drawn at random within the generators' accepted
+ranges were run through the kit's DRC and signoff's LVS. All fifteen matched
+in LVS, and seven failed DRC.
+
+.. list-table:: Table 3. Case of the review of the first primitives
+   :header-rows: 1
+   :widths: 5 36 9 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - prim_mirror at w 9.4 l 7.085, prim_pair at w 3.395 l 5.815,
+       prim_rarray at w 1.015 l 29.045, prim_guard at w 1.235 l 9.665 with 5
+       fingers, and prim_carray at w 11.125 l 13.56, w 9.175 l 5.325 and
+       w 16.765 l 22.655. The centre of a span that is an odd multiple of
+       5 nm lands on 2.5 nm, so Metal1, Metal2 and the vias are off the grid
+       and Via1 comes out 0.189 um wide. The cap_cmim array also drew
+       TopVia1 and TopMetal1 under their minimum widths at these unit sizes.
+     - medium
+     - Every centre is taken on the 5 nm grid, half a step down for an odd
+       span, and the drawing layer stops the build at any box off the grid,
+       so every cut keeps its rule size. The cap_cmim top plate keeps
+       TM1.a where the MIM is narrower, and a unit under MIM.f (1.3 um2) is
+       refused.
+     - * 24 size_* cells in the primitives configuration, the seven sizes
+         above among them, through DRC, LVS, pex and the structure check
+       * the grid and cut test of every size_* cell in pytest
+
+Review of the changed plan
+--------------------------
+
+One reviewer who had no part in the changes read the requirements, the
+changed plan, the locked tables and the first review. The reviewer worked the
+new parts through by hand, and ran single-device ngspice sweeps and a search
+of backstop sizes with the kit models. Each of the five faults was checked
+against the plan's numbers and fixed.
+
+.. list-table:: Table 4. Cases of the review of the changed plan
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - T1
+     - Weak field at ss_cold. VRAW creeps to 1.6 V with a 100 us time
+       constant, so PGOOD and the read start at the detector's rising
+       threshold (at most 1.5 V). The source nets only 0.1 to 0.3 uA there,
+       so a 10 pC read takes VRAW to 1.41 to 1.43 V. The reference needs
+       1.44 V. A falling threshold above that leaves under 60 mV of
+       hysteresis and the read restarts, and one below it runs the read on a
+       starved reference that PGOOD cannot see.
+     - high
+     - No branch of the reference stacks a pmos diode on an nmos diode, and
+       VREF holds within 1 % at VRAW = 1.35 V. The detector falls near 1.35 V
+       and rises near 1.47 V, and 100 pF holds the dip of one read to about
+       70 mV.
+     - * tag_regulator row reference_low_rail (to be built)
+       * otp_read rows weak_field_reads and weak_field_errors (to be built)
+   * - T2
+     - A diode-referenced backstop (pmos stack driving a wide nmos) was
+       searched in ngspice over stack depth, sizes, pull-down and shunt
+       width. None leaked under 100 nA at 2.0 V at ff_hot and held 1 mA under
+       3.3 V at ss_cold. The best gave 87 nA and 3.37 V, and a 1 mA transient
+       from 0 V passed 3.3 V at 7.5 us, before REFOK could rise.
+     - high
+     - The backstop senses the rate of rise. A cap_cmim from VRAW to the
+       shunt gate over a pull-down (R C about 10 us) holds VRAW to some
+       60 mV/us until REFOK, and leaves the shunt off on slow ramps and at
+       rest.
+     - * rectifier row limiter_peak, from 0 V (to be built)
+       * rectifier row cold_start, the slowed ordinary start (to be built)
+   * - T3
+     - A separate backstop that meets its limit holds VRAW at 2.95 V at tt
+       and 2.62 V at ff_hot by itself, even with the leak-off device shrunk
+       to nothing, so the planted leak-off fault cannot fail limiter_clamp.
+     - high
+     - One wide hv nmos is the only shunt, driven by both the REFOK-enabled
+       comparator and the backstop. The planted fault shrinks that device.
+     - * fault limiter_leakoff_sized on limiter_clamp at tt (to be built)
+   * - T4
+     - At ff_hot the untrimmed VOUT is 1.129 V with PGOOD high, so
+       pgood_start, pgood_brownout and the chain_rail row of otp_read fail
+       too, not only the vout rows. The plan had claimed that the chained
+       bench holds 1.14 V.
+     - medium
+     - The trim section names every row that carries VREF's own error, and
+       each goes through the same analysis and record of three attempts. The
+       sentence on the chained bench is corrected.
+     - * tag_regulator rows vout, vout_mismatch, pgood_start,
+         pgood_brownout, pgood_start_high and pgood_brownout_high, with the
+         attempt record (to be built)
+       * otp_read row chain_rail (to be built)
+   * - T5
+     - The plan's estimates for the four configurations add up to 95 to 150
+       CPU-minutes, 48 to 75 minutes on 2 cores, over the 60 minutes before
+       the layouts are checked. Weak-field runs of 200 us end before PGOOD
+       rises at about 230 us, and the RF cost per cycle was measured without
+       the loaded regulator.
+     - medium
+     - Each configuration has a CPU budget (tag_regulator 45, rectifier 30,
+       otp_read 20 and primitives 5 minutes, under 100 in all). Weak-field
+       runs last at least 300 us, and one loaded RF bench is timed before the
+       drive lengths are set. A configuration over its budget gets cheaper
+       benches of the same rows, never fewer points.
+     - * CPU time of each configuration in the CI budget note: primitives
+         measured, the other three (to be built)
+       * otp_read rows weak_field_reads and weak_field_errors, 300 us or
+         longer (to be built)

@@ -33,7 +33,7 @@ Every package of this stack is served by PyPI or Debian, so nothing is replaced 
 
 | folder | contents |
 |---|---|
-| `akis/` | generators (`tech`, `draw`, `devices`, `primitives`), the layout structure check (`akis.checks.structure`) |
+| `akis/` | generators (`tech`, `draw`, `devices`, `primitives`, with the size variants of each primitive), the layout structure check (`akis.checks.structure`) and the grid and cut size check (`akis.checks.grid`) |
 | `benches/` | ngspice decks named after the benches of the specification rows |
 | `signoff/` | configurations, the locked `*.limits.toml` and `pending` |
 | `doc/` | design notes, the design review, the CI budget |
