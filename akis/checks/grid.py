@@ -1,9 +1,8 @@
 """Drawing grid and cut size check of a GDS, ahead of the kit's DRC."""
 
-import pathlib
-
 import klayout.db as kdb
 
+from akis.checks.gds import InputError, read
 from akis.tech import GRID, LAYERS, RULES
 
 # every cut is a square of exactly its rule size
@@ -18,24 +17,6 @@ CUTS = {
 }
 
 
-class InputError(Exception):
-    """A file or cell that the check cannot read."""
-
-
-def load(gds_path, cell_name):
-    path = pathlib.Path(gds_path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: unreadable GDS ({str(error).splitlines()[0] if str(error) else 'read error'})") from None
-    if not layout.has_cell(cell_name):
-        raise InputError(f"{path}: no cell {cell_name}")
-    return layout, layout.cell(cell_name)
-
-
 def names(layout):
     known = {layer: name for name, layer in LAYERS.items()}
     found = {}
@@ -47,7 +28,7 @@ def names(layout):
 
 def check(gds_path, cell_name):
     """Problems of one cell, empty when every point is on the grid and every cut has its size."""
-    layout, cell = load(gds_path, cell_name)
+    layout, cell = read(gds_path, cell_name)
     step = round(GRID / layout.dbu)
     dbu = layout.dbu
     problems = []

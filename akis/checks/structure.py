@@ -6,39 +6,21 @@ import sys
 
 import klayout.db as kdb
 
+from akis.checks.gds import InputError, read
 from akis.primitives import STRUCTURE
 from akis.tech import LAYERS
 
 GAP_LIMIT = 1.0                        # um, longest contact-free stretch along a ring
 CLOSING_STEPS = (0.25, 0.5, 1.0, 2.0)  # um, to find where an open ring breaks
-GDS_HEADER = b"\x00\x06\x00\x02"       # first record of every GDSII stream
 ENDS = ("left", "right")
-
-
-class InputError(Exception):
-    """A file or cell name that the check cannot use."""
 
 
 # INPUT
 
 def load(gds_path, cell_name):
-    path = pathlib.Path(gds_path)
     if cell_name not in STRUCTURE:
         raise InputError(f"{cell_name}: no entry in the STRUCTURE table")
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise InputError(f"{path}: not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "read error"
-        raise InputError(f"{path}: unreadable GDS ({reason})") from None
-    if not layout.has_cell(cell_name):
-        raise InputError(f"{path}: no cell {cell_name}")
-    cell = layout.cell(cell_name)
+    layout, cell = read(gds_path, cell_name)
     cell.flatten(-1, True)
     return layout, cell
 
