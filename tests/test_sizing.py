@@ -1,0 +1,118 @@
+"""Tests of the reference sizing and of its agreement with the drawn reference."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from akis import sizing, theory
+from akis.devicedata import load
+from akis.sizing import SizingError, Targets
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def result():
+    return sizing.size(load())
+
+
+def test_r1_by_hand(result):
+    # Vgs(30 nA) = 0.538390 V and Vgs(3.75 nA) = 0.455737 V at 27 C in the fixture
+    # R1 = (0.538390 - 0.455737) / 30 nA = 2.75510 Mohm, n = 0.082653 / (0.0258648 ln 8) = 1.5367
+    assert result.r1 == pytest.approx(2.75510e6, rel=1e-4)
+    assert result.n == pytest.approx(1.5367, rel=1e-3)
+
+
+def test_zero_tc_at_the_target(result):
+    assert result.vref == pytest.approx(0.6, abs=1e-6)
+    assert result.box_tc < 20
+    values = list(result.vref_by_temp.values())
+    assert max(values) - min(values) < 0.001
+
+
+def test_eq9_as_derived_is_eq6(result):
+    vt = theory.thermal_voltage(300.15)
+    i1 = theory.ptat_current(result.n, vt, result.k, result.r1)
+    assert i1 == pytest.approx(result.i1, rel=1e-6)
+    assert theory.vref_eq6(result.r3, i1, result.i2) == pytest.approx(result.vref, rel=1e-9)
+
+
+def test_resistor_area_by_hand(result):
+    # 1 Mohm: (1e6 - 140) * 0.506 um / 260 = 1945.88 um of body, at a 1.1 um pitch 2140.5 um2
+    assert sizing.resistor_length(1e6) * 1e6 == pytest.approx(1945.88, rel=1e-5)
+    assert result.area(1e6) == pytest.approx(2140.47, rel=1e-5)
+
+
+def test_resistor_under_its_heads_fails():
+    with pytest.raises(SizingError):
+        sizing.resistor_length(139.0)
+    assert sizing.resistor_length(141.0) > 0
+
+
+@pytest.mark.parametrize("values", [[0.6, 0.601, 0.599], [0.599, 0.601, 0.6], [0.601, 0.599, 0.6]])
+def test_box_picks_greatest_and_least_in_any_order(values):
+    # (0.601 - 0.599) / 0.6 / 80 C = 41.67 ppm/C
+    assert sizing.box(values) == pytest.approx(41.6667, rel=1e-4)
+
+
+@pytest.mark.parametrize("targets", [Targets(vref=0.19), Targets(vref=1.01), Targets(i1=0.9e-9), Targets(i1=501e-9),
+                                     Targets(k=1), Targets(k=2.5)])
+def test_targets_out_of_range_fail(targets):
+    with pytest.raises(SizingError):
+        sizing.size(load(), targets)
+
+
+def test_schematic_holds_the_sized_resistors(result):
+    text = (ROOT / "xschem" / "reference.sch").read_text()
+    lengths = {name: float(value) * 1e-6 for name, value in re.findall(r"name=(R\w+) w=0\.5e-6 l=([\d.]+)u", text)}
+    expected = {"R1": result.r1, "R2A": result.r2, "R2B": result.r2, "R3": result.r3}
+    assert set(lengths) == set(expected)
+    for name, value in expected.items():
+        assert lengths[name] == pytest.approx(sizing.resistor_length(value), rel=1e-4), name
+    assert re.search(r"name=M6 l=10u w=32u ng=8", text) and re.search(r"name=M7 l=10u w=4u ng=1", text)
+
+
+# EQ. (9) AGAINST NGSPICE
+
+DECK = """reference operating point at tt, 27 C
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {netlist}
+vraw vraw 0 pwl 0 0 1u 2.0
+xdut vraw vref 0 tag_regulator
+.control
+option temp=27
+tran 0.2u 200u
+meas tran vref avg v(vref) from=180u to=200u
+meas tran va avg v(xdut.xref.a) from=180u to=200u
+meas tran vb avg v(xdut.xref.b) from=180u to=200u
+meas tran vc avg v(xdut.xref.c) from=180u to=200u
+.endc
+.end
+"""
+
+
+def test_eq9_against_ngspice(result, tmp_path):
+    netlist = ROOT / "build" / "spice" / "tag_regulator.spice"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert netlist.exists(), "run make netlists first"
+    assert shutil.which("ngspice"), "ngspice is needed"
+    shutil.copy(kit, tmp_path / ".spiceinit")
+    (tmp_path / "op.sp").write_text(DECK.format(netlist=netlist))
+    run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = dict(re.findall(r"^(vref|va|vb|vc)\s+=\s+(\S+)", run.stdout, re.M))
+    assert set(found) == {"vref", "va", "vb", "vc"}, run.stdout[-800:] + run.stderr[-800:]
+    vref, va, vb, vc = (float(found[name]) for name in ("vref", "va", "vb", "vc"))
+
+    # within 2 % of the sizing, and the amplifier holds A and B together
+    assert vref == pytest.approx(result.vref, rel=0.02)
+    assert va == pytest.approx(vb, abs=2e-3)
+    i1 = (vb - vc) / result.r1
+    assert i1 == pytest.approx(result.i1, rel=0.05)

@@ -2,7 +2,7 @@
 
 AKIS is a set of analog layout primitives and tag-supply blocks for the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It serves a passive UHF RFID tag that wakes from a rectified field, regulates its rail and reads its ID from OTP within one power-up window. The blocks follow "Regulated Voltage Supply for Passive RFID Tag" and are held to our own specification tables in `signoff/`.
 
-Every cell is drawn by our own Python generators (package `akis`, on `klayout.db`). Each generator writes the layout and its own SPICE netlist, and LVS compares the two.
+Every cell is drawn by our own Python generators (package `akis`, on `klayout.db`). Each generator writes the layout and its own SPICE netlist, and LVS compares the two. The blocks' circuits are drawn in xschem (`xschem/`), and the build netlists them.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ Two commands do everything, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout (build/gds) and netlist (build/spice) from source |
+| `make` | builds every layout (build/gds) and netlist (build/spice) from source, the xschem schematics included |
 | `make test` | installs the Python packages, builds, runs the tests and the layout structure check, then every `signoff run` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
@@ -21,6 +21,7 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. |
 | KLayout 0.30 (Python module `klayout`) | drawing the layouts |
+| xschem 3.4 | the blocks' schematics and their netlists (`xschem/xschemrc` points at the kit's symbols) |
 | ngspice 45 with the kit's OSDI models | benches and characterisation |
 | Magic and Netgen | called by `signoff` for extraction and LVS |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | rules, models and decks |
@@ -33,10 +34,11 @@ Every package of this stack is served by PyPI or Debian, so nothing is replaced 
 
 | folder | contents |
 |---|---|
-| `akis/` | generators (`tech`, `draw`, `devices`, `primitives`, with the size variants of each primitive), the layout structure check (`akis.checks.structure`) and the grid and cut size check (`akis.checks.grid`) |
+| `akis/` | generators (`tech`, `draw`, `devices`, `primitives`, with the size variants of each primitive), the layout structure check (`akis.checks.structure`), the grid and cut size check (`akis.checks.grid`), the paper's equations (`akis.theory`), the reference's device data (`akis.devicedata`, writing `akis/data/`) and sizing (`akis.sizing`), and the check of xschem netlists (`akis.netlist`) |
+| `xschem/` | schematics and symbols of the blocks |
 | `benches/` | ngspice decks named after the benches of the specification rows |
 | `signoff/` | configurations, the locked `*.limits.toml` and `pending` |
-| `doc/` | design notes, the design review, the CI budget |
+| `doc/` | design notes (the primitives, the tag regulator's sizing), the design review, the CI budget |
 | `tests/` | pytest; `tests/cases` holds inputs written here, `tests/faults` the planted faults |
 
 `signoff/pending` lists every item that is not built or not met yet, one row each, with its reason.
