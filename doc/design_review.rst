@@ -9,10 +9,10 @@ failing case. We fixed the plan after each finding, and no limit was eased.
 Table 1 keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
-Only the primitive library is built now. None of the rows, faults and
-studies of tag_regulator, rectifier and otp_read named below exists yet, and
-each is marked (to be built). They stand in ``signoff/pending`` under their
-block until they are met. Tables 2 and 4 give each case's fix as the plan now
+The primitive library is built, and of the tag regulator only the
+reference, on its schematic. The rows, faults and studies named below that do
+not exist yet are marked (to be built). They stand in ``signoff/pending``
+under their block until they are met. Tables 2 and 4 give each case's fix as the plan now
 stands, which in places replaces the fix of an earlier table.
 
 Review of the plan
@@ -51,7 +51,12 @@ Review of the plan
        corners with their best figures. The remedy is a trimmed reference in a
        later release (the AKIS architecture, section Accuracy and trim).
      - * tag_regulator rows vout and vout_mismatch (to be built)
-       * regulator sizing study (to be built)
+       * attempt 1, on the reference alone: the run of ``signoff run
+         signoff/tag_regulator.toml`` on commit c50355f gives VREF 5.0 % high
+         at ss_cold and 5.4 % low at ff_hot, both at -30 C of the ``tc``
+         bench's sweep, and a mismatch sigma of
+         1.63 % at tt with 4 of 40 samples outside 2.5 % (Tag regulator
+         sizing, section Process spread and mismatch)
    * - R3
      - The plan set I1 = I2, which forces R2/R1 = Vgs/(nVT ln k) = 8.2. That
        gives a bracket of 2 Vgs (1.10 V), about 1,100 ppm/C, and VOUT of
@@ -61,9 +66,16 @@ Review of the plan
      - The reference is sized from the zero-TC condition, with I1 about 30 nA
        and I2 made once. The budget is 795 nA, and the sizing study must show
        at least 10 % margin. The resistors take about 50,000 um2.
-     - * tag_regulator rows iq, vout and reference_tc (to be built)
+     - * tag_regulator rows iq and vout (to be built)
+       * stretch row reference_tc, met on the schematic at every corner (10
+         to 29 ppm/C in the run on commit c50355f)
        * eq. (9) of Regulated Voltage Supply for Passive RFID Tag, section 6,
-         against the ngspice operating point (to be built)
+         as derived from eqs. (6) and (8), against the ngspice operating
+         point at tt: 0.6000 against 0.59997 V (``tests/test_sizing.py``)
+       * the budget recounted with the reference measured, 732 nA (Tag
+         regulator sizing, section Current budget); the reference's resistors
+         take 59,520 um2, more than the fix assumed, because I2 runs in both
+         core branches
    * - R4
      - Start-up at tt, VRAW 1.5 V, no load, 50 pF. The Miller-slewed rise
        takes 39 us, the ringing 28 us and the VREF node 8 to 17 us, so at

@@ -62,19 +62,14 @@ def test_missing_file_fails(tmp_path):
         load(tmp_path / "none.csv")
 
 
-def test_garbled_line_fails(tmp_path):
-    text = devicedata.FIXTURE.read_text().replace("tt,27,3e-08,0.538390", "tt,27,3e-08,zero")
-    path = tmp_path / "garbled.csv"
-    path.write_text(text)
-    with pytest.raises(DataError, match="cannot be read"):
-        load(path)
-
-
-def test_missing_point_fails(tmp_path):
-    text = devicedata.FIXTURE.read_text().replace("tt,27,3e-08,0.538390\n", "")
-    path = tmp_path / "short.csv"
-    path.write_text(text)
-    with pytest.raises(DataError, match="full grid"):
+@pytest.mark.parametrize("old, new, says", [
+    ("tt,27,3e-08,0.538390", "tt,27,3e-08,zero", "cannot be read"),
+    ("tt,27,3e-08,0.538390\n", "", "full grid"),
+])
+def test_damaged_fixture_fails(tmp_path, old, new, says):
+    path = tmp_path / "damaged.csv"
+    path.write_text(devicedata.FIXTURE.read_text().replace(old, new))
+    with pytest.raises(DataError, match=says):
         load(path)
 
 
