@@ -4,7 +4,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the library cells and their size variants, read when a recipe runs, after the install
 CELLS = $(shell $(PYTHON) -m akis.build --list)
 SCHEMATICS := tag_regulator
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all gds netlists install pytest structure signoff crossings test clean
 
@@ -21,6 +20,7 @@ $(BUILD)/gds/.built: akis/*.py
 netlists: $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
 
 $(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(BUILD)/spice -N $*.spice $<

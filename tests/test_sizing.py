@@ -1,15 +1,11 @@
 """Tests of the reference sizing and of its agreement with the drawn reference."""
 
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from akis import sizing, theory
+from akis import benchsim, sizing, theory
 from akis.devicedata import load
 from akis.sizing import SizingError, Targets
 
@@ -79,20 +75,19 @@ def test_schematic_holds_the_sized_resistors(result):
 
 # EQ. (9) AGAINST NGSPICE
 
-DECK = """reference operating point at tt, 27 C
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include {netlist}
-vraw vraw 0 pwl 0 0 1u 2.0
+BENCH = """* reference nodes 200 us after a 1 us VRAW ramp
+vraw vraw 0 pwl 0 0 1u {vdd}
 xdut vraw vref 0 tag_regulator
 .control
-option temp=27
 tran 0.2u 200u
-meas tran vref avg v(vref) from=180u to=200u
+meas tran vfinal avg v(vref) from=180u to=200u
 meas tran va avg v(xdut.xref.a) from=180u to=200u
 meas tran vb avg v(xdut.xref.b) from=180u to=200u
 meas tran vc avg v(xdut.xref.c) from=180u to=200u
+print vfinal
+print va
+print vb
+print vc
 .endc
 .end
 """
@@ -100,19 +95,13 @@ meas tran vc avg v(xdut.xref.c) from=180u to=200u
 
 def test_eq9_against_ngspice(result, tmp_path):
     netlist = ROOT / "build" / "spice" / "tag_regulator.spice"
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     assert netlist.exists(), "run make netlists first"
-    assert shutil.which("ngspice"), "ngspice is needed"
-    shutil.copy(kit, tmp_path / ".spiceinit")
-    (tmp_path / "op.sp").write_text(DECK.format(netlist=netlist))
-    run = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, PDK="ihp-sg13g2"))
-    found = dict(re.findall(r"^(vref|va|vb|vc)\s+=\s+(\S+)", run.stdout, re.M))
-    assert set(found) == {"vref", "va", "vb", "vc"}, run.stdout[-800:] + run.stderr[-800:]
-    vref, va, vb, vc = (float(found[name]) for name in ("vref", "va", "vb", "vc"))
+    bench = tmp_path / "nodes.sp"
+    bench.write_text(BENCH)
+    found = benchsim.run(bench, [netlist], vdd=2.0, corner="tt", temp=27, workdir=tmp_path / "run")
 
     # within 2 % of the sizing, and the amplifier holds A and B together
-    assert vref == pytest.approx(result.vref, rel=0.02)
-    assert va == pytest.approx(vb, abs=2e-3)
-    i1 = (vb - vc) / result.r1
+    assert found["vfinal"] == pytest.approx(result.vref, rel=0.02)
+    assert found["va"] == pytest.approx(found["vb"], abs=2e-3)
+    i1 = (found["vb"] - found["vc"]) / result.r1
     assert i1 == pytest.approx(result.i1, rel=0.05)

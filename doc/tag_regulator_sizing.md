@@ -49,7 +49,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 
 ### Eq. (9) against ngspice
 
-`tests/test_sizing.py::test_eq9_against_ngspice` powers the netlist that xschem wrote up at tt, 2.0 V and 27 C and reads the nodes after 200 us. On commit c50355f it gave VREF = 0.59997 V against 0.60000 V from eq. (9), 0.005 % apart (the test allows 2 %). I1 from the voltage across R1 was 29.98 nA against 30.0 nA, and I2 from A over R2 was 58.90 nA against 58.85 nA. A and B differed by 0.24 mV.
+`tests/test_sizing.py::test_eq9_against_ngspice` powers the netlist that xschem wrote up at tt, 2.0 V and 27 C and reads the nodes after 200 us. The same deck, run outside the test at commit c50355f, gave VREF = 0.59997 V against 0.60000 V from eq. (9), 0.005 % apart (the test allows 2 %). I1 from the voltage across R1 was 29.98 nA against 30.0 nA, and I2 from A over R2 was 58.90 nA against 58.85 nA. A and B differed by 0.24 mV.
 
 ## Current budget
 
