@@ -5,6 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS = $(shell $(PYTHON) -m akis.build --list)
 SCHEMATICS := tag_regulator
 
+# a netlist that failed its check must not stand as built
+.DELETE_ON_ERROR:
+
 .PHONY: all gds netlists install pytest structure signoff crossings test clean
 
 all: gds netlists
