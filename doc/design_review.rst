@@ -382,3 +382,91 @@ against the plan's numbers and fixed.
          measured, the other three (to be built)
        * otp_read rows weak_field_reads and weak_field_errors, 300 us or
          longer (to be built)
+
+Review of the reference
+-----------------------
+
+The reference was drawn as a current-mode reference with an amplifier, in
+place of the plan's self-biased mirrors alone, because a single mirror line
+gives no zero-TC point (Tag regulator sizing, section Reference circuit). One
+reviewer who had no part in it read the requirements and the change and ran
+ngspice transients of the netlist that xschem wrote, at every corner, with
+slow ramps, dips, steps of VRAW and the 40 mismatch samples. Table 5 keeps
+the seven cases. None is fixed yet. The fixes belong to the next part of the
+work, where the amplifier, soft start and start-up rows are drawn.
+
+.. list-table:: Table 5. Cases of the review of the reference
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - On VRAW ramps of 5 to 10 ms the start-up lets MS go when VRAW is only
+       0.91 to 1.04 V, and nothing pulls Z low again. A 1 ms ramp to 1.35 V
+       at ff_hot leaves VREF at 0.17 to 0.23 V for about 5.5 ms. The core stays where
+       both diodes are off and A equals B through R2 alone. At ff_hot a 5 ms
+       ramp to 3.0 V leaves VREF at 0.158 V 50 ms later. Four of 40 mismatch
+       samples at tt stay at 0.10 to 0.27 V 2 ms after a 1 ms ramp.
+     - high
+     - Open. The start-up must release only when a copy of the core's
+       current exceeds a defined sink, with hysteresis, and its pull-down on
+       Z must be a defined current so that it re-arms.
+     - * stretch row reference_slow_start, missed at sf_hot (0.262 V) in
+         the run on commit d430d9e
+   * - V2
+     - A 10 us VRAW dip to 0.7 V with 1 us edges leaves the reference off:
+       0.011 V 1 ms after the return at ss_cold and 1.5 V. Dips to 0.3 to
+       0.9 V at ss_cold, sf_hot and tt do the same. A dip to 0 V recovers.
+     - high
+     - Open, the fix of V1.
+     - * stretch row reference_restart, missed at tt, ss_cold and sf_hot in
+         the run on commit d430d9e
+   * - V3
+     - VREF runs toward VRAW at start-up (1.90 V at tt, 2.93 V at fs_cold
+       after a 1 us ramp) and after fast VRAW rises in normal use (1.30 V at
+       tt for a 1.5 to 3.0 V step in 1 us). After the brownout of
+       2.0 to 1.3 to 2.0 V, VREF is 5.1 to 6.4 % high for 13 to 16 us. The tail
+       of 1.8 nA cannot slew PG. A cap from PG to VRAW alone, or a tenfold
+       tail alone, stops the reference starting.
+     - high
+     - Open. After V1, a cap from PG to VRAW and a tail of about 20 nA, or a
+       permanent filter on VREF.
+     - * tag_regulator rows startup_peak, pgood_brownout and
+         pgood_brownout_high (to be built)
+   * - V4
+     - VREF takes 73 to 108 us to settle within 2 % after a 1 us ramp, while
+       VOUT must settle within 50 us.
+     - high
+     - Open, as V3.
+     - * stretch row reference_settle, 79 to 111 us against 40 us in the run
+         on commit c50355f
+       * tag_regulator row startup_settle (to be built)
+   * - V5
+     - Process spread alone gives VOUT 1.138 V at ff_hot and 1.261 V at
+       ss_cold, before the amplifier's offset and the divider's mismatch.
+     - high
+     - The design review's case R2: a trimmed reference in a later release.
+       This is attempt 1 of three.
+     - * stretch rows vref_cold, vref_room and vref_hot in the run on commit
+         c50355f
+       * tag_regulator rows vout and vout_mismatch (to be built)
+   * - V6
+     - The mismatch sigma of VREF is 1.63 %, and 4 of 40 samples fall
+       outside 2.5 %. With mismatch at the corners VREF spans 0.556 to
+       0.594 V at ff_hot and 0.614 to 0.659 V at ss_cold.
+     - medium
+     - Larger core pair and mirrors once V1 is fixed, then the trim of R2.
+     - * stretch row vref_mismatch in the run on commit c50355f
+   * - V7
+     - The start-up's sense branch MZ draws 0.27 nA at tt and 0.37 nA at
+       ff_hot once started, not leakage alone, and the sizing note first
+       gave 4 pA. The amplifier's tail is 1.8 nA, where the note said about
+       3 nA.
+     - low
+     - The sizing note now gives the measured currents. Within the budget's
+       5 nA.
+     - * Tag regulator sizing, section Start-up

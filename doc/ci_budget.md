@@ -8,10 +8,10 @@ The primitive library and the tag regulator's reference exist at this commit. Th
 |---|---|---|---|---|
 | whole `.ci/run` | 29 s | 68 s | 107 s (8 cores), 114 s (2 cores) | none binding outside the pending list |
 | primitives (`signoff run`) | 14 s | 44 s | 85 s (8 cores), 82 s (2 cores) | stretch row rarray_mismatch (0.68 % against 0.5 %) |
-| tag_regulator (`signoff run`, schematic only) | 4 s | 13 s | 23 s | stretch rows vref_mismatch, vref_cold, vref_room, vref_hot and reference_settle; every binding row but reference_low_rail/schematic is pending |
+| tag_regulator (`signoff run`, schematic only) | 5 s | 15 s | 32 s (8 cores), 28 s (2 cores) | stretch rows vref_mismatch, vref_cold, vref_room, vref_hot, reference_settle, reference_slow_start and reference_restart; every binding row but reference_low_rail/schematic is pending |
 | rectifier, otp_read | not built | | | |
 
-The tag_regulator run was timed alone in the working tree at the same commit, on 8 cores and pinned to two. It makes 30 transients of the tc bench, 45 of the ref bench (40 of them mismatch samples) and 5 of the lowrail bench, each of 200 to 450 us on a netlist of 20 devices. The regulator's budget is 45 CPU-minutes, so this leaves nearly all of it for the amplifier, loop and transient benches.
+The tag_regulator run was timed alone in the working tree at commit d430d9e, which added the slowramp and dip benches, on 8 cores and pinned to two. It makes 30 transients of the tc bench, 45 of the ref bench (40 of them mismatch samples) and 5 each of the lowrail, slowramp and dip benches, each of 200 us to 2 ms on a netlist of 20 devices. The regulator's budget is 45 CPU-minutes, so this leaves nearly all of it for the amplifier, loop and transient benches.
 
 The primitives row keeps its figures from commit eb7119c, where its signoff run was timed alone in the working tree on 8 cores and in the 2-core clone after its CI run. The primitives have not changed since, and they stay well inside their budget of 5 CPU-minutes.
 

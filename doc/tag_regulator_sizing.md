@@ -24,7 +24,9 @@ Headroom at VRAW = 1.35 V, ss with typical resistors and -30 C, from a transient
 
 ### Start-up
 
-The reference has a state with no current, and a Banba-style core also has a near-equilibrium at a few nA where both diodes are off and A equals B through R2 alone. MS, a weak pmos, injects current into A until M7 conducts and the amplifier's tail (biased from A) wakes. Z, the gate of MS, is held low by a 25 um2 cap_cmim and a leakage pull-down. MZ, a 0.3/40 um nmos on A, draws a small current through the pmos diode MPZ, and MPZ2 mirrors it twenty times into Z, which turns MS off once A is up. Once started the sense branch draws about 4 pA at tt, 2.0 V and 27 C. That figure was measured by a transient of the reference alone with the branch cut by a series switch, against the drawn reference.
+The reference has a state with no current, and a Banba-style core also has a near-equilibrium at a few nA where both diodes are off and A equals B through R2 alone. MS, a weak pmos, injects current into A until M7 conducts and the amplifier's tail (biased from A) wakes. Z, the gate of MS, is held low by a 25 um2 cap_cmim and a leakage pull-down. MZ, a 0.3/40 um nmos on A, draws a small current through the pmos diode MPZ, and MPZ2 mirrors it twenty times into Z, which turns MS off once A is up. Once started the sense branch draws 0.27 nA at tt, 2.0 V and 27 C and 0.37 nA at ff_hot, from an operating point of a copy of the netlist with ammeters in the branch (the review of the reference, case V7). That is inside the budget's 5 nA but it is not leakage alone, so the start-up misses that aim of its design.
+
+The review of the reference also found that the start-up releases too early on slow VRAW ramps and never re-arms after a partial dip (cases V1 and V2 in the design review). The stretch rows reference_slow_start and reference_restart keep both cases in every run. In the run of `signoff run signoff/tag_regulator.toml` on commit d430d9e the reference was stuck at 0.262 V at sf_hot 1 ms after a 1 ms ramp, and at 0.220 V (tt), 0.013 V (ss_cold) and 0.034 V (sf_hot) 500 us after a 10 us dip to 0.7 V.
 
 The benches therefore power the reference up with a 1 us VRAW ramp and read VREF 180 to 200 us later, not from an operating point, which can land in the zero-current state.
 
@@ -57,11 +59,11 @@ The budget is recounted for this topology. The reference line is the `ref` bench
 
 | branch | current | note |
 |---|---|---|
-| reference | 272 nA | three branches of I1 + I2 = 89 nA, the amplifier tail (a tenth of M7, about 3 nA) and the start-up |
+| reference | 272 nA | three branches of I1 + I2 = 89 nA, the amplifier tail (1.8 nA at tt, from the ammeter copy of case V7) and the start-up's sense branch |
 | error amplifier at zero load | 200 nA | plan |
 | feedback divider | 200 nA | plan, 6 Mohm |
 | power-good and detectors | 60 nA | plan |
-| start-up branch after start | about 4 pA | counted in the reference |
+| start-up branch after start | 0.27 nA | counted in the reference |
 | total | 732 nA | 27 % under 1 uA |
 
 Over the five corners the reference drew 0.261 to 0.286 uA in the same run.
@@ -95,13 +97,14 @@ VREF from the `tc` bench in the run of `signoff run signoff/tag_regulator.toml` 
 
 The design review's estimate (R2) was +5.7 % and -5.9 %. The figures here are a little smaller because the res corners move R1, R2 and R3 together and VREF depends only on their ratios. VOUT would be 1.260 V at ss_cold and 1.135 V at ff_hot before the amplifier's and divider's own errors, so both vout rows miss by the process spread of Vgs alone, as the review found. The reference_tc stretch row is met at every corner (at most 28.5 ppm/C against 50).
 
-In 40 fixed-seed mismatch samples at tt (the `ref` bench, same run), VREF had a mean of 0.6028 V and a standard deviation of 9.8 mV (1.63 %). It ran from 0.5856 to 0.6263 V, and 4 samples fell outside 0.585 to 0.615 V. The main terms are the amplifier's offset and the M6/M7 pair, multiplied by (R3/R2)(1 + R2/R1) = 3.2, and the ratio of MP3 to MP1 and MP2, which enters VREF directly. A trial with the mirrors and the amplifier's load four times larger in area and its input pair twice as large stayed in its zero-current state at every corner and in every sample. Its cause has not been traced, and the trial was reverted, so the sizes above are the ones measured.
+In 40 fixed-seed mismatch samples at tt (the `ref` bench, same run), VREF had a mean of 0.6028 V and a standard deviation of 9.8 mV (1.63 %). It ran from 0.5856 to 0.6263 V, and 4 samples fell outside 0.585 to 0.615 V. The main terms are the amplifier's offset and the M6/M7 pair, multiplied by (R3/R2)(1 + R2/R1) = 3.2, and the ratio of MP3 to MP1 and MP2, which enters VREF directly. A trial with the mirrors and the amplifier's load four times larger in area and its input pair twice as large stayed in its zero-current state at every corner and in every sample. The review of the reference traced it to the start-up releasing before the amplifier took over (case V1). The trial was reverted, so the sizes above are the ones measured.
 
 VREF at VRAW = 1.35 V moved at most 0.24 % from its value at 2.0 V (ss_cold), against the 1 % of the reference_low_rail row, on the schematic.
 
 ## Open points for the next parts
 
 - VREF settles to within 1 % only 79 to 111 us after the ramp (the `ref` bench, same run). VOUT must settle within 50 us, so the start-up has to bring PG near its final value instead of leaving the slow amplifier to slew it. The stretch row reference_settle keeps the figure.
-- During start-up VREF rises to VRAW before it settles, because MS overdrives A. VREF also feeds the limiter's comparator, and the soft start has to filter it.
+- VREF runs toward VRAW at start-up (1.90 V peak at tt after a 1 us ramp) and after any fast rise of VRAW (1.30 V at tt for a 1.5 to 3.0 V step in 1 us), because the amplifier's 1.8 nA tail cannot slew PG (review case V3). VREF also feeds the limiter's comparator.
+- The start-up must release only on the core's real current and re-arm when it collapses (review cases V1 and V2).
 - The mismatch sigma of 1.6 % leaves no room for the amplifier and divider inside +/-5 % of VOUT.
 - The crossings outside CI have not been run for the reference.
