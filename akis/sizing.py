@@ -8,13 +8,9 @@ from dataclasses import dataclass
 from akis import theory
 from akis.devicedata import DataError, load
 from akis.primitives import RARRAY_SPACE
+from akis.tech import RPPD_GROW, RPPD_HEADS, RPPD_SHEET, RPPD_TC1, RPPD_TC2, RULES
 
-RPPD_SHEET = 260.0      # ohm per square at typical, the kit's rppd model
-RPPD_HEAD = 70e-6       # ohm m, both heads together, divided by w
-RPPD_TC1 = 170e-6       # 1/K about 27 C
-RPPD_TC2 = 0.4e-6       # 1/K2
-RPPD_WIDTH = 0.5e-6     # body width of every reference resistor
-RPPD_GROW = 6e-9        # the model's width bias
+RPPD_WIDTH = RULES["Rppd.a"] * 1e-6   # every reference resistor at the least body width
 
 TEMPS = (-30.0, -10.0, 10.0, 27.0, 40.0, 50.0)
 NOMINAL = 27.0
@@ -29,8 +25,8 @@ class Targets:
     vref: float = 0.6       # V at the zero-TC point
     i1: float = 30e-9       # A, PTAT current in each core branch at 27 C
     k: int = 8              # units of M6 against one of M7
-    tail: float = 0.05      # amplifier tail against M7, by size
-    startup: float = 0.1e-9 # A, start-up sense branch once started
+    tail: float = 0.1       # amplifier tail against M7, by size
+    startup: float = 0.3e-9 # A, start-up sense branch once started, as measured
 
     def check(self):
         if not 0.2 <= self.vref <= 1.0:
@@ -70,9 +66,9 @@ class Sizing:
 
 def resistor_length(resistance, width=RPPD_WIDTH):
     """Body length of a straight rppd of this value, from the kit model's formula."""
-    if not resistance > RPPD_HEAD / width:
-        raise SizingError(f"resistance {resistance} ohm is not above the heads' {RPPD_HEAD / width:.0f} ohm")
-    return (resistance - RPPD_HEAD / width) * (width + RPPD_GROW) / RPPD_SHEET
+    if not resistance > RPPD_HEADS / width:
+        raise SizingError(f"resistance {resistance} ohm is not above the heads' {RPPD_HEADS / width:.0f} ohm")
+    return (resistance - RPPD_HEADS / width) * (width + RPPD_GROW) / RPPD_SHEET
 
 
 def drift(temp):

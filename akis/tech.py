@@ -105,3 +105,7 @@ RULES = {
 CMIM_AREA = 1.5e-15   # F/um2, typical
 CMIM_PERIM = 40e-18   # F/um, typical
 RPPD_SHEET = 260.0    # ohm/square, typical
+RPPD_HEADS = 70e-6    # ohm m, both heads of one rppd together, divided by w
+RPPD_GROW = 6e-9      # m, width bias of the rppd model
+RPPD_TC1 = 170e-6     # 1/K about 27 C
+RPPD_TC2 = 0.4e-6     # 1/K2
