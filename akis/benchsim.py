@@ -88,15 +88,28 @@ def run(bench_path, netlist_paths, vdd=2.0, corner="tt", *, workdir, temp=27, fi
 
     # deck and init file
     kit = kit_folder()
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
     bench_text = bench_path.read_text()
     expected = list(dict.fromkeys(printed(bench_text) + list(figures)))
-    deck_path = workdir / f"{bench_path.stem}.sp"
-    deck_path.write_text(deck(bench_path, bench_text, netlist_paths, vdd, corner, temp, kit / "models"))
-    shutil.copy(kit / ".spiceinit", workdir / ".spiceinit")
+    text = deck(bench_path, bench_text, netlist_paths, vdd, corner, temp, kit / "models")
+    return parse(ngspice(text, workdir, bench_path.stem), expected)
 
-    # ngspice reads the .spiceinit in its working folder, which loads the OSDI models
+
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
+def ngspice(text, workdir, stem, recovered=False):
+    """Run one deck in workdir with the kit's init file and return what ngspice printed.
+
+    ngspice reads the .spiceinit in its working folder, which loads the OSDI models. With
+    recovered, a singular matrix that ngspice reported and then stepped out of (gmin or source
+    stepping completed) does not fail the run; every other trouble line still does.
+    """
+    kit = kit_folder()
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{stem}.sp"
+    deck_path.write_text(text)
+    shutil.copy(kit / ".spiceinit", workdir / ".spiceinit")
     env = dict(os.environ, PDK=KIT, PDK_ROOT=os.environ["PDK_ROOT"], OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
@@ -104,10 +117,12 @@ def run(bench_path, netlist_paths, vdd=2.0, corner="tt", *, workdir, temp=27, fi
     except subprocess.TimeoutExpired:
         raise SimError(f"ngspice ran past {GUARD_SECONDS} s on {deck_path}") from None
     output = done.stdout + done.stderr
-    (workdir / f"{bench_path.stem}.log").write_text(output)
+    (workdir / f"{stem}.log").write_text(output)
 
     trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if recovered and RECOVERED.search(output):
+        trouble = [line for line in trouble if not line.lower().startswith("warning: singular matrix")]
     if done.returncode != 0 or trouble:
         first = trouble[0] if trouble else "no message"
         raise SimError(f"ngspice failed on {deck_path} (exit {done.returncode}): {first}")
-    return parse(done.stdout, expected)
+    return done.stdout

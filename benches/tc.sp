@@ -1,6 +1,7 @@
 * tag_regulator VREF from a 1 us VRAW ramp, at six temperatures from -30 to 50 C
 vraw vraw 0 pwl 0 0 1u {vdd}
-xdut vraw vref 0 tag_regulator
+xdut vraw vout pgood vref refok 0 tag_regulator
+cout vout 0 10p
 
 .control
 set temps = ( -30 -10 10 27 40 50 )

@@ -64,24 +64,36 @@ def test_targets_out_of_range_fail(targets):
 
 
 def test_schematic_holds_the_sized_resistors(result):
-    text = (ROOT / "xschem" / "reference.sch").read_text()
-    lengths = {name: float(value) * 1e-6 for name, value in re.findall(r"name=(R\w+) w=0\.5e-6 l=([\d.]+)u", text)}
-    expected = {"R1": result.r1, "R2A": result.r2, "R2B": result.r2, "R3": result.r3}
-    assert set(lengths) == set(expected)
-    for name, value in expected.items():
+    """The drawn reference (its source, which the schematic is written from) holds the sized
+    resistors; R3 is drawn as three pieces tapped for power-good and is checked as their sum."""
+    text = (ROOT / "xschem" / "source" / "reference.cir").read_text()
+    lengths = {name: float(value) * 1e-6 for name, value in re.findall(r"^X(R\w+) \S+ \S+ \S+ rppd w=0\.5e-6 l=([\d.]+)u",
+                                                                       text, re.MULTILINE)}
+    assert set(lengths) == {"R1", "R2A", "R2B", "R3A", "R3B", "R3C"}
+    for name, value in {"R1": result.r1, "R2A": result.r2, "R2B": result.r2}.items():
         assert lengths[name] == pytest.approx(sizing.resistor_length(value), rel=1e-4), name
-    assert re.search(r"name=M6 l=10u w=32u ng=8", text) and re.search(r"name=M7 l=10u w=4u ng=1", text)
+
+    def ohms(length):
+        return sizing.RPPD_SHEET * length / (sizing.RPPD_WIDTH + sizing.RPPD_GROW) + sizing.RPPD_HEADS / sizing.RPPD_WIDTH
+
+    pieces = [ohms(lengths[name]) for name in ("R3A", "R3B", "R3C")]
+    assert sum(pieces) == pytest.approx(result.r3, rel=1e-4)
+    assert (pieces[1] + pieces[2]) / sum(pieces) == pytest.approx(0.975, abs=1e-4)
+    assert pieces[2] / sum(pieces) == pytest.approx(0.96, abs=1e-4)
+    assert re.search(r"^XM6 C C VSS VSS sg13_hv_nmos w=32u l=10u ng=8", text, re.MULTILINE)
+    assert re.search(r"^XM7 A A VSS VSS sg13_hv_nmos w=4u l=10u ng=1", text, re.MULTILINE)
 
 
 # EQ. (9) AGAINST NGSPICE
 
 BENCH = """* reference nodes 200 us after a 1 us VRAW ramp
 vraw vraw 0 pwl 0 0 1u {vdd}
-xdut vraw vref 0 tag_regulator
+xdut vraw vout pgood vref refok 0 tag_regulator
+cout vout 0 10p
 .control
 tran 0.2u 200u
 meas tran vfinal avg v(vref) from=180u to=200u
-meas tran va avg v(xdut.xref.a) from=180u to=200u
+meas tran va avg v(xdut.a) from=180u to=200u
 meas tran vb avg v(xdut.xref.b) from=180u to=200u
 meas tran vc avg v(xdut.xref.c) from=180u to=200u
 print vfinal

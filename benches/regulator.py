@@ -1,0 +1,226 @@
+"""DC, line and loop benches of the tag regulator, run by signoff as commands.
+
+    python3 benches/regulator.py dc      vout (V) and iq (uA, all current from VRAW)
+    python3 benches/regulator.py line    line_reg (mV/V): |VOUT(3.0 V) - VOUT(1.5 V)| / 1.5 V
+    python3 benches/regulator.py loop    pm (deg): phase margin of the loop gain
+    python3 benches/regulator.py loop --both   also pm_voltage, of the single voltage injection,
+                                               and crossover_hz (not printed for signoff)
+
+signoff sets SIGNOFF_HEADER (models, temperature, seed, parameters vdd, iload, cload),
+SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR. The reference has a state without current, which a
+plain operating point can find, and an operating point started from node sets failed at some
+corners, so the dc and line figures come from transients: VRAW ramps in 1 us, the load steps to
+{iload} after 150 us, and VOUT and the VRAW current are averaged over 20 us windows once
+settled (dc: 480 to 500 us; line: at 1.5 V, then 500 us after a 300 us ramp to 3.0 V). A
+window pair 40 us apart that differs by more than 0.5 mV voids the run. The loop
+bench needs an operating point for its AC runs: it starts it from the node voltages at the end
+of such a transient (.nodeset), breaks the loop at the amplifier's FB input (a gate) and refuses
+an operating point whose VOUT is not within 0.15 V of 1.2 V.
+
+The load capacitance has no bearing on the dc and line figures; where a row does not give
+cload, those two benches run with 10 pF.
+"""
+
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from akis import benchsim, loopgain  # noqa: E402
+
+DUT = "xdut vraw vout pgood vref refok 0 tag_regulator"
+LOOP_DUT = "xdut vraw vout pgood vref refok 0 fb fbl tag_regulator_loop"
+SETTLE = """
+vraw vraw 0 pwl 0 0 1u {{vdd}}
+iload vout 0 pwl 0 0 150u 0 160u {{iload}}
+cload vout 0 {{cload}}
+{probe}
+.control
+tran 1u 300u 299u 1u
+set filetype=ascii
+write settle.raw
+.endc
+.end
+"""
+LINE_START = 1.5
+LINE_END = 3.0
+VOUT_TARGET = 1.2
+VOUT_WINDOW = 0.15
+SETTLED = 0.5e-3      # V between two windows 40 us apart
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(mode):
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + " ".join(missing))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"no file {path}")
+    header_text = header.read_text()
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", header_text, re.MULTILINE))
+    if "vdd" not in params:
+        raise BenchError("the header gives no vdd")
+    if "iload" not in params:
+        raise BenchError("the header gives no iload")
+    extra = []
+    if "cload" not in params:
+        if mode == "loop":
+            raise BenchError("the header gives no cload, which the loop bench needs")
+        extra.append(".param cload=10p")
+    return header_text, netlist.read_text(), extra, pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def broken_loop(netlist_text):
+    """A copy of the netlist with tag_regulator_loop: FB cut at the amplifier's input.
+
+    The amplifier's FB port is found from the tag_amp .subckt line, and the one instance of
+    tag_amp in tag_regulator gets the net FBL there. FB and FBL become ports.
+    """
+    lines = netlist_text.splitlines()
+    amp = [line.split() for line in lines if line.lower().startswith(".subckt tag_amp ")]
+    if len(amp) != 1 or "FB" not in amp[0][2:]:
+        raise BenchError("the netlist holds no .subckt tag_amp with a port FB")
+    index = amp[0][2:].index("FB")
+    block, inside, instances = [], False, 0
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "tag_regulator"]:
+            inside = True
+            line = " ".join([".subckt", "tag_regulator_loop"] + words[2:] + ["FB", "FBL"])
+        elif inside and words and words[-1] == "tag_amp":
+            instances += 1
+            nets = words[1:-1]
+            if len(nets) != len(amp[0]) - 2 or nets[index] != "FB":
+                raise BenchError(f"the amplifier instance does not take FB at its FB port: {line}")
+            nets[index] = "FBL"
+            line = " ".join([words[0]] + nets + [words[-1]])
+        if inside:
+            block.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    if not block:
+        raise BenchError("the netlist holds no .subckt tag_regulator")
+    if instances != 1:
+        raise BenchError(f"tag_regulator holds {instances} instances of tag_amp, not one")
+    return netlist_text + "\n" + "\n".join(block) + "\n"
+
+
+def settle(header, cells, extra, workdir, dut, probe=""):
+    """Transient to the regulating state; returns the .nodeset lines of its last point."""
+    text = "\n".join([f"* tag regulator settle for {workdir.name}", header, *extra, cells, dut,
+                      SETTLE.format(probe=probe)])
+    benchsim.ngspice(text, workdir, "settle")
+    raw = workdir / "settle.raw"
+    if not raw.is_file():
+        raise BenchError("the settle run wrote no settle.raw")
+    return loopgain.nodesets(loopgain.final_values(raw.read_text()))
+
+
+def printed_values(output, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE)
+        if not match:
+            raise BenchError(f"ngspice printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def transient(header, cells, extra, workdir, stem, source, stop, windows):
+    """One transient; the average of v(vout) and -i(vraw) over each (start, end) window in us."""
+    lines = ["* tag regulator " + stem, header, *extra, cells, DUT, source,
+             "iload vout 0 pwl 0 0 150u 0 160u {iload}", "cload vout 0 {cload}",
+             ".control", f"tran 1u {stop}u 0 1u"]
+    names = []
+    for index, (start, end) in enumerate(windows):
+        lines += [f"meas tran vo{index} avg v(vout) from={start}u to={end}u",
+                  f"meas tran ir{index} avg i(vraw) from={start}u to={end}u"]
+        names += [f"vo{index}", f"ir{index}"]
+    lines += [f"print {name}" for name in names] + [".endc", ".end"]
+    return printed_values(benchsim.ngspice("\n".join(lines), workdir, stem), names)
+
+
+def settled(found, late, early, what):
+    """The two windows' VOUT must agree within SETTLED volts, or the figure is not a DC value."""
+    drift = abs(found[f"vo{late}"] - found[f"vo{early}"])
+    if drift > SETTLED:
+        raise BenchError(f"VOUT still moves by {drift * 1e3:.2f} mV between two windows {what}")
+
+
+def dc(header, cells, extra, workdir):
+    """VOUT and the current from VRAW, 480 to 500 us after a 1 us VRAW ramp (load from 160 us)."""
+    found = transient(header, cells, extra, workdir, "dc", "vraw vraw 0 pwl 0 0 1u {vdd}", 500,
+                      [(480, 500), (440, 460)])
+    settled(found, 0, 1, "at the end of the run")
+    return {"vout": found["vo0"], "iq": -found["ir0"] * 1e6}
+
+
+def line(header, cells, extra, workdir):
+    """VOUT settled at 1.5 V, then 500 us after a slow ramp (300 us) to 3.0 V."""
+    source = f"vraw vraw 0 pwl 0 0 1u {LINE_START} 500u {LINE_START} 800u {LINE_END}"
+    found = transient(header, cells, extra, workdir, "line", source, 1300,
+                      [(480, 500), (440, 460), (1280, 1300), (1240, 1260)])
+    settled(found, 0, 1, "at 1.5 V")
+    settled(found, 2, 3, "at 3.0 V")
+    return {"line_reg": abs(found["vo2"] - found["vo0"]) / (LINE_END - LINE_START) * 1e3}
+
+
+def loop(header, cells, extra, workdir, both=False):
+    cells = broken_loop(cells)
+    probe = "vlp fbl fb dc 0 ac 0\nilp 0 fbl dc 0 ac 0"
+    nodes = settle(header, cells, extra, workdir, LOOP_DUT, probe=probe)
+    text = "\n".join(["* tag regulator loop probe", header, *extra, cells, LOOP_DUT, *nodes,
+                      "vraw vraw 0 {vdd}", "iload vout 0 {iload}", "cload vout 0 {cload}", probe,
+                      ".control", "op", "print v(vout)",
+                      "alter @vlp[acmag] = 1", "ac dec 40 0.1 1e8",
+                      "alter @vlp[acmag] = 0", "alter @ilp[acmag] = 1", "ac dec 40 0.1 1e8",
+                      "wrdata voltage.txt ac1.v(fb) ac1.v(fbl) ac1.i(vlp)",
+                      "wrdata current.txt ac2.v(fb) ac2.v(fbl) ac2.i(vlp)", ".endc", ".end"])
+    found = printed_values(benchsim.ngspice(text, workdir, "loop", recovered=True), ["v(vout)"])
+    if abs(found["v(vout)"] - VOUT_TARGET) > VOUT_WINDOW:
+        raise BenchError(f"VOUT is {found['v(vout)']:.3f} V at the operating point: the loop does not regulate")
+    freq, (v_fb, v_fbl, _) = loopgain.read_columns((workdir / "voltage.txt").read_text(), 3)
+    freq_i, (_, _, i_probe) = loopgain.read_columns((workdir / "current.txt").read_text(), 3)
+    if len(freq) != len(freq_i) or not all(freq == freq_i):
+        raise BenchError("the two injections do not share a frequency scale")
+    tv = loopgain.voltage_gain(v_fb, v_fbl)
+    gain = loopgain.middlebrook(tv, loopgain.current_gain(i_probe))
+    figures = {"pm": loopgain.phase_margin(freq, gain)[1]}
+    if both:
+        figures["pm_voltage"] = loopgain.phase_margin(freq, tv)[1]
+        figures["crossover_hz"] = loopgain.phase_margin(freq, gain)[0]
+    return figures
+
+
+MODES = {"dc": dc, "line": line, "loop": loop}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in MODES or argv[1:] not in ([], ["--both"]) or (argv[1:] and argv[0] != "loop"):
+        print("usage: python3 benches/regulator.py dc|line|loop [--both]", file=sys.stderr)
+        return 2
+    try:
+        header, cells, extra, workdir = environment(argv[0])
+        options = {"both": True} if argv[1:] else {}
+        figures = MODES[argv[0]](header, cells, extra, workdir, **options)
+    except (BenchError, loopgain.LoopError, benchsim.SimError) as error:
+        print(f"regulator {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+* Power-good, VRAW headroom and reference-ready.
+* Comparator: pmos pair MC1 (FB) and MC2 (PREF) on a tail copied from the reference, MC3 with
+* the pull-up MC3P as a second stage (OKX high while FB is above PREF). PREF is VRT (97.5 % of
+* VREF, VOUT 1.17 V) while the output is low and VFT (96 %, VOUT 1.152 V) while it is high,
+* switched by MSWR and MSWF, which gives the hysteresis.
+* Headroom: MH0 feeds MH1, whose source sits a pmos Vsg above VREF like the amplifier's tail.
+* When VRAW nears that level MH0 leaves saturation and its copy in MHM (twice MH0's current)
+* falls below the pull-up MHR (a quarter of it), so HL rises; MHX with MHS adds an eighth while
+* HL is high (hysteresis).
+* Reference-ready: DL charges CD from a copy of the reference current and is reset while HL is
+* high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold.
+* REFOK = delay over and headroom good, at VRAW level. PGOOD = comparator and REFOK, driven
+* from VOUT by MB4P and MB4N.
+.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT PGOOD REFOK
+*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I PGOOD:O REFOK:O
+XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMC1 CO FB S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
+XMC2 N4 PREF S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
+XMCN N4 N4 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
+XMCO CO N4 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
+XMC3 OKX CO VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
+XMC3P OKX PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMI1N OKB OKX VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMI1P OKB OKX VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMI2N OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMI2P OK OKB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMSWR VRT OKB PREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMSWF VFT OK PREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMH0 H PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMH1 HD VREF H H sg13_hv_pmos w=2u l=10u ng=1 m=1
+XMHD HD HD VSS VSS sg13_hv_nmos w=2u l=10u ng=1 m=1
+XMHM HL HD VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
+XMHR HL PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
+XMHX HX PG VRAW VRAW sg13_hv_pmos w=0.3u l=80u ng=1 m=1
+XMHS HL HOK HX VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMI3N HOK HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMI3P HOK HL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMDC DL PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XCD DL VSS cap_cmim w=12u l=12u m=1
+XMDR DL HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMDT DT DL VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XMDTP DT PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
+XMA1N RB DT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA1P RB DT VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMA2N RN RB X1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA3N X1 HOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA2P RN RB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMA3P RN HOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMA4N REFOK RN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA4P REFOK RN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMB2N PN OK X2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB3N X2 REFOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB2P PN OK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMB3P PN REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMB4N PGOOD PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+.ends
