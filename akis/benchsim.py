@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 KIT = "ihp-sg13g2"
@@ -109,7 +108,9 @@ def ngspice(text, workdir, stem, recovered=False):
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{stem}.sp"
     deck_path.write_text(text)
-    shutil.copy(kit / ".spiceinit", workdir / ".spiceinit")
+    # one thread a run: ngspice's own default starts a second, spinning thread, which the
+    # environment's OMP_NUM_THREADS does not stop, and which slows a run tenfold on two cores
+    (workdir / ".spiceinit").write_text("set num_threads=1\n" + (kit / ".spiceinit").read_text())
     env = dict(os.environ, PDK=KIT, PDK_ROOT=os.environ["PDK_ROOT"], OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
