@@ -9,9 +9,10 @@ failing case. We fixed the plan after each finding, and no limit was eased.
 Table 1 keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
-The primitive library is built, and of the tag regulator only the
-reference, on its schematic. The rows, faults and studies named below that do
-not exist yet are marked (to be built). They stand in ``signoff/pending``
+The primitive library is built, and the tag regulator on its schematic, with
+its DC and loop rows measured; its transient rows and its layout are not built
+yet. The rows, faults and studies named below that do not exist yet are marked
+(to be built). They stand in ``signoff/pending``
 under their block until they are met. Tables 2 and 4 give each case's fix as the plan now
 stands, which in places replaces the fix of an earlier table.
 
@@ -50,7 +51,11 @@ Review of the plan
        confirm the analysis, the vout rows stay printed as unmet at those
        corners with their best figures. The remedy is a trimmed reference in a
        later release (the AKIS architecture, section Accuracy and trim).
-     - * tag_regulator rows vout and vout_mismatch (to be built)
+     - * tag_regulator rows vout and vout_mismatch, measured on the
+         schematic: attempt 2, the whole regulator, gives VOUT 1.1357 V at
+         ff_hot and 1.2613 V at ss_cold in the run on the tree of commit 9c22ca5, and
+         vout_mismatch is met at tt (1.1630 to 1.2455 V in 160 runs, sigma
+         19.5 mV); Tag regulator sizing, section Process spread and mismatch
        * attempt 1, on the reference alone: the run of ``signoff run
          signoff/tag_regulator.toml`` on commit c50355f gives VREF 5.0 % high
          at ss_cold and 5.4 % low at ff_hot, both at -30 C of the ``tc``
@@ -66,7 +71,9 @@ Review of the plan
      - The reference is sized from the zero-TC condition, with I1 about 30 nA
        and I2 made once. The budget is 795 nA, and the sizing study must show
        at least 10 % margin. The resistors take about 50,000 um2.
-     - * tag_regulator rows iq and vout (to be built)
+     - * tag_regulator row iq, met on the schematic: 0.543 uA at tt against
+         522 nA counted branch by branch from the drawn sizes (46 % under
+         1 uA, ``python3 -m akis.budget``), in the run on the tree of commit 9c22ca5
        * stretch row reference_tc, met on the schematic at every corner (10
          to 29 ppm/C in the run on commit c50355f)
        * eq. (9) of Regulated Voltage Supply for Passive RFID Tag, section 6,
@@ -93,7 +100,10 @@ Review of the plan
        and load step begins.
      - high
      - Phase margin is also held at no load, and a row was added for it.
-     - * tag_regulator row phase_margin_no_load (to be built)
+     - * tag_regulator row phase_margin_no_load, met on the schematic in
+         the run on the tree of commit 9c22ca5: 60.7 to 64.5 deg at 50 pF (least at fs_cold,
+         3.3 V) and 76.3 to 78.8 deg at 10 pF, against 75.9 deg or more with
+         load (Tag regulator sizing, section Loop design)
    * - R6
      - PGOOD compares against the same VREF as VOUT, so at ff_hot its
        threshold falls to 1.07 to 1.10 V. At ss_cold the reference stack
@@ -412,19 +422,23 @@ work, where the amplifier, soft start and start-up rows are drawn.
        ramp to 3.0 V leaves VREF at 0.158 V 50 ms later. Four of 40 mismatch
        samples at tt stay at 0.10 to 0.27 V 2 ms after a 1 ms ramp.
      - high
-     - Open. The start-up must release only when a copy of the core's
-       current exceeds a defined sink, with hysteresis, and its pull-down on
-       Z must be a defined current so that it re-arms.
+     - Fixed. The amplifier's tail has a second leg copied from the mirror
+       current, and the start-up pulls PG down while VRAW rises and while a
+       copy of I1 is short against a copy of the branch current (Tag
+       regulator sizing, section Start-up).
      - * stretch row reference_slow_start, missed at sf_hot (0.262 V) in
-         the run on commit d430d9e
+         the run on commit d430d9e, met at every corner (0.569 to 0.631 V)
+         in the run on the tree of commit 9c22ca5
    * - V2
      - A 10 us VRAW dip to 0.7 V with 1 us edges leaves the reference off:
        0.011 V 1 ms after the return at ss_cold and 1.5 V. Dips to 0.3 to
        0.9 V at ss_cold, sf_hot and tt do the same. A dip to 0 V recovers.
      - high
-     - Open, the fix of V1.
+     - Fixed by the fix of V1 for the locked dip: the sustained part of the
+       start-up acts once VRAW returns. Dips to other depths were not rerun.
      - * stretch row reference_restart, missed at tt, ss_cold and sf_hot in
-         the run on commit d430d9e
+         the run on commit d430d9e, met at every corner (0.569 to 0.631 V)
+         in the run on the tree of commit 9c22ca5
    * - V3
      - VREF runs toward VRAW at start-up (1.90 V at tt, 2.93 V at fs_cold
        after a 1 us ramp) and after fast VRAW rises in normal use (1.30 V at
@@ -433,8 +447,9 @@ work, where the amplifier, soft start and start-up rows are drawn.
        of 1.8 nA cannot slew PG. A cap from PG to VRAW alone, or a tenfold
        tail alone, stops the reference starting.
      - high
-     - Open. After V1, a cap from PG to VRAW and a tail of about 20 nA, or a
-       permanent filter on VREF.
+     - Open, and worse with the start-up of V1, whose kick drives VREF close
+       to VRAW (case W2). After V1, a cap from PG to VRAW and a tail of about
+       20 nA, or a permanent filter on VREF.
      - * tag_regulator rows startup_peak, pgood_brownout and
          pgood_brownout_high (to be built)
    * - V4
@@ -453,7 +468,8 @@ work, where the amplifier, soft start and start-up rows are drawn.
        This is attempt 1 of three.
      - * stretch rows vref_cold, vref_room and vref_hot in the run on commit
          c50355f
-       * tag_regulator rows vout and vout_mismatch (to be built)
+       * attempt 2, the whole regulator: row vout missed at ss_cold and
+         ff_hot on the schematic in the run on the tree of commit 9c22ca5
    * - V6
      - The mismatch sigma of VREF is 1.63 %, and 4 of 40 samples fall
        outside 2.5 %. With mismatch at the corners VREF spans 0.556 to
@@ -469,4 +485,121 @@ work, where the amplifier, soft start and start-up rows are drawn.
      - low
      - The sizing note now gives the measured currents. Within the budget's
        5 nA.
-     - * Tag regulator sizing, section Start-up
+     - * Tag regulator sizing, section Start-up. The start-up as now drawn
+         has a sense branch MZU of 3.3 nA by its size (Tag regulator sizing,
+         section Current budget); the tail's second leg adds 3.3 nA and its
+         bias branch 3.3 nA.
+
+Review of the regulator schematic
+---------------------------------
+
+The whole regulator was drawn on its schematic, on the reference, with the
+parts that the architecture names. One reviewer who had no part in it was
+given the architecture, the locked limits, the issue and the circuit (the
+SPICE sources of the schematic, the netlist that xschem wrote and the benches)
+and ran ngspice decks of it at the locked corners, with mismatch, start-ups,
+VRAW ramps, brownouts and load steps. The design was changed once during the
+review (the headroom detector's MHM doubled and MHX halved); the reviewer ran
+the cases on both versions and says which. The reference's start-up changed
+after the review (the sustained part, MZU, MZ and MZR); the cases below were
+not rerun on that version. Table 6 keeps the ten cases. The transient rows
+have no bench yet; they belong to the next issue, and W2 to W8 are its first
+failing cases.
+
+.. list-table:: Table 6. Cases of the review of the regulator schematic
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - The headroom detector latched in its low-headroom state: its release
+       current was 9.18 nA against a latched pull-up of 9.12 nA, so REFOK
+       and PGOOD stayed low at ss_cold, 1.5 V, and in 20 of 39 mismatch
+       samples at tt. It rose at 1.652 V at ss_cold, against at most 1.5 V.
+     - high
+     - Partly fixed during the review: MHM carries twice MH0's current and
+       MHX an eighth, so the release current is 2.7 times the latched
+       pull-up and no sample latched. The hysteresis is 72 to 87 mV,
+       against some 120 mV. Open.
+     - * tag_regulator rows pgood_start and pgood_brownout (to be built)
+   * - W2
+     - The start-up kick drives VREF close to VRAW (3.09 V at tt, 3.3 V), and
+       the soft start only filters it. Over 40 start-ups, VOUT settles in 90
+       to 198 us and peaks above 1.32 V in 35, at most 2.67 V (fs_cold,
+       3.3 V, 50 uA, 50 pF).
+     - high
+     - Open: limit the kick, end it on VREF or A, and start the soft start
+       from 0 V.
+     - * tag_regulator rows startup_settle and startup_peak (to be built)
+       * stretch row reference_settle, 96 to 134 us in the run on the tree of commit 9c22ca5
+   * - W3
+     - The pass-gate hold does not hold during a fast ramp: at tt, 3.3 V in
+       1 us, HB has no pull-down at power-up and VOUT reaches 1.85 V.
+     - high
+     - Open: HB low by default until the reference is up, or G held at VRAW
+       by a capacitor during the ramp.
+     - * tag_regulator row startup_peak (to be built)
+   * - W4
+     - The amplifier's 18 nA cannot move the pass gate with VRAW: moving G at
+       75 mV/us against 1.54 pF needs 115 nA. A 20 us ramp of VRAW from
+       1.5 to 3.0 V lifts VOUT to 2.50 V with PGOOD high, and a brownout to
+       1.86 V. The first line bench (a 20 us ramp, read 280 us later) gave
+       no figure at tt and 12.9 mV/V at sf_hot.
+     - high
+     - The line bench now reads VOUT 500 us after a 300 us ramp, which is
+       the DC figure that the row asks for (at most 0.13 mV/V). The
+       amplifier's large-signal drive is open: bias it nearer its budget
+       with a class-AB output, and let G's capacitance follow VRAW.
+     - * tag_regulator row line_regulation, met on the schematic in
+         the run on the tree of commit 9c22ca5
+       * tag_regulator rows pgood_brownout and pgood_brownout_high, stretch
+         rows psrr_1mhz and ripple_920mhz (to be built)
+   * - W5
+     - The dynamic gate drive is too weak and too late: 409 to 468 mV droop
+       for 0 to 50 uA in 1 us (limit 30 mV) in 12 runs; MDN peaks at 141 nA
+       about 2 us after the step starts, against some 0.7 uA needed within
+       the edge.
+     - high
+     - Open. In this issue, stronger drives made the loop ring in a limit
+       cycle, so they were drawn weak; the next issue sizes a capacitively
+       coupled detector of its own against the load-step row.
+     - * tag_regulator row load_step (to be built)
+   * - W6
+     - PGOOD has no upper threshold: it is high with VOUT at 2.67 V
+       (start-up) and 2.50 V (VRAW ramp).
+     - high
+     - Open: an upper comparator near 1.25 V, apart from case S4.
+     - * tag_regulator rows pgood_start_high and pgood_brownout_high (to be
+         built)
+   * - W7
+     - REFOK rises while VREF is still far off: at tt, 3.3 V at 15.3 us with
+       VREF 211 % high; 39 of 40 start-ups over 2 %.
+     - medium
+     - Open, after W2: end the delay on VREF being settled.
+     - * tag_regulator row refok_vref (to be built)
+   * - W8
+     - REFOK and PGOOD glitch high during the VRAW ramp: PGOOD high with VOUT
+       at 0.42 to 0.73 V in 14 of 20 start-ups without load.
+     - medium
+     - Open: the reset state by default at power-up.
+     - * tag_regulator row pgood_start (to be built)
+   * - W9
+     - VOUT's mismatch sigma is 19.1 mV at tt. At sf_hot, 1.5 V, 6 of 40
+       samples are above 1.26 V, and at fs_cold, 3.3 V, 50 uA, 3 of 40 are
+       below 1.14 V. The reference's amplifier and mirrors dominate.
+     - medium
+     - No locked row samples mismatch away from tt, where vout_mismatch is
+       met. Larger reference amplifier and mirrors, or the trim, in a later
+       change.
+     - * tag_regulator row vout_mismatch, met on the schematic at tt (sigma
+         19.5 mV) in the run on the tree of commit 9c22ca5
+   * - W10
+     - Some transients abort with a time step too small at node A, at
+       fs_cold and in two mismatch seeds, with the default integration.
+     - low
+     - Open. None of the runs of the run on the tree of commit 9c22ca5 aborted.
+     - * every bench run of the configuration

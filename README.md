@@ -2,7 +2,7 @@
 
 AKIS is a set of analog layout primitives and tag-supply blocks for the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It serves a passive UHF RFID tag that wakes from a rectified field, regulates its rail and reads its ID from OTP within one power-up window. The blocks follow "Regulated Voltage Supply for Passive RFID Tag" and are held to our own specification tables in `signoff/`.
 
-Every cell is drawn by our own Python generators (package `akis`, on `klayout.db`). Each generator writes the layout and its own SPICE netlist, and LVS compares the two. The blocks' circuits are drawn in xschem (`xschem/`), and the build netlists them.
+Every cell is drawn by our own Python generators (package `akis`, on `klayout.db`). Each generator writes the layout and its own SPICE netlist, and LVS compares the two. The blocks' circuits are written as SPICE subcircuits in `xschem/source/`; `python3 -m akis.schematic xschem` draws them as xschem schematics and symbols (committed, and a test fails if they differ from their sources), and the build netlists the schematics with xschem.
 
 ## Set-up
 
@@ -34,9 +34,9 @@ Every package of this stack is served by PyPI or Debian, so nothing is replaced 
 
 | folder | contents |
 |---|---|
-| `akis/` | generators (`tech`, `draw`, `devices`, `primitives`, with the size variants of each primitive), the layout structure check (`akis.checks.structure`), the grid and cut size check (`akis.checks.grid`), the paper's equations (`akis.theory`), the reference's device data (`akis.devicedata`, writing `akis/data/`) and sizing (`akis.sizing`), and the check of xschem netlists (`akis.netlist`) |
-| `xschem/` | schematics and symbols of the blocks |
-| `benches/` | ngspice decks named after the benches of the specification rows |
+| `akis/` | generators (`tech`, `draw`, `devices`, `primitives`, with the size variants of each primitive), the layout structure check (`akis.checks.structure`), the grid and cut size check (`akis.checks.grid`), the paper's equations (`akis.theory`), the reference's device data (`akis.devicedata`, writing `akis/data/`) and sizing (`akis.sizing`), the regulator's current budget (`akis.budget`), the loop probe's arithmetic (`akis.loopgain`), the schematic writer (`akis.schematic`) and the check of xschem netlists (`akis.netlist`) |
+| `xschem/` | the blocks' SPICE sources (`xschem/source/`) and the schematics and symbols written from them |
+| `benches/` | ngspice decks named after the benches of the specification rows, and `regulator.py`, the regulator's dc, line and loop benches that signoff runs as commands |
 | `signoff/` | configurations, the locked `*.limits.toml` and `pending` |
 | `doc/` | design notes (the primitives, the tag regulator's sizing), the design review, the CI budget |
 | `tests/` | pytest; `tests/cases` holds inputs written here, `tests/faults` the planted faults |

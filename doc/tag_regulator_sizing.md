@@ -1,6 +1,30 @@
 # Tag regulator sizing
 
-The tag regulator is being drawn part by part on its schematic before any layout. This note covers the first part, the reference that sets VREF = 0.6 V and so every VOUT row. The amplifier, pass device, divider, power-good and reference-ready parts follow, and their loop and transient design will be added here.
+The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design, the process spread and the worst figure of each row measured so far. The transient rows (load step, start-up, power-good) and the layout follow.
+
+The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_amp, tag_pgood, tag_regulator). `python3 -m akis.schematic xschem` draws each as an xschem schematic, and each block that another uses as a symbol; the build netlists the schematics with xschem, and a test checks that netlist against the sources device by device.
+
+## Block
+
+| part | devices | what it does |
+|---|---|---|
+| reference | MP1 to MP3, M6, M7, R1, R2A, R2B, R3 (tapped), amplifier MIA, MIB, MPF, MPG, tails MT and MT2 | VREF = 0.6 V; PG and A bias the other blocks; R3's taps VRT (97.5 %) and VFT (96 %) set power-good's thresholds |
+| reference start-up | CZ, MZD, MSP, MZU, MZ, MZR | pulls PG down while VRAW rises and while I1 is short; off once started |
+| soft start | RSS (2 Mohm), CSS (2.0 pF) | VREF into the amplifier's input REFIN with a 4.0 us time constant |
+| error amplifier | tail MT (gate PG, 6.7 nA), pmos pair MI1 (FB), MI2 (REFIN), nmos diodes MN1, MN2, 1:1 mirrors onto the pass gate G | a symmetrical OTA from VRAW whose output swings to VRAW; the pmos pair keeps the tail in saturation with inputs at 0.6 V |
+| adaptive bias | MA, 0.3/10 um, gate G | a copy of the pass current fed into the tail |
+| dynamic gate drive | MN2C, MP5, MP5O, MN1C, MDD, MDN | DR rises when the FB side carries 1.4 times the reference side (VOUT some 25 mV low) and MDN pulls G down; no current in MDN in regulation |
+| over-voltage sink | MP3O, MN2O, MOD, MOV | OV rises when the reference side carries 1.4 times the FB side and MOV sinks from VOUT; off in regulation |
+| pass device | MPASS, hv pmos 10/0.45 um | |
+| divider | RF0A to RF0D (Rf0), RF1A to RF1D (Rf1), eight rppd units of 750 kohm | VOUT = (1 + Rf0/Rf1) VREF, eq. (5) of "Regulated Voltage Supply for Passive RFID Tag", section 5; 200 nA |
+| feed-forward | CFF, 1.02 pF across Rf0 | |
+| Miller capacitor | CC, 1.54 pF from VOUT to G | |
+| start-up hold | MHU, MHD, MHOLD | holds G at VRAW until the reference conducts |
+| power-good | comparator MC1 (FB) against PREF, MSWR and MSWF switching PREF between VRT and VFT; logic | PGOOD at VOUT level = comparator and REFOK |
+| headroom detector | MH0, MH1 (gate VREF), MHD, MHM, MHR, MHX, MHS | a replica of the amplifier's tail headroom; HL high when VRAW is too low |
+| reference-ready | MDC, CD (0.22 pF), MDR, MDT, MDTP, logic | REFOK at VRAW level, a delay after the reference conducts, reset while HL is high |
+
+The capacitor values are the kit's cap_cmim model at 1.5 fF/um2 plus its edge term.
 
 ## Reference circuit
 
@@ -12,7 +36,7 @@ The reference is a current-mode reference after "Regulated Voltage Supply for Pa
 | B | B | R1 in series with M6, eight units as one diode, and R2B to VSS |
 | output | VREF | R3 to VSS |
 
-A five-transistor amplifier (input pair MIA and MIB, pmos mirror load MPF and MPG, tail MT) drives PG so that A and B are equal. Both diodes then carry I1 with their sources at VSS, so R1 I1 = Vgs7 - Vgs6 = n VT ln k, which is eq. (8) with k = 8. R2A and R2B each carry I2 = VA / R2 = (Vgs6 + R1 I1) / R2, so every branch carries I1 + I2 and eq. (6) gives
+A five-transistor amplifier (input pair MIA and MIB, pmos mirror load MPF and MPG, tail MT with a second leg MT2) drives PG so that A and B are equal. Both diodes then carry I1 with their sources at VSS, so R1 I1 = Vgs7 - Vgs6 = n VT ln k, which is eq. (8) with k = 8. R2A and R2B each carry I2 = VA / R2 = (Vgs6 + R1 I1) / R2, so every branch carries I1 + I2 and eq. (6) gives
 
 VREF = R3 (I1 + I2) = (R3 / R2) [Vgs6 + (1 + R2 / R1) n VT ln k].
 
@@ -24,11 +48,15 @@ Headroom at VRAW = 1.35 V, ss with typical resistors and -30 C, from a transient
 
 ### Start-up
 
-The reference has a state with no current, and a Banba-style core also has a near-equilibrium at a few nA where both diodes are off and A equals B through R2 alone. MS, a weak pmos, injects current into A until M7 conducts and the amplifier's tail (biased from A) wakes. Z, the gate of MS, is held low by a 25 um2 cap_cmim and a leakage pull-down. MZ, a 0.3/40 um nmos on A, draws a small current through the pmos diode MPZ, and MPZ2 mirrors it twenty times into Z, which turns MS off once A is up. Once started the sense branch draws 0.27 nA at tt, 2.0 V and 27 C and 0.37 nA at ff_hot, from an operating point of a copy of the netlist with ammeters in the branch (the review of the reference, case V7). That is inside the budget's 5 nA but it is not leakage alone, so the start-up misses that aim of its design.
+The reference has a state with no current, and a Banba-style core also has a near-equilibrium where both diodes are off: the mirrors then carry current into R2A and R2B alone, A equals B, and the amplifier sees no error. The first start-up (a pmos injecting into A until a copy of M7 conducted) released too early on slow ramps and never re-armed after a partial dip (cases V1 and V2 of the design review). In the first runs of the whole block it also left the reference at 0.26 V at sf_hot and ff_hot after a 1 us ramp to 1.5 V, and a second attempt that sensed M6 instead started at no corner at 3.3 V. The start-up as drawn now has three parts:
 
-The review of the reference also found that the start-up releases too early on slow VRAW ramps and never re-arms after a partial dip (cases V1 and V2 in the design review). The stretch rows reference_slow_start and reference_restart keep both cases in every run. In the run of `signoff run signoff/tag_regulator.toml` on commit d430d9e the reference was stuck at 0.262 V at sf_hot 1 ms after a 1 ms ramp, and at 0.220 V (tt), 0.013 V (ss_cold) and 0.034 V (sf_hot) 500 us after a 10 us dip to 0.7 V.
+- The amplifier's tail has a second leg, MT2, a copy of the mirror current through MTP and MTD, so the amplifier stays biased whenever the mirrors conduct, even with A low.
+- Z is a diode node (MZD), and MSP mirrors its current ten times onto PG. CZ (0.30 pF from VRAW) pushes current into Z while VRAW rises, so a ramp kicks PG down.
+- MZU, a copy of the branch current I1 + I2, also feeds Z, and MZ (a copy of M6, so of I1) and MZR (on A) take it away. In the state with both diodes off MZU wins and the start-up keeps pulling PG down. Once the core runs, or while the mirrors are flooded after the kick, MZ and MZR hold Z at VSS. MZU's 3.3 nA then flows into MZ and MZR, which is the start-up's only static current.
 
-The benches therefore power the reference up with a 1 us VRAW ramp and read VREF 180 to 200 us later, not from an operating point, which can land in the zero-current state.
+In the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5 the stretch rows reference_slow_start (VREF 1 ms after a 1 ms ramp) and reference_restart (VREF 500 us after a 10 us dip to 0.7 V) are met at every corner, 0.569 to 0.631 V. The kick is too strong, though: it drives VREF close to VRAW for some tens of us, and the review of the regulator schematic (case W2 of the design review) found VREF at 3.09 V at tt, 3.3 V. VREF then settles within 1 % only 96 to 134 us after the ramp (stretch row reference_settle, same run). The kick's strength and the soft start belong to the next issue, with the start-up rows.
+
+The benches therefore power the block up with a 1 us VRAW ramp and read VREF after the start-up, not from an operating point, which can land in the zero-current state.
 
 ## Sizing
 
@@ -55,18 +83,71 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 
 ## Current budget
 
-The budget is recounted for this topology. The reference line is the `ref` bench's figure at tt from the run of `signoff run signoff/tag_regulator.toml` on commit c50355f. The other lines are the plan's until their parts are drawn.
+`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. Where a node is pulled both ways the weaker side sets the current. The divider draws VOUT / (Rf0 + Rf1).
 
-| branch | current | note |
+| block | branch | current | note |
+|---|---|---|---|
+| reference | three core branches MP1 to MP3 | 266.6 nA | I1 + I2 each |
+| reference | amplifier tail MT (gate A) and MT2 | 6.3 nA | MT2 copies MTP through MTD |
+| reference | tail bias MTP | 3.3 nA | |
+| reference | start-up sense MZU | 3.3 nA | into MZ and MZR; MZD and MSP carry nothing |
+| error amplifier | tail MT | 6.7 nA | |
+| error amplifier | MP3 and MPO branches | 6.7 nA | each half of the tail, at balance |
+| error amplifier | droop comparator MP5 and DR | 3.3 nA | DR held low: the pull-up MP5O sets it |
+| error amplifier | over-voltage comparator OV | 1.7 nA | OV held low: the pull-up MP3O sets it |
+| divider | Rf0 + Rf1 | 200.0 nA | through the pass device |
+| power-good | comparator tail MCT | 6.7 nA | MC3P is off while OKX is high |
+| power-good | headroom MH0 and pull-up MHR | 10.0 nA | MHX is cut off by MHS while the headroom is good |
+| power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
+| start-up hold | HB: MHD against MHU | 3.7 nA | the weaker side |
+| all | total at zero load | 522 nA | 48 % under the 1 uA limit |
+
+The dc bench measured iq = 0.543 uA at tt, 1.5 V and 0.544 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5, 4 % above the count; `tests/test_regulator.py` holds the two within 10 %. The plan's budget gave the amplifier 200 nA; the drawn amplifier takes 18 nA at zero load, which is what sets its slow large-signal behaviour (review case W4). The margin of 46 % under 1 uA leaves room for the next issue to raise it.
+
+## Loop design
+
+The loop has two gain stages and a Miller capacitor. The OTA's transconductance gm1 drives the pass gate G; CC (1.54 pF) from VOUT to G splits the poles; the pass device gm_p drives VOUT, loaded by CL, the divider and the load; the divider returns FB = VOUT / 2, and CFF across Rf0 takes the tap's lag away. The loop bench breaks the loop at the amplifier's FB input, a gate.
+
+Hand figures at tt and 27 C (n = 1.35 for the amplifier's pmos pair and 1.3 for the pass device, VT = 25.7 mV):
+
+| figure | expression | value |
 |---|---|---|
-| reference | 272 nA | three branches of I1 + I2 = 89 nA, the amplifier tail (1.8 nA at tt, from the ammeter copy of case V7) and the start-up's sense branch |
-| error amplifier at zero load | 200 nA | plan |
-| feedback divider | 200 nA | plan, 6 Mohm |
-| power-good and detectors | 60 nA | plan |
-| start-up branch after start | 0.27 nA | counted in the reference |
-| total | 732 nA | 27 % under 1 uA |
+| gm1 | (I_T / 2) / (n VT), I_T = 6.7 nA | 97 nS |
+| crossover | (1/2) gm1 / (2 pi CC) | 5.0 kHz |
+| CFF zero | 1 / (2 pi Rf0 CFF), Rf0 = 3.0 Mohm | 52 kHz |
+| CFF pole | 1 / (2 pi (Rf0 // Rf1) (CFF + C_FB)), C_FB about 0.1 pF | about 95 kHz |
+| mirror poles | gm of MN1, MN2, MP3 at 3.35 nA over 0.25 to 0.4 pF of gates | 40 to 60 kHz at no load |
+| output pole p2 | gm_p / (2 pi CL) | see below |
+| right-half-plane zero | gm_p / (2 pi CC) | 620 kHz at no load, higher with load |
 
-Over the five corners the reference drew 0.261 to 0.286 uA in the same run.
+| load | gm_p | p2 at 10 pF | p2 at 50 pF |
+|---|---|---|---|
+| none (200 nA of divider) | 6.0 uS | 96 kHz | 19 kHz |
+| 1 uA | 36 uS | 570 kHz | 114 kHz |
+| 50 uA | about 0.6 mS | about 10 MHz | about 2 MHz |
+
+Measured by `python3 benches/regulator.py loop --both` at tt, 27 C, on the netlist of commit 9c22ca5 (the same bench that signoff runs, with the single-injection margin and the crossover printed as well):
+
+| VRAW | load | CL | crossover | phase margin | single voltage injection |
+|---|---|---|---|---|---|
+| 1.5 V | none | 10 pF | 5.73 kHz | 77.9 deg | 78.1 deg |
+| 1.5 V | none | 50 pF | 5.44 kHz | 63.7 deg | 63.9 deg |
+| 1.5 V | 1 uA | 10 pF | 6.41 kHz | 81.5 deg | 81.8 deg |
+| 1.5 V | 1 uA | 50 pF | 6.39 kHz | 77.6 deg | 77.8 deg |
+| 1.5 V | 50 uA | 10 pF | 39.5 kHz | 83.0 deg | 84.8 deg |
+| 1.5 V | 50 uA | 50 pF | 39.4 kHz | 80.9 deg | 82.6 deg |
+| 3.3 V | none | 10 pF | 5.83 kHz | 77.8 deg | 78.0 deg |
+| 3.3 V | none | 50 pF | 5.52 kHz | 63.3 deg | 63.5 deg |
+| 3.3 V | 1 uA | 10 pF | 6.44 kHz | 81.4 deg | 81.7 deg |
+| 3.3 V | 1 uA | 50 pF | 6.41 kHz | 77.5 deg | 77.7 deg |
+| 3.3 V | 50 uA | 10 pF | 40.7 kHz | 82.0 deg | 83.8 deg |
+| 3.3 V | 50 uA | 50 pF | 40.7 kHz | 79.8 deg | 81.6 deg |
+
+The crossover at no load is 5.4 to 5.8 kHz against 5.0 kHz by hand, 9 to 15 % apart. At no load and 50 pF, p2 (19 kHz) is 3.5 times the crossover and costs some 16 deg, and the mirror poles most of the rest, which leaves 63 deg; at 10 pF p2 moves to 96 kHz and the margin to 78 deg. That is case R5 of the design review: no load is the worst point, and it holds 45 deg with 16 deg to spare. With load, the adaptive bias raises the tail: the crossover at 50 uA (39.5 kHz) puts it near 50 nA, so MA adds about 1/1000 of the load current, while p2 rises some hundredfold, and the margin grows.
+
+The second method: the bench's figure comes from Middlebrook's double injection (a series voltage and a shunt current injection, one AC run each, combined as T = (Tv Ti - 1) / (Tv + Ti + 2), in `akis.loopgain`). A single voltage injection at the same break, a gate, gives Tv alone. The two agree within 0.3 deg without load and within 1.8 deg at 50 uA, where the gate's capacitance starts to load the divider. `tests/test_regulator.py` checks the two within 3 deg at tt, 1.5 V, no load and 50 pF, and the crossover against the 5.0 kHz hand figure within 30 %. `tests/test_loopgain.py` checks the arithmetic on a loop of known gain worked by hand, once as numbers and once through ngspice with the bench's own probe elements.
+
+Over all corners in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5, phase_margin is 75.9 to 85.2 deg (least at ff_hot, 3.3 V, 1 uA, 50 pF) and phase_margin_no_load 60.7 to 78.8 deg (least at fs_cold, 3.3 V, 50 pF).
 
 ## Resistor area
 
@@ -76,10 +157,12 @@ R1, R2A, R2B and R3 come to 27.8 Mohm, more than the plan's 15 Mohm, because the
 |---|---|---|---|---|
 | R1 | 2.755 Mohm | 5362 um | 10,596 | 5,898 um2 |
 | R2A, R2B | 9.148 Mohm each | 17,803 um each | 35,184 each | 19,584 um2 each |
-| R3 | 6.753 Mohm | 13,142 um | 25,971 | 14,456 um2 |
-| all four | | | | 59,520 um2 |
+| R3 (R3A, R3B, R3C) | 6.753 Mohm | 13,141 um | 25,971 | 14,456 um2 |
+| divider, eight units | 6.0 Mohm | 11,675 um | 23,073 | 12,842 um2 |
+| soft start RSS | 2.0 Mohm | 3892 um | 7,692 | 4,281 um2 |
+| all | | | | 76,643 um2 |
 
-This alone is over the 50,000 um2 of the stretch area row, before the divider (about 12,800 um2 for 6 Mohm). The area scales as 1 / I1: at I1 = 45 nA the four resistors take about 40,000 um2 and the reference about 400 nA, which the budget can still carry. The choice is left for the layout issue, where the area row is measured.
+The capacitors take another 3,372 um2 of cap_cmim. This is well over the 50,000 um2 of the stretch area row. The reference's resistors scale as 1 / I1: at I1 = 45 nA they take about 40,000 um2 and the reference about 400 nA, which the budget's 46 % margin can carry. The choice is left for the layout issue, where the area row is measured.
 
 ## Process spread and mismatch
 
@@ -101,10 +184,50 @@ In 40 fixed-seed mismatch samples at tt (the `ref` bench, same run), VREF had a 
 
 VREF at VRAW = 1.35 V moved at most 0.24 % from its value at 2.0 V (ss_cold), against the 1 % of the reference_low_rail row, on the schematic.
 
+### Attempt 2: the whole regulator
+
+Attempt 2 on the vout rows is the whole regulator on its schematic. What changed from attempt 1: the amplifier, pass device, divider and the other parts were drawn around the reference, and the reference's start-up and amplifier tail changed as described above; the reference's sizes did not. In the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5 the dc bench gives VOUT over VRAW of 1.5, 3.0 and 3.3 V, -30, 27 and 50 C and no load or 50 uA:
+
+| corner | VOUT, least | VOUT, most | points outside 1.14 to 1.26 V |
+|---|---|---|---|
+| tt | 1.1992 V | 1.2007 V | 0 of 18 |
+| ss_cold | 1.2585 V | 1.2613 V (-30 C, 1.5 V, no load) | 11 of 18 |
+| ff_hot | 1.1357 V (-30 C, 3.3 V, 50 uA) | 1.1387 V | 18 of 18 |
+| sf_hot | 1.2349 V | 1.2364 V | 0 of 18 |
+| fs_cold | 1.1616 V | 1.1631 V | 0 of 18 |
+
+At -30 C, VOUT is within 0.5 mV of twice VREF from the `tc` bench of the same run at both corners (1.26135 V against 2 x 0.63079 V at ss_cold, 1.13574 V against 2 x 0.56808 V at ff_hot), so the amplifier's offset, the divider and the load add almost nothing there: the misses are the reference's process spread, as the design review's case R2 and attempt 1 found. Load regulation from no load to 50 uA is at most 0.63 mV at any corner, VRAW and temperature, and line regulation (the line bench, VRAW 1.5 to 3.0 V, settled at both ends) is at most 0.13 mV/V. The row vout stays unmet at ss_cold and ff_hot; the third attempt comes after extraction, and the remedy is the trimmed reference of a later release.
+
+In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean of 1.2018 V and a standard deviation of 19.5 mV (1.6 %), from 1.1630 to 1.2455 V, and all 160 points (two VRAW by two loads) are inside the band. The reviewer of the regulator schematic split the spread by block at tt: the reference's amplifier gives 13.7 mV, the mirrors MP1 to MP3 11.8 mV, M6 and M7 7.5 mV and the error amplifier 5.8 mV of VOUT's sigma (case W9). With mismatch at the other corners, which no locked row samples, the reviewer found 6 of 40 samples above 1.26 V at sf_hot, 1.5 V and 3 of 40 below 1.14 V at fs_cold, 3.3 V, 50 uA.
+
+## Measured rows
+
+Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+
+| row | worst figure | where | limit | on the schematic |
+|---|---|---|---|---|
+| vout | 1.1357 V; 1.2613 V | ff_hot, -30 C, 3.3 V, 50 uA; ss_cold, -30 C, 1.5 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot (attempt 2) |
+| vout_mismatch | 1.1630 V; 1.2455 V | tt, 3.3 V, 50 uA, sample 19; tt, 1.5 V, 50 uA, sample 16 | 1.14 to 1.26 V | met |
+| iq | 0.544 uA | tt, 3.3 V | at most 1.0 uA | met |
+| line_regulation | 0.13 mV/V | ss_cold, 50 uA | at most 10 mV/V | met |
+| phase_margin | 75.9 deg | ff_hot, 3.3 V, 1 uA, 50 pF | at least 45 deg | met |
+| phase_margin_no_load | 60.7 deg | fs_cold, 3.3 V, 50 pF | at least 45 deg | met |
+| reference_low_rail | 0.021 % | sf_hot | at most 1 % | met |
+| reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met |
+| reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
+| vref_mismatch (stretch) | 0.5824 V; 0.6242 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed, 4 of 40 outside |
+| vref_cold, vref_room, vref_hot (stretch) | 0.5681 V; 0.6308 V | ff_hot; ss_cold, both at -30 C | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
+| reference_settle (stretch) | 134 us | fs_cold | at most 40 us | missed at every corner |
+| reference_slow_start (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
+| reference_restart (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
+
 ## Open points for the next parts
 
-- VREF settles to within 1 % only 79 to 111 us after the ramp (the `ref` bench, same run). VOUT must settle within 50 us, so the start-up has to bring PG near its final value instead of leaving the slow amplifier to slew it. The stretch row reference_settle keeps the figure.
-- VREF runs toward VRAW at start-up (1.90 V peak at tt after a 1 us ramp) and after any fast rise of VRAW (1.30 V at tt for a 1.5 to 3.0 V step in 1 us), because the amplifier's 1.8 nA tail cannot slew PG (review case V3). VREF also feeds the limiter's comparator.
-- The start-up must release only on the core's real current and re-arm when it collapses (review cases V1 and V2).
-- The mismatch sigma of 1.6 % leaves no room for the amplifier and divider inside +/-5 % of VOUT.
-- The crossings outside CI have not been run for the reference.
+The transient rows have no bench yet. The review of the regulator schematic (design review, cases W1 to W10) ran them by hand and found, among others:
+
+- The start-up kick drives VREF close to VRAW; VOUT settles in 90 to 198 us and peaks at up to 2.67 V (W2), and the pass-gate hold does not hold during a fast ramp (W3).
+- The amplifier's 18 nA cannot move the pass gate with VRAW (W4), and the dynamic gate drive as drawn gives some 140 nA, too little and too late for the load step (W5: 409 to 468 mV droop against 30 mV). In this issue, stronger droop and over-voltage drives (up to some hundred times their comparator currents, and a pull-up on G from the over-voltage comparator) made the loop ring in a limit cycle of about 50 us between the two, so they were drawn at some three times (droop) and thirty times (sink) for now; the next issue sizes them against the load-step and start-up rows.
+- PGOOD has no upper threshold (W6), REFOK rises before VREF has settled (W7), and REFOK and PGOOD glitch high during the VRAW ramp (W8).
+- The headroom detector's hysteresis is 72 to 87 mV, short of the some 120 mV the architecture asks for (W1).
+- The dc and line benches read VOUT 480 to 500 us after the ramp, and a run whose VOUT still moves by more than 0.5 mV over 40 us gives no figure; the slow start-up is why they run this long.
+- The crossings outside CI have not been run.
