@@ -21,6 +21,7 @@ The load capacitance has no bearing on the dc and line figures; where a row does
 cload, those two benches run with 10 pF.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -29,7 +30,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from akis import benchsim, loopgain  # noqa: E402
+from akis import benchsim, loopgain, waveform  # noqa: E402
 
 DUT = "xdut vraw vout pgood vref refok 0 tag_regulator"
 LOOP_DUT = "xdut vraw vout pgood vref refok 0 fb fbl tag_regulator_loop"
@@ -38,6 +39,7 @@ vraw vraw 0 pwl 0 0 1u {{vdd}}
 iload vout 0 pwl 0 0 150u 0 160u {{iload}}
 cload vout 0 {{cload}}
 {probe}
+.option method=gear
 .control
 tran 1u 300u 299u 1u
 set filetype=ascii
@@ -50,10 +52,19 @@ LINE_END = 3.0
 VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.15
 SETTLED = 0.5e-3      # V between two windows 40 us apart
+# the trapezoidal default aborted some runs with a time step too small at the reference's node A
+# (review of the regulator schematic, case W10); gear integration runs them
+GEAR = ".option method=gear"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# the parameters that each bench takes from the header; vdd comes with every corner
+NEEDS = {"dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
+         "brownout": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
+         "ripple": ["iload", "cload"]}
 
 
 def environment(mode):
@@ -68,15 +79,14 @@ def environment(mode):
             raise BenchError(f"no file {path}")
     header_text = header.read_text()
     params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", header_text, re.MULTILINE))
-    if "vdd" not in params:
-        raise BenchError("the header gives no vdd")
-    if "iload" not in params:
-        raise BenchError("the header gives no iload")
     extra = []
-    if "cload" not in params:
-        if mode == "loop":
-            raise BenchError("the header gives no cload, which the loop bench needs")
-        extra.append(".param cload=10p")
+    for name in ["vdd"] + NEEDS[mode]:
+        if name in params:
+            continue
+        if name == "cload" and mode in ("dc", "line"):
+            extra.append(".param cload=10p")
+        else:
+            raise BenchError(f"the header gives no {name}, which the {mode} bench needs")
     return header_text, netlist.read_text(), extra, pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
@@ -139,7 +149,7 @@ def printed_values(output, names):
 def transient(header, cells, extra, workdir, stem, source, stop, windows):
     """One transient; the average of v(vout) and -i(vraw) over each (start, end) window in us."""
     lines = ["* tag regulator " + stem, header, *extra, cells, DUT, source,
-             "iload vout 0 pwl 0 0 150u 0 160u {iload}", "cload vout 0 {cload}",
+             "iload vout 0 pwl 0 0 150u 0 160u {iload}", "cload vout 0 {cload}", GEAR,
              ".control", f"tran 1u {stop}u 0 1u"]
     names = []
     for index, (start, end) in enumerate(windows):
@@ -202,19 +212,119 @@ def loop(header, cells, extra, workdir, both=False):
     return figures
 
 
-MODES = {"dc": dc, "line": line, "loop": loop}
+# TRANSIENT ROWS
+
+# the logic that VOUT feeds draws its current only once it is powered: the load rises with VOUT
+# up to 1 V and is the row's full current above
+LOGIC_LOAD = "bload vout 0 i = {iload} * min(max(v(vout), 0), 1)"
+START_END = 400          # us, end of the start-up run
+FINAL = (380, 400)       # us, the window of the final values
+BROWNOUT = (300, 351)    # us, VRAW leaves 2.0 V and comes back to it
+LOAD_AT = 600            # us, the 0 to 50 uA step starts
+LOAD_END = 800
+BAND = 0.02              # startup_settle: within 2 % of the final value
+FINAL_DRIFT = 2e-3       # V between two windows 40 us apart before the final value counts
+
+
+def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u"):
+    """One transient with the block and the given elements; returns time and the vectors."""
+    lines = ["* tag regulator " + stem, header, *extra, cells, DUT, *elements, "cload vout 0 {cload}", GEAR,
+             ".control", f"tran 0.05u {stop}u 0 {step}",
+             f"wrdata {stem}.txt " + " ".join(vectors), ".endc", ".end"]
+    benchsim.ngspice("\n".join(lines), workdir, stem)
+    path = workdir / f"{stem}.txt"
+    if not path.is_file():
+        raise BenchError(f"the {stem} run wrote no {stem}.txt")
+    return waveform.read(path.read_text(), len(vectors))
+
+
+def final_value(time, value, what):
+    late = waveform.average(time, value, FINAL[0] * 1e-6, FINAL[1] * 1e-6)
+    early = waveform.average(time, value, (FINAL[0] - 40) * 1e-6, (FINAL[1] - 40) * 1e-6)
+    if abs(late - early) > FINAL_DRIFT:
+        raise BenchError(f"{what} still moves by {abs(late - early) * 1e3:.2f} mV at the end of the run")
+    return late
+
+
+def startup(header, cells, extra, workdir):
+    """VRAW from 0 to {vdd} in 1 us with the logic load and {cload}; everything from t = 0."""
+    time, (vout, pgood, refok, vref, vraw) = wave(
+        header, cells, extra, workdir, "startup", ["vraw vraw 0 pwl 0 0 1u {vdd}", LOGIC_LOAD], START_END,
+        ["v(vout)", "v(pgood)", "v(refok)", "v(vref)", "v(vraw)"])
+    final = final_value(time, vout, "VOUT")
+    low, high = waveform.extremes_while(vout, waveform.high(pgood, vout))
+    vref_final = final_value(time, vref, "VREF")
+    at_refok = waveform.at_rises(vref, waveform.high(refok, vraw))
+    return {"settle": waveform.settle_time(time, vout, final, BAND) * 1e6,
+            "vpeak": float(vout.max()),
+            "vout_pgood": low,
+            "vout_pgood_high": high,
+            "vref_refok": float(max(abs(at_refok / vref_final - 1))) * 100}
+
+
+def brownout(header, cells, extra, workdir):
+    """VRAW 2.0 V, then 1.3 V for 50 us with 1 us ramps, with the logic load and {cload}."""
+    start, back = BROWNOUT
+    source = f"vraw vraw 0 pwl 0 0 1u 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
+    time, (vout, pgood) = wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], 500,
+                               ["v(vout)", "v(pgood)"])
+    window = time >= start * 1e-6
+    mask = waveform.high(pgood, vout) & window
+    low, high = waveform.extremes_while(vout, mask)
+    return {"vout_pgood": low, "vout_pgood_high": high}
+
+
+def load(header, cells, extra, workdir):
+    """0 to 50 uA and back with 1 us edges, 600 us after a 1 us ramp to {vdd}."""
+    step = (f"iload vout 0 pwl 0 0 {LOAD_AT}u 0 {LOAD_AT + 1}u 50u {LOAD_AT + 100}u 50u "
+            f"{LOAD_AT + 101}u 0")
+    time, (vout,) = wave(header, cells, extra, workdir, "load", ["vraw vraw 0 pwl 0 0 1u {vdd}", step],
+                         LOAD_END, ["v(vout)"])
+    before = waveform.average(time, vout, (LOAD_AT - 20) * 1e-6, LOAD_AT * 1e-6)
+    early = waveform.average(time, vout, (LOAD_AT - 60) * 1e-6, (LOAD_AT - 40) * 1e-6)
+    if abs(before - early) > SETTLED:
+        raise BenchError(f"VOUT still moves by {abs(before - early) * 1e3:.2f} mV before the step")
+    return {"dv": waveform.departure(time, vout, before, LOAD_AT * 1e-6) * 1e3}
+
+
+def supply_gain(header, cells, extra, workdir, frequency):
+    """|VOUT / VRAW| at one frequency, about the operating point of a settled transient."""
+    nodes = settle(header, cells, extra, workdir, DUT)
+    text = "\n".join(["* tag regulator supply rejection", header, *extra, cells, DUT, *nodes,
+                      "vraw vraw 0 dc {vdd} ac 1", "iload vout 0 {iload}", "cload vout 0 {cload}",
+                      ".control", "op", "print v(vout)", f"ac lin 1 {frequency:g} {frequency:g}",
+                      "let gain = mag(v(vout))", "print gain", ".endc", ".end"])
+    found = printed_values(benchsim.ngspice(text, workdir, "supply", recovered=True), ["v(vout)", "gain"])
+    if abs(found["v(vout)"] - VOUT_TARGET) > VOUT_WINDOW:
+        raise BenchError(f"VOUT is {found['v(vout)']:.3f} V at the operating point: the block does not regulate")
+    if not found["gain"] > 0:
+        raise BenchError(f"the gain from VRAW to VOUT is {found['gain']}")
+    return found["gain"]
+
+
+def psrr(header, cells, extra, workdir):
+    return {"psrr_1mhz": -20 * math.log10(supply_gain(header, cells, extra, workdir, 1e6))}
+
+
+def ripple(header, cells, extra, workdir):
+    """VOUT ripple for 100 mV peak-to-peak at 920 MHz on VRAW, from the small-signal gain."""
+    return {"ripple": 100 * supply_gain(header, cells, extra, workdir, 920e6)}
+
+
+MODES = {"dc": dc, "line": line, "loop": loop, "startup": startup, "brownout": brownout, "load": load,
+         "psrr": psrr, "ripple": ripple}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in MODES or argv[1:] not in ([], ["--both"]) or (argv[1:] and argv[0] != "loop"):
-        print("usage: python3 benches/regulator.py dc|line|loop [--both]", file=sys.stderr)
+        print("usage: python3 benches/regulator.py " + "|".join(MODES) + " [--both, loop only]", file=sys.stderr)
         return 2
     try:
         header, cells, extra, workdir = environment(argv[0])
         options = {"both": True} if argv[1:] else {}
         figures = MODES[argv[0]](header, cells, extra, workdir, **options)
-    except (BenchError, loopgain.LoopError, benchsim.SimError) as error:
+    except (BenchError, loopgain.LoopError, waveform.WaveError, benchsim.SimError) as error:
         print(f"regulator {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

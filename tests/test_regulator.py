@@ -28,6 +28,7 @@ XR1 VOUT FB VSS rppd w=0.5e-6 l=10u m=1 b=0
 def run_bench(tmp_path, mode, vdd=1.5, iload="0", cload="50p", corner=("mos_tt", "res_typ", "cap_typ"), both=False):
     """One bench run as signoff would start it, at 27 C."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text(f"* test\n.lib {models}/cornerMOShv.lib {corner[0]}\n.lib {models}/cornerRES.lib {corner[1]}\n"
                       f".lib {models}/cornerCAP.lib {corner[2]}\n.temp 27\n.param vdd={vdd}\n.param iload={iload}\n"
