@@ -102,9 +102,6 @@ def branches(found=None, result=None):
         ("power-good", "headroom MH0 and pull-up MHR", pg("tag_pgood.MH0") + pg("tag_pgood.MHR"),
          "MHX is cut off by MHS while the headroom is good"),
         ("power-good", "delay threshold pull-up MDTP", pg("tag_pgood.MDTP"), "MDC stops once CD is charged"),
-        ("power-good", "blanking threshold pull-up MDTP2", pg("tag_pgood.MDTP2"), "MDC2 stops once CD2 is charged"),
-        ("power-good", "upper comparator tail MUT", pg("tag_pgood.MUT"), ""),
-        ("power-good", "upper comparator pull-up MU3P", pg("tag_pgood.MU3P"), "into MU3 while VOUT is under 1.26 V"),
         ("start-up hold", "HB: MHD against MHU", min(a("tag_regulator.MHD"), pg("tag_regulator.MHU")),
          "the weaker side"),
     ]

@@ -4,7 +4,7 @@ vraw vraw 0 pwl 0 0 1u {vdd}
 xdut vraw vout pgood vref refok 0 tag_regulator
 cout vout 0 10p
 vrawr vrawr 0 pwl 0 0 1u {vdd}
-xref vrawr vrefr 0 pgr ar vrtr vftr vutr reference
+xref vrawr vrefr 0 pgr ar vrtr vftr reference
 
 .control
 tran 0.2u 200u

@@ -220,6 +220,7 @@ LOGIC_LOAD = "bload vout 0 i = {iload} * min(max(v(vout), 0), 1)"
 START_END = 400          # us, end of the start-up run
 FINAL = (380, 400)       # us, the window of the final values
 BROWNOUT = (300, 351)    # us, VRAW leaves 2.0 V and comes back to it
+BROWNOUT_END = 700       # us, PGOOD must be back well before
 LOAD_AT = 600            # us, the 0 to 50 uA step starts
 LOAD_END = 800
 BAND = 0.02              # startup_settle: within 2 % of the final value
@@ -252,7 +253,10 @@ def startup(header, cells, extra, workdir):
         header, cells, extra, workdir, "startup", ["vraw vraw 0 pwl 0 0 1u {vdd}", LOGIC_LOAD], START_END,
         ["v(vout)", "v(pgood)", "v(refok)", "v(vref)", "v(vraw)"])
     final = final_value(time, vout, "VOUT")
-    low, high = waveform.extremes_while(vout, waveform.high(pgood, vout))
+    pgood_high = waveform.high(pgood, vout)
+    if not pgood_high[time >= FINAL[0] * 1e-6].all():
+        raise BenchError("PGOOD is not high over the final window")
+    low, high = waveform.extremes_while(vout, pgood_high)
     vref_final = final_value(time, vref, "VREF")
     at_refok = waveform.at_rises(vref, waveform.high(refok, vraw))
     return {"settle": waveform.settle_time(time, vout, final, BAND) * 1e6,
@@ -266,10 +270,13 @@ def brownout(header, cells, extra, workdir):
     """VRAW 2.0 V, then 1.3 V for 50 us with 1 us ramps, with the logic load and {cload}."""
     start, back = BROWNOUT
     source = f"vraw vraw 0 pwl 0 0 1u 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
-    time, (vout, pgood) = wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], 500,
+    time, (vout, pgood) = wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], BROWNOUT_END,
                                ["v(vout)", "v(pgood)"])
-    window = time >= start * 1e-6
-    mask = waveform.high(pgood, vout) & window
+    pgood_high = waveform.high(pgood, vout)
+    for where, end in (("before the dip", start), ("at the end of the run", BROWNOUT_END)):
+        if not pgood_high[(time >= (end - 20) * 1e-6) & (time <= end * 1e-6)].all():
+            raise BenchError(f"PGOOD is not high {where}")
+    mask = pgood_high & (time >= start * 1e-6)
     low, high = waveform.extremes_while(vout, mask)
     return {"vout_pgood": low, "vout_pgood_high": high}
 

@@ -65,22 +65,21 @@ def test_targets_out_of_range_fail(targets):
 
 def test_schematic_holds_the_sized_resistors(result):
     """The drawn reference (its source, which the schematic is written from) holds the sized
-    resistors; R3 is drawn as four pieces tapped for power-good and is checked as their sum."""
+    resistors; R3 is drawn as three pieces tapped for power-good and is checked as their sum."""
     text = (ROOT / "xschem" / "source" / "reference.cir").read_text()
     lengths = {name: float(value) * 1e-6 for name, value in re.findall(r"^X(R\w+) \S+ \S+ \S+ rppd w=0\.5e-6 l=([\d.]+)u",
                                                                        text, re.MULTILINE)}
-    assert set(lengths) == {"R1", "R2A", "R2B", "R3A", "R3B", "R3C", "R3D"}
+    assert set(lengths) == {"R1", "R2A", "R2B", "R3A", "R3B", "R3C"}
     for name, value in {"R1": result.r1, "R2A": result.r2, "R2B": result.r2}.items():
         assert lengths[name] == pytest.approx(sizing.resistor_length(value), rel=1e-4), name
 
     def ohms(length):
         return sizing.RPPD_SHEET * length / (sizing.RPPD_WIDTH + sizing.RPPD_GROW) + sizing.RPPD_HEADS / sizing.RPPD_WIDTH
 
-    pieces = [ohms(lengths[name]) for name in ("R3A", "R3B", "R3C", "R3D")]
+    pieces = [ohms(lengths[name]) for name in ("R3A", "R3B", "R3C")]
     assert sum(pieces) == pytest.approx(result.r3, rel=1e-4)
-    assert sum(pieces[1:]) / sum(pieces) == pytest.approx(0.975, abs=1e-4)
-    assert sum(pieces[2:]) / sum(pieces) == pytest.approx(0.96, abs=1e-4)
-    assert pieces[3] / sum(pieces) == pytest.approx(0.7875, abs=1e-4)
+    assert (pieces[1] + pieces[2]) / sum(pieces) == pytest.approx(0.975, abs=1e-4)
+    assert pieces[2] / sum(pieces) == pytest.approx(0.96, abs=1e-4)
     assert re.search(r"^XM6 C C VSS VSS sg13_hv_nmos w=32u l=10u ng=8", text, re.MULTILINE)
     assert re.search(r"^XM7 A A VSS VSS sg13_hv_nmos w=4u l=10u ng=1", text, re.MULTILINE)
 

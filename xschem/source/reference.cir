@@ -1,6 +1,6 @@
 * Zero-TC subthreshold reference after "Regulated Voltage Supply for Passive RFID Tag", section 6.
 * MP1 to MP3 (gate PG) copy one current into A, B and VREF. A: M7 (one unit) and R2A; B: R1 to
-* M6 (k = 8 units) and R2B; VREF: R3, tapped at 97.5 % (VRT), 96 % (VFT) and 78.75 % (VUT) for power-good.
+* M6 (k = 8 units) and R2B; VREF: R3, tapped at 97.5 % (VRT) and 96 % (VFT) for power-good.
 * The amplifier MIA, MIB, MPF, MPG holds A and B equal. Its tail is MT (gate A) and MT2, a copy of
 * the mirror current through MTP and MTD, so the amplifier stays biased while the mirrors conduct
 * even with A low (the near-equilibrium with both diodes off, case V1 of the design review).
@@ -11,8 +11,8 @@
 * pulling PG down; once the core runs, or while the mirrors are flooded after the kick, MZ and
 * MZR hold Z at VSS and the start-up is off.
 * PG and A bias the other blocks.
-.subckt reference VRAW VREF VSS PG A VRT VFT VUT
-*.PININFO VRAW:B VREF:O VSS:B PG:O A:O VRT:O VFT:O VUT:O
+.subckt reference VRAW VREF VSS PG A VRT VFT
+*.PININFO VRAW:B VREF:O VSS:B PG:O A:O VRT:O VFT:O
 XMP1 A PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
 XMP2 B PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
 XMP3 VREF PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
@@ -23,8 +23,7 @@ XR2A A VSS VSS rppd w=0.5e-6 l=17803.2u m=1 b=0
 XR2B B VSS VSS rppd w=0.5e-6 l=17803.2u m=1 b=0
 XR3A VREF VRT VSS rppd w=0.5e-6 l=328.27u m=1 b=0
 XR3B VRT VFT VSS rppd w=0.5e-6 l=196.85u m=1 b=0
-XR3C VFT VUT VSS rppd w=0.5e-6 l=2266.69u m=1 b=0
-XR3D VUT VSS VSS rppd w=0.5e-6 l=10348.92u m=1 b=0
+XR3C VFT VSS VSS rppd w=0.5e-6 l=12615.88u m=1 b=0
 XMIA PG A T VSS sg13_hv_nmos w=20u l=4u ng=2 m=1
 XMIB F B T VSS sg13_hv_nmos w=20u l=4u ng=2 m=1
 XMPF F F VRAW VRAW sg13_hv_pmos w=2u l=20u ng=1 m=1

@@ -9,14 +9,10 @@
 * HL is high (hysteresis).
 * Reference-ready: DL charges CD from a copy of the reference current and is reset while HL is
 * high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold.
-* REFOK = delay over and headroom good, at VRAW level. Blanking: a second delay (MDC2, CD2,
-* MDT2), held reset until REFOK, covers VOUT's rise after the hold lets go; BOK rises when it
-* is over. PGOOD =
-* comparator, BOK and not UPX, driven from VOUT by MB4P and MB4N. UPX is a second comparator
-* (MU1 to MU3P), of the divider's tap F5 (3/8 of VOUT) against VUT, high once VOUT passes 1.26 V.
-* CDT, CDT2 and CHL lift DT, DT2 and HL with VRAW, so REFOK and PGOOD start low while VRAW rises.
-.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT PGOOD REFOK F5 VUT
-*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I PGOOD:O REFOK:O F5:I VUT:I
+* REFOK = delay over and headroom good, at VRAW level. PGOOD = comparator and REFOK, driven
+* from VOUT by MB4P and MB4N.
+.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT PGOOD REFOK
+*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I PGOOD:O REFOK:O
 XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMC1 CO FB S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
 XMC2 N4 PREF S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
@@ -41,8 +37,6 @@ XMI3N HOK HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMI3P HOK HL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMDC DL PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XCD DL VSS cap_cmim w=12u l=12u m=1
-XCDT VRAW DT cap_cmim w=5u l=5u m=1
-XCHL VRAW HL cap_cmim w=5u l=5u m=1
 XMDR DL HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMDT DT DL VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XMDTP DT PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
@@ -54,29 +48,10 @@ XMA2P RN RB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA3P RN HOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA4N REFOK RN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMA4P REFOK RN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMDC2 DL2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XCD2 DL2 VSS cap_cmim w=22u l=22u m=1
-XMDR2 DL2 RN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMDT2 DT2 DL2 VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
-XMDTP2 DT2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
-XCDT2 VRAW DT2 cap_cmim w=5u l=5u m=1
-XMI5N BOK DT2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMI5P BOK DT2 VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB2N PN OK X2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB3N X2 BOK X3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB5N X3 OVB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB5P PN OVB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMUT S3 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XMU1 CU F5 S3 S3 sg13_hv_pmos w=10u l=4u ng=1 m=1
-XMU2 N6 VUT S3 S3 sg13_hv_pmos w=10u l=4u ng=1 m=1
-XMUN N6 N6 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
-XMUO CU N6 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
-XMU3 UPX CU VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
-XMU3P UPX PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XMI4N OVB UPX VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMI4P OVB UPX VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMB3N X2 REFOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB2P PN OK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMB3P PN BOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMB3P PN REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB4N PGOOD PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 .ends

@@ -6,9 +6,9 @@
 * HB is pulled up by a copy of the reference current (MHU) against a smaller copy of M7 (MHD).
 .subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
 *.PININFO VRAW:B VOUT:O PGOOD:O VREF:O REFOK:O VSS:B
-xref VRAW VREF VSS PG A VRT VFT VUT reference
+xref VRAW VREF VSS PG A VRT VFT reference
 xamp VRAW VOUT G FB REFIN PG VSS tag_amp
-xpg VRAW VOUT VSS PG FB VREF VRT VFT PGOOD REFOK F5 VUT tag_pgood
+xpg VRAW VOUT VSS PG FB VREF VRT VFT PGOOD REFOK tag_pgood
 XMPASS VOUT G VRAW VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 XCC VOUT G cap_cmim w=32u l=32u m=1
 XCFF VOUT FB cap_cmim w=26u l=26u m=1
