@@ -10,8 +10,7 @@ Table 1 keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
 The primitive library is built, and the tag regulator on its schematic, with
-its DC and loop rows measured; its transient rows and its layout are not built
-yet. The rows, faults and studies named below that do not exist yet are marked
+every row measured there; its layout is not built yet. The rows, faults and studies named below that do not exist yet are marked
 (to be built). They stand in ``signoff/pending``
 under their block until they are met. Tables 2 and 4 give each case's fix as the plan now
 stands, which in places replaces the fix of an earlier table.
@@ -38,8 +37,11 @@ Review of the plan
      - A dynamic gate drive that draws no static current, and a feed-forward
        cap_cmim across Rf0. The step is shown at 10 and 50 pF in a schematic
        bench before layout (the AKIS architecture, section Tag regulator).
-     - * tag_regulator row load_step (to be built)
-       * regulator sizing study (to be built)
+     - * tag_regulator row load_step, missed on the schematic: 406 to 474 mV
+         in the run on the tree of commit 94970d0; at tt, 1.5 V, 10 pF the droop is 458 mV
+         against the pass gate's swing of 471 mV from a sweep of the pass
+         device (``tests/test_transient.py``)
+       * Tag regulator sizing, section Load-step budget
    * - R2
      - Process alone at ss_cold and ff_hot, without mismatch. Vgs6 moves by
        +45 and -47 mV on a zero-TC bracket of 0.78 V, so VREF is 5.7 % high
@@ -92,8 +94,11 @@ Review of the plan
      - high
      - Dynamic gate drive, a soft-started VREF, an over-voltage sink on VOUT
        that is off in regulation, and Cc well under 7.9 pF.
-     - * tag_regulator rows startup_settle and startup_peak, at no load and
-         50 pF among their points (to be built)
+     - * tag_regulator rows startup_settle and startup_peak, missed on the
+         schematic in the run on the tree of commit 94970d0: at tt, 1.5 V, no load, 50 pF the
+         settling takes 147 us; over all points 92 to 202 us and peaks of
+         1.29 to 2.58 V
+       * Tag regulator sizing, section Start-up budget
    * - R5
      - At no load the output pole is a fifth of its value at 1 uA. A loop
        with 45 deg at 1 uA has 21 to 30 deg at no load, where every start-up
@@ -114,7 +119,10 @@ Review of the plan
        detector, and blanked until VREF has settled. This does not catch an
        error of VREF itself, which is case S4.
      - * tag_regulator rows pgood_start and pgood_brownout, which replace
-         pgood_in_band (to be built)
+         pgood_in_band, missed on the schematic in the run on the tree of commit 94970d0:
+         pgood_start down to 0.500 V (PGOOD glitches while VRAW rises, case
+         W8), pgood_brownout at 9 of 10 points (0.765 to 1.162 V, the
+         comparators too slow for the 1 us dip)
    * - R7
      - The four-diode limiter of Regulated Voltage Supply for Passive RFID
        Tag, section 4, trips 0.96 V apart between ss_cold and ff_hot. Sized to
@@ -130,7 +138,9 @@ Review of the plan
        rise.
      - * rectifier rows limiter_clamp, limiter_leak and limiter_peak, binding
          since case S3 (to be built)
-       * tag_regulator row vout at VRAW 3.3 V (to be built)
+       * tag_regulator row vout at VRAW 3.3 V, measured on the schematic
+         (in band at tt, sf_hot and fs_cold; ss_cold and ff_hot miss by
+         VREF's process spread, case R2)
        * fault limiter_leakoff_sized (to be built)
    * - R8
      - OTP read at tt, no load, 10 pF, with PGOOD just high. Nine legs of 4 to
@@ -220,7 +230,8 @@ blocks concerned exists yet, so every row is (to be built) and stands in
        and T3).
      - * rectifier row cold_start, from every node at 0 V at -10 dBm until
          PGOOD rises (to be built)
-       * tag_regulator row refok_vref (to be built)
+       * tag_regulator row refok_vref, missed on the schematic (98 to
+         265 %) in the run on the tree of commit 94970d0
    * - S2
      - The OTP read can drain VRAW and restart without end in a weak field.
        The rectifier then just carries the 1 Mohm load and the regulator, so
@@ -340,7 +351,8 @@ against the plan's numbers and fixed.
        VREF holds within 1 % at VRAW = 1.35 V. The detector falls near 1.35 V
        and rises near 1.47 V, and 100 pF holds the dip of one read to about
        70 mV.
-     - * tag_regulator row reference_low_rail (to be built)
+     - * tag_regulator row reference_low_rail, met on the schematic (at most
+         0.021 %) in the run on the tree of commit 94970d0
        * otp_read rows weak_field_reads and weak_field_errors (to be built)
    * - T2
      - A diode-referenced backstop (pmos stack driving a wide nmos) was
@@ -459,7 +471,8 @@ work, where the amplifier, soft start and start-up rows are drawn.
      - Open, as V3.
      - * stretch row reference_settle, 79 to 111 us against 40 us in the run
          on commit c50355f
-       * tag_regulator row startup_settle (to be built)
+       * tag_regulator row startup_settle, missed on the schematic (92 to
+         202 us) in the run on the tree of commit 94970d0
    * - V5
      - Process spread alone gives VOUT 1.138 V at ff_hot and 1.261 V at
        ss_cold, before the amplifier's offset and the divider's mismatch.
@@ -503,8 +516,8 @@ review (the headroom detector's MHM doubled and MHX halved); the reviewer ran
 the cases on both versions and says which. The reference's start-up changed
 after the review (the sustained part, MZU, MZ and MZR); the cases below were
 not rerun on that version. Table 6 keeps the ten cases. The transient rows
-have no bench yet; they belong to the next issue, and W2 to W8 are its first
-failing cases.
+now have benches of their own, run in CI; each case names the row that keeps
+it and its figure.
 
 .. list-table:: Table 6. Cases of the review of the regulator schematic
    :header-rows: 1
@@ -525,7 +538,8 @@ failing cases.
        MHX an eighth, so the release current is 2.7 times the latched
        pull-up and no sample latched. The hysteresis is 72 to 87 mV,
        against some 120 mV. Open.
-     - * tag_regulator rows pgood_start and pgood_brownout (to be built)
+     - * tag_regulator rows pgood_start and pgood_brownout, run on the
+         schematic in the run on the tree of commit 94970d0
    * - W2
      - The start-up kick drives VREF close to VRAW (3.09 V at tt, 3.3 V), and
        the soft start only filters it. Over 40 start-ups, VOUT settles in 90
@@ -534,7 +548,8 @@ failing cases.
      - high
      - Open: limit the kick, end it on VREF or A, and start the soft start
        from 0 V.
-     - * tag_regulator rows startup_settle and startup_peak (to be built)
+     - * tag_regulator rows startup_settle and startup_peak, missed on the
+         schematic in the run on the tree of commit 94970d0
        * stretch row reference_settle, 96 to 134 us in the run on the tree of commit 9c22ca5
    * - W3
      - The pass-gate hold does not hold during a fast ramp: at tt, 3.3 V in
@@ -542,7 +557,8 @@ failing cases.
      - high
      - Open: HB low by default until the reference is up, or G held at VRAW
        by a capacitor during the ramp.
-     - * tag_regulator row startup_peak (to be built)
+     - * tag_regulator row startup_peak, missed on the schematic in
+         the run on the tree of commit 94970d0
    * - W4
      - The amplifier's 18 nA cannot move the pass gate with VRAW: moving G at
        75 mV/us against 1.54 pF needs 115 nA. A 20 us ramp of VRAW from
@@ -556,8 +572,9 @@ failing cases.
        with a class-AB output, and let G's capacitance follow VRAW.
      - * tag_regulator row line_regulation, met on the schematic in
          the run on the tree of commit 9c22ca5
-       * tag_regulator rows pgood_brownout and pgood_brownout_high, stretch
-         rows psrr_1mhz and ripple_920mhz (to be built)
+       * tag_regulator rows pgood_brownout and pgood_brownout_high and
+         stretch row psrr_1mhz (0.13 to 0.24 dB), missed on the schematic in
+         the run on the tree of commit 94970d0
    * - W5
      - The dynamic gate drive is too weak and too late: 409 to 468 mV droop
        for 0 to 50 uA in 1 us (limit 30 mV) in 12 runs; MDN peaks at 141 nA
@@ -567,26 +584,34 @@ failing cases.
      - Open. In this issue, stronger drives made the loop ring in a limit
        cycle, so they were drawn weak; the next issue sizes a capacitively
        coupled detector of its own against the load-step row.
-     - * tag_regulator row load_step (to be built)
+     - * tag_regulator row load_step, missed on the schematic (406 to
+         474 mV) in the run on the tree of commit 94970d0
    * - W6
      - PGOOD has no upper threshold: it is high with VOUT at 2.67 V
        (start-up) and 2.50 V (VRAW ramp).
      - high
-     - Open: an upper comparator near 1.25 V, apart from case S4.
-     - * tag_regulator rows pgood_start_high and pgood_brownout_high (to be
-         built)
+     - Open. An upper comparator (VOUT over 1.26 V) was tried and taken out
+       again (cases X1 to X7): it answered too late for the start-up
+       overshoot and made PGOOD pulse.
+     - * tag_regulator rows pgood_start_high and pgood_brownout_high, missed
+         on the schematic (up to 2.58 and 1.90 V) in the run on the tree of commit 94970d0
    * - W7
      - REFOK rises while VREF is still far off: at tt, 3.3 V at 15.3 us with
        VREF 211 % high; 39 of 40 start-ups over 2 %.
      - medium
      - Open, after W2: end the delay on VREF being settled.
-     - * tag_regulator row refok_vref (to be built)
+     - * tag_regulator row refok_vref, missed on the schematic (98 to
+         265 %) in the run on the tree of commit 94970d0
    * - W8
      - REFOK and PGOOD glitch high during the VRAW ramp: PGOOD high with VOUT
        at 0.42 to 0.73 V in 14 of 20 start-ups without load.
      - medium
-     - Open: the reset state by default at power-up.
-     - * tag_regulator row pgood_start (to be built)
+     - Open. Capacitors from VRAW on power-good's delay and headroom nodes
+       and a blanking delay after REFOK were tried: pgood_start then missed
+       only at ff_hot (1.1332 V, case S4), but the change made the brownout
+       worse at ss_cold (cases X1 to X7) and was taken out again.
+     - * tag_regulator row pgood_start, missed on the schematic (down to
+         0.500 V) in the run on the tree of commit 94970d0
    * - W9
      - VOUT's mismatch sigma is 19.1 mV at tt. At sf_hot, 1.5 V, 6 of 40
        samples are above 1.26 V, and at fs_cold, 3.3 V, 50 uA, 3 of 40 are
@@ -601,5 +626,89 @@ failing cases.
      - Some transients abort with a time step too small at node A, at
        fs_cold and in two mismatch seeds, with the default integration.
      - low
-     - Open. None of the runs of the run on the tree of commit 9c22ca5 aborted.
+     - Fixed in the benches: the regulator's transients run with gear
+       integration, which ran the point that aborted (ss_cold, 27 C, 3.3 V).
      - * every bench run of the configuration
+
+Review of the power-good change
+-------------------------------
+
+A change to power-good was drawn after the transient benches existed: an upper
+comparator that lowered PGOOD once VOUT passed 1.26 V (the divider's tap F5
+against a new tap of R3), a blanking delay after REFOK, and capacitors from
+VRAW that held REFOK and PGOOD low while VRAW rose. One reviewer who had no
+part in it was given the architecture, the locked limits and the change (the
+power-good source against its version at commit 8b1ec0f, and the transient
+benches), and ran ngspice start-ups, brownouts and VRAW steps of both
+versions at every corner. Table 7 keeps the seven cases. The change was taken
+out again, so the rows in the last column are measured on the version before
+it; the bench cases X5 were fixed.
+
+.. list-table:: Table 7. Cases of the review of the power-good change
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - The brownout row failed at ss_cold, no load, 10 pF, where it had
+       passed: 1.104 V against 1.162 V before. The capacitor on the headroom
+       flag HL slowed it, so REFOK fell 9 us later.
+     - high
+     - The change was taken out. Taking out that capacitor, with a reset of
+       the blanking from the upper comparator added, did not restore the
+       figure in a run outside CI (1.105 V).
+     - * tag_regulator row pgood_brownout: 1.162 V at ss_cold, no load in
+         the run on the tree of commit 94970d0
+   * - X2
+     - PGOOD rose much later: 148.5 us after a 1 us ramp at tt, 2.0 V, no
+       load, against 55.5 us before, and 122 to 200 us at the other corners.
+       The upper comparator waited for the start-up overshoot to decay, and
+       the blanking added 45 to 100 us.
+     - high
+     - The change was taken out. The rectifier's cold_start row (at most
+       100 us until PGOOD) has no bench yet.
+     - * rectifier row cold_start (to be built)
+   * - X3
+     - PGOOD pulsed: high from 73.3 to 78.2 us with VOUT at 1.57 to 1.61 V at
+       tt, 3.3 V, then low until 177 us; a second pulse on the brownout's
+       return. The upper comparator had no hysteresis and was some 0.3 us
+       slower than the path that raised PGOOD.
+     - high
+     - The change was taken out. An upper threshold needs hysteresis and a
+       comparator faster than PGOOD's rising path.
+     - * tag_regulator rows pgood_start_high and pgood_brownout_high, missed
+         on the schematic in the run on the tree of commit 94970d0
+   * - X4
+     - The upper comparator did not hold VOUT under 1.26 V while PGOOD was
+       high: 1.600 V at tt, 3.3 V, no load, 50 pF. Its threshold is 2.1
+       VREF, and VREF was still 20 % high when the blanking ended.
+     - medium
+     - As X3; REFOK must first wait for VREF (case W7).
+     - * tag_regulator row pgood_start_high
+   * - X5
+     - The benches could give figures for a PGOOD that misbehaves: the
+       startup bench accepted any pulse as PGOOD rising and did not check
+       PGOOD at the end, and the brownout bench ended 149 us after the dip,
+       before a late PGOOD came back.
+     - medium
+     - Fixed: the startup bench needs PGOOD high over its final 20 us, and
+       the brownout bench needs it high before the dip and over the last
+       20 us of a run now 700 us long, or the run gives no figure.
+     - * ``benches/regulator.py`` modes startup and brownout, in
+         the run on the tree of commit 94970d0
+   * - X6
+     - REFOK fell on a VRAW step from 1.5 to 3.3 V in 1 us at every corner;
+       before the change it held at ff_hot and fs_cold.
+     - low
+     - The change was taken out. The limiter keeps VRAW's slew near
+       60 mV/us, so such a step may not occur in the tag.
+     - * none; no bench steps VRAW that fast
+   * - X7
+     - 23 nA more static current: 0.566 uA against 0.543 uA at tt.
+     - low
+     - The change was taken out.
+     - * tag_regulator row iq: 0.543 uA in the run on the tree of commit 94970d0

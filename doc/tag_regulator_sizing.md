@@ -1,6 +1,6 @@
 # Tag regulator sizing
 
-The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design, the process spread and the worst figure of each row measured so far. The transient rows (load step, start-up, power-good) and the layout follow.
+The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design, the process spread, the start-up and load-step budgets, and the worst figure of each row measured so far. The transient rows are measured and miss; the layout follows.
 
 The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_amp, tag_pgood, tag_regulator). `python3 -m akis.schematic xschem` draws each as an xschem schematic, and each block that another uses as a symbol; the build netlists the schematics with xschem, and a test checks that netlist against the sources device by device.
 
@@ -89,9 +89,9 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 |---|---|---|---|
 | reference | three core branches MP1 to MP3 | 266.6 nA | I1 + I2 each |
 | reference | amplifier tail MT (gate A) and MT2 | 6.3 nA | MT2 copies MTP through MTD |
-| reference | tail bias MTP | 3.3 nA | |
+| reference | tail bias MTP | 3.3 nA |  |
 | reference | start-up sense MZU | 3.3 nA | into MZ and MZR; MZD and MSP carry nothing |
-| error amplifier | tail MT | 6.7 nA | |
+| error amplifier | tail MT | 6.7 nA |  |
 | error amplifier | MP3 and MPO branches | 6.7 nA | each half of the tail, at balance |
 | error amplifier | droop comparator MP5 and DR | 3.3 nA | DR held low: the pull-up MP5O sets it |
 | error amplifier | over-voltage comparator OV | 1.7 nA | OV held low: the pull-up MP3O sets it |
@@ -102,7 +102,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | start-up hold | HB: MHD against MHU | 3.7 nA | the weaker side |
 | all | total at zero load | 522 nA | 48 % under the 1 uA limit |
 
-The dc bench measured iq = 0.543 uA at tt, 1.5 V and 0.544 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5, 4 % above the count; `tests/test_regulator.py` holds the two within 10 %. The plan's budget gave the amplifier 200 nA; the drawn amplifier takes 18 nA at zero load, which is what sets its slow large-signal behaviour (review case W4). The margin of 46 % under 1 uA leaves room for the next issue to raise it.
+The dc bench measured iq = 0.543 uA at tt, 1.5 V and 0.544 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0, 4 % above the count; `tests/test_regulator.py` holds the two within 10 %. The plan's budget gave the amplifier 200 nA; the drawn amplifier takes 18 nA at zero load, which is what sets its slow large-signal behaviour (review case W4, and the start-up and load-step budgets below). The margin of 46 % under 1 uA leaves room to raise it.
 
 ## Loop design
 
@@ -200,20 +200,67 @@ At -30 C, VOUT is within 0.5 mV of twice VREF from the `tc` bench of the same ru
 
 In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean of 1.2018 V and a standard deviation of 19.5 mV (1.6 %), from 1.1630 to 1.2455 V, and all 160 points (two VRAW by two loads) are inside the band. The reviewer of the regulator schematic split the spread by block at tt: the reference's amplifier gives 13.7 mV, the mirrors MP1 to MP3 11.8 mV, M6 and M7 7.5 mV and the error amplifier 5.8 mV of VOUT's sigma (case W9). With mismatch at the other corners, which no locked row samples, the reviewer found 6 of 40 samples above 1.26 V at sf_hot, 1.5 V and 3 of 40 below 1.14 V at fs_cold, 3.3 V, 50 uA.
 
+## Transient rows
+
+The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration). The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+
+### Start-up budget at ss_cold, no load, 50 pF
+
+A transient of the netlist of commit 94970d0 at ss_cold, 1.5 V, no load and 50 pF (trapezoidal integration, outside CI) shows the phases:
+
+| phase | time | what sets it |
+|---|---|---|
+| VRAW ramp | 0 to 1 us | the row; VOUT follows to 0.69 V because the pass gate lags the ramp (review case W3) |
+| reference kick | 1 to 2 us | MSP pulls PG down; VREF peaks at 1.24 V |
+| hold released | about 4 us | HB follows the mirror current, long before VREF has settled |
+| VREF back within 2 % | about 100 us | the reference's amplifier: its tail of 6 nA drives PG, some 1 pF of mirror gates (reference_settle: 96 to 134 us in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0) |
+| pass gate down to its working point | 5 to 60 us | G falls 0.73 V at about 13 mV/us: the amplifier's and droop drive's some 20 nA into CC (1.54 pF) |
+| VOUT rise | 40 to 80 us | the pass current at that gate, about 1 uA into 50 pF |
+| overshoot to 1.39 V and decay | 80 to 150 us | REFIN still carries VREF's excess, and the over-voltage sink takes about 2.5 mV/us off 50 pF |
+| settled within 2 % | about 150 us | the startup bench gives 151.6 us at this point |
+
+For 50 us the budget would need VREF within 2 % by about 20 us, five times faster than the reference's amplifier allows with its 6 nA tail, and a gate drive of some 150 nA so that G reaches its working point in 7 us. Both are large against the 18 nA the amplifier draws, and a droop drive of thirty times its comparator current made the loop ring (Open points). So the startup_settle row is out of reach on this design: 92 to 202 us in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0, worst at ss_cold, 3.3 V, no load, 50 pF.
+
+The issue asked to check the start-up settle time against the soft-start time constant within 30 %. The soft start (RSS CSS = 4.0 us) would settle in ln(50) x 4.0 us = 15.6 us, but it does not set the start-up here: the reference's settling and the gate's slew do. `tests/test_transient.py` keeps the check as a listed miss (it fails and does not fail CI).
+
+### Load-step budget at 10 pF
+
+The loop's crossover is 5.7 kHz without load and 40 kHz at 50 uA, so the amplifier does not answer within the 1 us edge: a linear estimate from the crossover, dI / (2 pi f_c CL) = 50 uA / (2 pi x 40 kHz x 10 pF), gives 20 V, which only says that the loop plays no part. The pass gate then moves only through CC, one for one with VOUT, and VOUT falls until the pass device carries the load: the droop is the gate swing that the pass device needs for 0.2 to 50.2 uA. A DC sweep of the pass device alone (tt, 27 C, VRAW 1.5 V, VOUT 1.2 V) gives 0.471 V, and the load bench at the same point gives 0.458 V, 3 % apart (`tests/test_transient.py`, within 30 %). That is the hand check of the load bench, and the same figure as case R1 of the design review.
+
+For 30 mV, the gate must move 0.44 V within the edge by a drive of its own: 1.54 pF x 0.44 V in about 0.5 us is 1.4 uA, switched on by a droop of under 30 mV. A detector biased in subthreshold answers 30 mV with a current change of exp(30 mV / n VT), about 2.3 times, so a 1.4 uA drive needs some 0.6 uA of bias, more than the block's budget leaves. Over all points, load_step is 406 to 474 mV in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0, worst at sf_hot, 1.5 V, 10 pF. The row is out of reach on this design.
+
+### Attempts on the transient rows
+
+Two attempts on the transient rows were made and measured on the schematic; both were taken back out, so the circuit is the one of commit 8b1ec0f.
+
+The first, outside CI and in several variants, released the pass-gate hold with REFOK, after a REFOK delay long enough for VREF to settle (some 40 to 130 us), made the over-voltage sink ten times stronger with a pull-up of the pass gate from the same comparator, and tried the droop drive at three and at thirty times its comparator current. A soft start from 0 V, holding REFIN at VSS through the soft start's resistor, loaded VREF down to 0.14 V and moved PGOOD's thresholds with it, and was dropped first. The last variant gave, at six corner points at 1.5 and 3.3 V with no load and 50 pF or 50 uA and 10 pF, start-up peaks of 1.25 to 1.45 V (against up to 2.58 V now), refok_vref of 0.7 to 79 %, and settling of 146 to 260 us, with several runs still moving 400 us after the ramp. The dc and loop benches then lost their figures at some points, because VOUT had not settled when they read it.
+
+The second, at commit 1ba5039 and run in CI, kept only power-good changes: an upper comparator (VOUT over 1.26 V, from a new tap of R3 and the divider's tap F5), a blanking delay after REFOK, and capacitors from VRAW that held REFOK and PGOOD low while VRAW rose. In the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 1ba5039, pgood_start missed only at ff_hot (1.1332 V, VREF's own error), against 0.500 V now, but pgood_start_high still reached 1.600 V and pgood_brownout 0.765 V. A review of the change (design review, cases X1 to X7) found that it made pgood_brownout fail at ss_cold, where it had passed (1.104 against 1.162 V), raised PGOOD 45 to 100 us later, and let PGOOD pulse during the start-up overshoot and the brownout's return, which would give the OTP read extra rising edges. Since the rows it aimed at still missed, it was taken out again.
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1357 V; 1.2613 V | ff_hot, -30 C, 3.3 V, 50 uA; ss_cold, -30 C, 1.5 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot (attempt 2) |
-| vout_mismatch | 1.1630 V; 1.2455 V | tt, 3.3 V, 50 uA, sample 19; tt, 1.5 V, 50 uA, sample 16 | 1.14 to 1.26 V | met |
+| vout_mismatch | 1.1629 V; 1.2455 V | tt, 3.3 V, 50 uA, sample 19; tt, 1.5 V, 50 uA, sample 16 | 1.14 to 1.26 V | met |
 | iq | 0.544 uA | tt, 3.3 V | at most 1.0 uA | met |
 | line_regulation | 0.13 mV/V | ss_cold, 50 uA | at most 10 mV/V | met |
 | phase_margin | 75.9 deg | ff_hot, 3.3 V, 1 uA, 50 pF | at least 45 deg | met |
 | phase_margin_no_load | 60.7 deg | fs_cold, 3.3 V, 50 pF | at least 45 deg | met |
+| load_step | 474 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at every point |
+| startup_settle | 202 us | ss_cold, 3.3 V, no load, 50 pF | at most 50 us | missed at every point |
+| startup_peak | 2.58 V | fs_cold, 3.3 V, 50 uA, 50 pF | at most 1.32 V | missed at 36 of 40 points |
+| pgood_start | 0.500 V | ff_hot, 3.3 V, no load, 50 pF | at least 1.14 V | missed at 26 of 40 points |
+| pgood_start_high | 2.58 V | fs_cold, 3.3 V, 50 uA, 50 pF | at most 1.26 V | missed at every point |
+| pgood_brownout | 0.765 V | ff_hot, 50 uA | at least 1.14 V | missed at 9 of 10 points |
+| pgood_brownout_high | 1.90 V | sf_hot, 50 uA | at most 1.26 V | missed at every point |
+| refok_vref | 265 % | ff_hot, 3.3 V | at most 2 % | missed at every point |
 | reference_low_rail | 0.021 % | sf_hot | at most 1 % | met |
 | reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met |
+| psrr_1mhz (stretch) | 0.13 dB | fs_cold | at least 20 dB | missed at every corner |
+| ripple_920mhz (stretch) | 0.53 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
 | vref_mismatch (stretch) | 0.5824 V; 0.6242 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed, 4 of 40 outside |
 | vref_cold, vref_room, vref_hot (stretch) | 0.5681 V; 0.6308 V | ff_hot; ss_cold, both at -30 C | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
@@ -221,13 +268,16 @@ Worst figure of each row measured on the schematic, from the run of `signoff run
 | reference_slow_start (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
 | reference_restart (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
 
+The supply rejection at 1 MHz is near 0 dB because the pass gate does not follow VRAW above the loop's crossover (review case W4). The DC and loop figures equal those of the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5 within 0.1 mV and 0.01 deg, though every transient now runs with gear integration.
+
 ## Open points for the next parts
 
-The transient rows have no bench yet. The review of the regulator schematic (design review, cases W1 to W10) ran them by hand and found, among others:
+The review of the regulator schematic (design review, cases W1 to W10) and the transient benches agree on where the design falls short. What this issue changed and measured is above; what stays open:
 
-- The start-up kick drives VREF close to VRAW; VOUT settles in 90 to 198 us and peaks at up to 2.67 V (W2), and the pass-gate hold does not hold during a fast ramp (W3).
-- The amplifier's 18 nA cannot move the pass gate with VRAW (W4), and the dynamic gate drive as drawn gives some 140 nA, too little and too late for the load step (W5: 409 to 468 mV droop against 30 mV). In this issue, stronger droop and over-voltage drives (up to some hundred times their comparator currents, and a pull-up on G from the over-voltage comparator) made the loop ring in a limit cycle of about 50 us between the two, so they were drawn at some three times (droop) and thirty times (sink) for now; the next issue sizes them against the load-step and start-up rows.
-- PGOOD has no upper threshold (W6), REFOK rises before VREF has settled (W7), and REFOK and PGOOD glitch high during the VRAW ramp (W8).
+- The reference settles only 120 to 133 us after its kick (W2, V4): its amplifier's 6 nA tail drives some 1 pF on PG. A faster reference is the first condition for startup_settle and refok_vref.
+- The amplifier's 18 nA cannot move the pass gate with VRAW (W4) or within a load edge (W5, the load-step budget). The pass gate's own tracking of VRAW (a capacitor from G to VRAW of 1 pF, tried outside CI, left the loop without a regulating operating point at tt and fs_cold) and a drive of its own for the load step remain to be designed.
+- PGOOD glitches high while VRAW rises (W8), has no upper threshold (W6), and its comparators, at a few nA, answer in microseconds, too late for the 1 us dip of the brownout rows. The window and blanking tried in the second attempt showed that an upper threshold needs hysteresis and a comparator faster than the path that raises PGOOD (cases X1 to X7).
+- The pass-gate hold does not hold during a fast ramp (W3).
 - The headroom detector's hysteresis is 72 to 87 mV, short of the some 120 mV the architecture asks for (W1).
-- The dc and line benches read VOUT 480 to 500 us after the ramp, and a run whose VOUT still moves by more than 0.5 mV over 40 us gives no figure; the slow start-up is why they run this long.
+- Stronger droop and over-voltage drives (up to some hundred times their comparator currents) made the loop ring in a limit cycle of about 50 us, so they are drawn at three times (droop) and thirty times (sink).
 - The crossings outside CI have not been run.
