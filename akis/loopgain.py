@@ -18,6 +18,8 @@ import re
 
 import numpy as np
 
+from akis import wrdata
+
 
 class LoopError(ValueError):
     """A probe result that cannot give a figure."""
@@ -78,26 +80,10 @@ def nodesets(values):
 
 def read_columns(text, columns):
     """Rows of an ngspice wrdata file of complex vectors: frequency, then re and im of each."""
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3 * columns:
-            raise LoopError(f"expected {3 * columns} numbers a row, found {len(words)}: {line[:60]!r}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise LoopError(f"cannot read row: {line[:60]!r}") from None
-    if len(rows) < 2:
-        raise LoopError("fewer than two frequencies")
-    data = np.array(rows)
+    data = wrdata.read(text, columns, 3, LoopError, "frequencies", "frequency")
     freq = data[:, 0]
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
         raise LoopError("frequencies must rise from above zero")
-    for column in range(1, columns):
-        if not np.allclose(data[:, 3 * column], freq):
-            raise LoopError("the vectors do not share one frequency scale")
     vectors = [data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2] for column in range(columns)]
     return freq, vectors
 

@@ -7,6 +7,8 @@ a wrong one.
 
 import numpy as np
 
+from akis import wrdata
+
 
 class WaveError(ValueError):
     """A waveform that cannot give the figure asked for."""
@@ -14,26 +16,10 @@ class WaveError(ValueError):
 
 def read(text, count):
     """Time and `count` vectors from an ngspice wrdata file of real vectors (time, value pairs)."""
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * count:
-            raise WaveError(f"expected {2 * count} numbers a row, found {len(words)}: {line[:60]!r}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise WaveError(f"cannot read row: {line[:60]!r}") from None
-    if len(rows) < 2:
-        raise WaveError("fewer than two time points")
-    data = np.array(rows)
+    data = wrdata.read(text, count, 2, WaveError, "time points", "time")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveError("time runs backwards")
-    for column in range(1, count):
-        if not np.allclose(data[:, 2 * column], time):
-            raise WaveError("the vectors do not share one time scale")
     if not np.all(np.isfinite(data)):
         raise WaveError("a value is not finite")
     return time, [data[:, 2 * column + 1] for column in range(count)]
