@@ -1,10 +1,16 @@
-"""DC, line and loop benches of the tag regulator, run by signoff as commands.
+"""Benches of the tag regulator, run by signoff as commands.
 
     python3 benches/regulator.py dc      vout (V) and iq (uA, all current from VRAW)
     python3 benches/regulator.py line    line_reg (mV/V): |VOUT(3.0 V) - VOUT(1.5 V)| / 1.5 V
     python3 benches/regulator.py loop    pm (deg): phase margin of the loop gain
     python3 benches/regulator.py loop --both   also pm_voltage, of the single voltage injection,
                                                and crossover_hz (not printed for signoff)
+    python3 benches/regulator.py startup   settle (us), vpeak, vout_pgood, vout_pgood_high (V),
+                                           vref_refok (%), after a 1 us VRAW ramp
+    python3 benches/regulator.py brownout  vout_pgood, vout_pgood_high (V), VRAW 2.0 to 1.3 V and back
+    python3 benches/regulator.py load      dv (mV), for 0 to 50 uA and back in 1 us edges
+    python3 benches/regulator.py psrr      psrr_1mhz (dB), small-signal, about the operating point
+    python3 benches/regulator.py ripple    ripple (mV) for 100 mV at 920 MHz, the same way
 
 signoff sets SIGNOFF_HEADER (models, temperature, seed, parameters vdd, iload, cload),
 SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR. The reference has a state without current, which a
@@ -39,7 +45,7 @@ vraw vraw 0 pwl 0 0 1u {{vdd}}
 iload vout 0 pwl 0 0 150u 0 160u {{iload}}
 cload vout 0 {{cload}}
 {probe}
-.option method=gear
+{gear}
 .control
 tran 1u 300u 299u 1u
 set filetype=ascii
@@ -128,7 +134,7 @@ def broken_loop(netlist_text):
 def settle(header, cells, extra, workdir, dut, probe=""):
     """Transient to the regulating state; returns the .nodeset lines of its last point."""
     text = "\n".join([f"* tag regulator settle for {workdir.name}", header, *extra, cells, dut,
-                      SETTLE.format(probe=probe)])
+                      SETTLE.format(probe=probe, gear=GEAR)])
     benchsim.ngspice(text, workdir, "settle")
     raw = workdir / "settle.raw"
     if not raw.is_file():
@@ -205,10 +211,11 @@ def loop(header, cells, extra, workdir, both=False):
         raise BenchError("the two injections do not share a frequency scale")
     tv = loopgain.voltage_gain(v_fb, v_fbl)
     gain = loopgain.middlebrook(tv, loopgain.current_gain(i_probe))
-    figures = {"pm": loopgain.phase_margin(freq, gain)[1]}
+    crossover, margin = loopgain.phase_margin(freq, gain)
+    figures = {"pm": margin}
     if both:
         figures["pm_voltage"] = loopgain.phase_margin(freq, tv)[1]
-        figures["crossover_hz"] = loopgain.phase_margin(freq, gain)[0]
+        figures["crossover_hz"] = crossover
     return figures
 
 
@@ -239,12 +246,18 @@ def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1
     return waveform.read(path.read_text(), len(vectors))
 
 
-def final_value(time, value, what):
-    late = waveform.average(time, value, FINAL[0] * 1e-6, FINAL[1] * 1e-6)
-    early = waveform.average(time, value, (FINAL[0] - 40) * 1e-6, (FINAL[1] - 40) * 1e-6)
-    if abs(late - early) > FINAL_DRIFT:
-        raise BenchError(f"{what} still moves by {abs(late - early) * 1e3:.2f} mV at the end of the run")
+def steady(time, value, end, limit, what):
+    """The average over the 20 us before end (us), if the 20 us window 40 us earlier agrees
+    within limit (V); otherwise the value still moves and the run gives no figure."""
+    late = waveform.average(time, value, (end - 20) * 1e-6, end * 1e-6)
+    early = waveform.average(time, value, (end - 60) * 1e-6, (end - 40) * 1e-6)
+    if abs(late - early) > limit:
+        raise BenchError(f"{what} still moves by {abs(late - early) * 1e3:.2f} mV")
     return late
+
+
+def final_value(time, value, what):
+    return steady(time, value, FINAL[1], FINAL_DRIFT, f"{what} at the end of the run")
 
 
 def startup(header, cells, extra, workdir):
@@ -287,10 +300,7 @@ def load(header, cells, extra, workdir):
             f"{LOAD_AT + 101}u 0")
     time, (vout,) = wave(header, cells, extra, workdir, "load", ["vraw vraw 0 pwl 0 0 1u {vdd}", step],
                          LOAD_END, ["v(vout)"])
-    before = waveform.average(time, vout, (LOAD_AT - 20) * 1e-6, LOAD_AT * 1e-6)
-    early = waveform.average(time, vout, (LOAD_AT - 60) * 1e-6, (LOAD_AT - 40) * 1e-6)
-    if abs(before - early) > SETTLED:
-        raise BenchError(f"VOUT still moves by {abs(before - early) * 1e3:.2f} mV before the step")
+    before = steady(time, vout, LOAD_AT, SETTLED, "VOUT before the step")
     return {"dv": waveform.departure(time, vout, before, LOAD_AT * 1e-6) * 1e3}
 
 
