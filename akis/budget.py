@@ -83,18 +83,34 @@ def branches(found=None, result=None):
     tail_pg = pg("reference.MTP") * aspect(found, "reference.MT2") / aspect(found, "reference.MTD")
     amp_tail = pg("tag_amp.MT")
     half = amp_tail / 2
+
+    def ratio(key, diode):
+        return aspect(found, key) / aspect(found, diode)
+
+    # the current buffer: MPB feeds the nmos line (MND); MNBA to MNBD, two by two in series, copy
+    # MND into the pmos line (MPDA to MPDD, two by two); the stack carries the pmos line times its
+    # mirror, MNS gives the nmos side 26 parts of 30 and the trim MTR the rest; MPT feeds the trim's
+    # diode MTD, and MQ1, MQ2 and MPY copy the OTA's halves
+    nmos_line = pg("tag_buffer.MPB")
+    pmos_line = nmos_line * ratio("tag_buffer.MNBA", "tag_buffer.MND")
+    stack = pmos_line * ratio("tag_buffer.MPS", "tag_buffer.MPDA")
+    trim_copies = half * (ratio("tag_buffer.MQ1", "tag_amp.MN1")
+                          + 2 * ratio("tag_buffer.MQ2", "tag_amp.MN2") * ratio("tag_buffer.MPY", "tag_buffer.MPX"))
+    trim_feed = pmos_line * ratio("tag_buffer.MPT", "tag_buffer.MPDA")
     rows = [
         ("reference", "three core branches MP1 to MP3", 3 * core, "I1 + I2 each"),
         ("reference", "amplifier tail MT (gate A) and MT2", tail_a + tail_pg, "MT2 copies MTP through MTD"),
         ("reference", "tail bias MTP", pg("reference.MTP"), ""),
         ("reference", "start-up sense MZU", pg("reference.MZU"), "into MZ and MZR; MZD and MSP carry nothing"),
         ("error amplifier", "tail MT", amp_tail, ""),
-        ("error amplifier", "MP3 and MPO branches", 2 * half * aspect(found, "tag_amp.MN1B") / aspect(found, "tag_amp.MN1"),
+        ("error amplifier", "MP3 and MPO branches", 2 * half * ratio("tag_amp.MN1B", "tag_amp.MN1"),
          "each half of the tail, at balance"),
-        ("error amplifier", "droop comparator MP5 and DR", 2 * half * aspect(found, "tag_amp.MN2C") / aspect(found, "tag_amp.MN2"),
-         "DR held low: the pull-up MP5O sets it"),
-        ("error amplifier", "over-voltage comparator OV", half * aspect(found, "tag_amp.MP3O") / aspect(found, "tag_amp.MP3"),
+        ("error amplifier", "over-voltage comparator OV", half * ratio("tag_amp.MP3O", "tag_amp.MP3"),
          "OV held low: the pull-up MP3O sets it"),
+        ("current buffer", "bias lines MPB and MNB2", nmos_line + pmos_line, "one mirror for both sides; MNB2 is two by two units"),
+        ("current buffer", "stack MPS, MCP, MCN, MNS with MTR", stack, "the pmos line times its mirror"),
+        ("current buffer", "trim copies MQ1, MQ2, MPY and feed MPT", trim_copies + trim_feed,
+         "three eighths of the OTA's halves"),
         ("divider", "Rf0 + Rf1", VOUT / sum(resistance(found, f"tag_regulator.RF{i}") for i in
                                             ("0A", "0B", "0C", "0D", "1A", "1B", "1C", "1D")),
          "through the pass device"),

@@ -112,9 +112,14 @@ def middlebrook(tv, ti):
 def phase_margin(freq, gain):
     """Crossover frequency (Hz) and phase margin (deg) of a loop gain T over frequency.
 
-    T must be above 1 at the lowest frequency and cross 1 once, downwards. The phase is
-    unwrapped from the lowest frequency, where a negative feedback loop has T near its positive
-    DC value (a phase near 0), and the margin is 180 deg plus the phase at the crossover.
+    T must be above 1 at the lowest frequency and below 1 at the highest. The phase is unwrapped
+    from the lowest frequency, where a negative feedback loop has T near its positive DC value
+    (a phase near 0). At each crossing of |T| = 1 the margin is 180 deg plus the phase there,
+    taken into (-180, 180] deg: a lightly damped pair of zeros below the crossover turns the
+    phase by nearly 180 deg between two points of the sweep, which the unwrapping can count a
+    turn too far, and the margin is the distance from -180 deg either way. Where |T| stays near
+    1 over a band and crosses it several times (the current buffer's plateau at no load), the
+    least margin of all the crossings is the loop's, and its crossing is the crossover.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -127,16 +132,17 @@ def phase_margin(freq, gain):
         raise LoopError(f"|T| is {magnitude[0]:.3g} at the lowest frequency, not above 1")
     if np.cos(np.angle(gain[0])) <= 0:
         raise LoopError("T is not positive at the lowest frequency: the loop is not negative feedback")
-    above = magnitude > 1
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(falls) == 0:
+    if magnitude[-1] >= 1:
         raise LoopError("|T| does not fall below 1 within the sweep")
-    if len(falls) > 1 or len(rises) > 0:
-        raise LoopError("|T| crosses 1 more than once")
-    k = falls[0]
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
-    crossover = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
-    margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+    found = []
+    for k in crossings:
+        share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+        crossover = math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
+        margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+        margin = (margin + 180) % 360 - 180
+        found.append((180.0 if margin == -180 else margin, crossover))
+    margin, crossover = min(found)
     return crossover, margin

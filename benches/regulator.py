@@ -3,7 +3,7 @@
     python3 benches/regulator.py dc      vout (V) and iq (uA, all current from VRAW)
     python3 benches/regulator.py line    line_reg (mV/V): |VOUT(3.0 V) - VOUT(1.5 V)| / 1.5 V
     python3 benches/regulator.py loop    pm (deg): phase margin of the loop gain
-    python3 benches/regulator.py loop --both   also pm_voltage, of the single voltage injection,
+    python3 benches/regulator.py loop --both   also pm_current, of the single current injection,
                                                and crossover_hz (not printed for signoff)
     python3 benches/regulator.py startup   settle (us), vpeak, vout_pgood, vout_pgood_high (V),
                                            vref_refok (%), after a 1 us VRAW ramp
@@ -17,11 +17,12 @@ SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR. The reference has a state without c
 plain operating point can find, and an operating point started from node sets failed at some
 corners, so the dc and line figures come from transients: VRAW ramps in 1 us, the load steps to
 {iload} after 150 us, and VOUT and the VRAW current are averaged over 20 us windows once
-settled (dc: 480 to 500 us; line: at 1.5 V, then 500 us after a 300 us ramp to 3.0 V). A
+settled (dc: 1480 to 1500 us; line: at 1.5 V, then 500 us after a 300 us ramp to 3.0 V). A
 window pair 40 us apart that differs by more than 0.5 mV voids the run. The loop
 bench needs an operating point for its AC runs: it starts it from the node voltages at the end
-of such a transient (.nodeset), breaks the loop at the amplifier's FB input (a gate) and refuses
-an operating point whose VOUT is not within 0.15 V of 1.2 V.
+of a 1.5 ms transient (.nodeset), breaks the loop at the pass device's drain (where the divider's
+and the current buffer's paths both end) and refuses an operating point whose VOUT is not within
+0.15 V of 1.2 V.
 
 The load capacitance has no bearing on the dc and line figures; where a row does not give
 cload, those two benches run with 10 pF.
@@ -39,7 +40,8 @@ sys.path.insert(0, str(ROOT))
 from akis import benchsim, loopgain, waveform  # noqa: E402
 
 DUT = "xdut vraw vout pgood vref refok 0 tag_regulator"
-LOOP_DUT = "xdut vraw vout pgood vref refok 0 fb fbl tag_regulator_loop"
+LOOP_DUT = "xdut vraw vout pgood vref refok 0 vd tag_regulator_loop"
+PASS = "XMPASS"
 SETTLE = """
 vraw vraw 0 pwl 0 0 1u {{vdd}}
 iload vout 0 pwl 0 0 150u 0 160u {{iload}}
@@ -47,7 +49,7 @@ cload vout 0 {{cload}}
 {probe}
 {gear}
 .control
-tran 1u 300u 299u 1u
+tran 1u 1500u 1499u 1u
 set filetype=ascii
 write settle.raw
 .endc
@@ -58,9 +60,17 @@ LINE_END = 3.0
 VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.15
 SETTLED = 0.5e-3      # V between two windows 40 us apart
+# us: every bench that needs the settled block starts its figures here. The current buffer's trim
+# (tag_buffer) settles up to some 1 ms after a 1 us ramp, in the slowest mismatch samples, because
+# the start-up overshoot must first decay through the divider; see Tag regulator sizing, section
+# Start-up
+DC_END = 1500
 # the trapezoidal default aborted some runs with a time step too small at the reference's node A
-# (review of the regulator schematic, case W10); gear integration runs them
-GEAR = ".option method=gear"
+# (review of the regulator schematic, case W10); gear integration runs them. With 1.5 ms runs, gear
+# alone still aborted four of 252 (three mismatch samples of the dc bench at node A, one settle of
+# the loop bench at PG); a shunt of 1e13 ohm on every node, 0.1 pA at 1 V and far under the block's
+# smallest branch of 0.5 nA, ran the first of them to the figure of a run with reltol=5e-4
+GEAR = ".option method=gear rshunt=1e13"
 
 
 class BenchError(RuntimeError):
@@ -97,37 +107,35 @@ def environment(mode):
 
 
 def broken_loop(netlist_text):
-    """A copy of the netlist with tag_regulator_loop: FB cut at the amplifier's input.
+    """A copy of the netlist with tag_regulator_loop: the pass device's drain cut from VOUT.
 
-    The amplifier's FB port is found from the tag_amp .subckt line, and the one instance of
-    tag_amp in tag_regulator gets the net FBL there. FB and FBL become ports.
+    The regulating paths of the block start at VOUT (the divider into the OTA, the coupling
+    capacitors of the current buffer) and end at the pass device's drain, so the cut there
+    breaks them both. One path stays closed: the over-voltage sink MOV, driven from the OTA,
+    has its drain on VOUT. It is off in regulation (OV near VSS), so its loop gain about the
+    operating point is nil, and the transients are what see it. The one instance XMPASS in
+    tag_regulator gets the net VD at its drain, and VD becomes a port; VOUT keeps the divider,
+    C_D, the buffer, the sink and the load.
     """
-    lines = netlist_text.splitlines()
-    amp = [line.split() for line in lines if line.lower().startswith(".subckt tag_amp ")]
-    if len(amp) != 1 or "FB" not in amp[0][2:]:
-        raise BenchError("the netlist holds no .subckt tag_amp with a port FB")
-    index = amp[0][2:].index("FB")
-    block, inside, instances = [], False, 0
-    for line in lines:
+    block, inside, cuts = [], False, 0
+    for line in netlist_text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "tag_regulator"]:
             inside = True
-            line = " ".join([".subckt", "tag_regulator_loop"] + words[2:] + ["FB", "FBL"])
-        elif inside and words and words[-1] == "tag_amp":
-            instances += 1
-            nets = words[1:-1]
-            if len(nets) != len(amp[0]) - 2 or nets[index] != "FB":
-                raise BenchError(f"the amplifier instance does not take FB at its FB port: {line}")
-            nets[index] = "FBL"
-            line = " ".join([words[0]] + nets + [words[-1]])
+            line = " ".join([".subckt", "tag_regulator_loop"] + words[2:] + ["VD"])
+        elif inside and words and words[0].upper() == PASS:
+            cuts += 1
+            if len(words) < 3 or words[1] != "VOUT":
+                raise BenchError(f"the pass device does not have its drain on VOUT: {line}")
+            line = " ".join([words[0], "VD"] + words[2:])
         if inside:
             block.append(line)
             if words and words[0].lower() == ".ends":
                 inside = False
     if not block:
         raise BenchError("the netlist holds no .subckt tag_regulator")
-    if instances != 1:
-        raise BenchError(f"tag_regulator holds {instances} instances of tag_amp, not one")
+    if cuts != 1:
+        raise BenchError(f"tag_regulator holds {cuts} instances {PASS}, not one")
     return netlist_text + "\n" + "\n".join(block) + "\n"
 
 
@@ -174,18 +182,20 @@ def settled(found, late, early, what):
 
 
 def dc(header, cells, extra, workdir):
-    """VOUT and the current from VRAW, 480 to 500 us after a 1 us VRAW ramp (load from 160 us)."""
-    found = transient(header, cells, extra, workdir, "dc", "vraw vraw 0 pwl 0 0 1u {vdd}", 500,
-                      [(480, 500), (440, 460)])
+    """VOUT and the current from VRAW over the last 20 us of a DC_END run after a 1 us VRAW ramp
+    (load from 160 us)."""
+    found = transient(header, cells, extra, workdir, "dc", "vraw vraw 0 pwl 0 0 1u {vdd}", DC_END,
+                      [(DC_END - 20, DC_END), (DC_END - 60, DC_END - 40)])
     settled(found, 0, 1, "at the end of the run")
     return {"vout": found["vo0"], "iq": -found["ir0"] * 1e6}
 
 
 def line(header, cells, extra, workdir):
     """VOUT settled at 1.5 V, then 500 us after a slow ramp (300 us) to 3.0 V."""
-    source = f"vraw vraw 0 pwl 0 0 1u {LINE_START} 500u {LINE_START} 800u {LINE_END}"
-    found = transient(header, cells, extra, workdir, "line", source, 1300,
-                      [(480, 500), (440, 460), (1280, 1300), (1240, 1260)])
+    ramp, end = DC_END + 300, DC_END + 800
+    source = f"vraw vraw 0 pwl 0 0 1u {LINE_START} {DC_END}u {LINE_START} {ramp}u {LINE_END}"
+    found = transient(header, cells, extra, workdir, "line", source, end,
+                      [(DC_END - 20, DC_END), (DC_END - 60, DC_END - 40), (end - 20, end), (end - 60, end - 40)])
     settled(found, 0, 1, "at 1.5 V")
     settled(found, 2, 3, "at 3.0 V")
     return {"line_reg": abs(found["vo2"] - found["vo0"]) / (LINE_END - LINE_START) * 1e3}
@@ -193,28 +203,29 @@ def line(header, cells, extra, workdir):
 
 def loop(header, cells, extra, workdir, both=False):
     cells = broken_loop(cells)
-    probe = "vlp fbl fb dc 0 ac 0\nilp 0 fbl dc 0 ac 0"
+    probe = "vlp vout vd dc 0 ac 0\nilp 0 vout dc 0 ac 0"
     nodes = settle(header, cells, extra, workdir, LOOP_DUT, probe=probe)
     text = "\n".join(["* tag regulator loop probe", header, *extra, cells, LOOP_DUT, *nodes,
                       "vraw vraw 0 {vdd}", "iload vout 0 {iload}", "cload vout 0 {cload}", probe,
                       ".control", "op", "print v(vout)",
                       "alter @vlp[acmag] = 1", "ac dec 40 0.1 1e8",
                       "alter @vlp[acmag] = 0", "alter @ilp[acmag] = 1", "ac dec 40 0.1 1e8",
-                      "wrdata voltage.txt ac1.v(fb) ac1.v(fbl) ac1.i(vlp)",
-                      "wrdata current.txt ac2.v(fb) ac2.v(fbl) ac2.i(vlp)", ".endc", ".end"])
+                      "wrdata voltage.txt ac1.v(vd) ac1.v(vout) ac1.i(vlp)",
+                      "wrdata current.txt ac2.v(vd) ac2.v(vout) ac2.i(vlp)", ".endc", ".end"])
     found = printed_values(benchsim.ngspice(text, workdir, "loop", recovered=True), ["v(vout)"])
     if abs(found["v(vout)"] - VOUT_TARGET) > VOUT_WINDOW:
         raise BenchError(f"VOUT is {found['v(vout)']:.3f} V at the operating point: the loop does not regulate")
-    freq, (v_fb, v_fbl, _) = loopgain.read_columns((workdir / "voltage.txt").read_text(), 3)
+    freq, (v_return, v_forward, _) = loopgain.read_columns((workdir / "voltage.txt").read_text(), 3)
     freq_i, (_, _, i_probe) = loopgain.read_columns((workdir / "current.txt").read_text(), 3)
     if len(freq) != len(freq_i) or not all(freq == freq_i):
         raise BenchError("the two injections do not share a frequency scale")
-    tv = loopgain.voltage_gain(v_fb, v_fbl)
-    gain = loopgain.middlebrook(tv, loopgain.current_gain(i_probe))
+    tv = loopgain.voltage_gain(v_return, v_forward)
+    ti = loopgain.current_gain(i_probe)
+    gain = loopgain.middlebrook(tv, ti)
     crossover, margin = loopgain.phase_margin(freq, gain)
     figures = {"pm": margin}
     if both:
-        figures["pm_voltage"] = loopgain.phase_margin(freq, tv)[1]
+        figures["pm_current"] = loopgain.phase_margin(freq, ti)[1]
         figures["crossover_hz"] = crossover
     return figures
 
@@ -224,12 +235,12 @@ def loop(header, cells, extra, workdir, both=False):
 # the logic that VOUT feeds draws its current only once it is powered: the load rises with VOUT
 # up to 1 V and is the row's full current above
 LOGIC_LOAD = "bload vout 0 i = {iload} * min(max(v(vout), 0), 1)"
-START_END = 400          # us, end of the start-up run
-FINAL = (380, 400)       # us, the window of the final values
-BROWNOUT = (300, 351)    # us, VRAW leaves 2.0 V and comes back to it
-BROWNOUT_END = 700       # us, PGOOD must be back well before
-LOAD_AT = 600            # us, the 0 to 50 uA step starts
-LOAD_END = 800
+START_END = 1000         # us, end of the start-up run; VOUT settles by 683 us at worst
+FINAL = (980, 1000)      # us, the window of the final values
+BROWNOUT = (1000, 1051)  # us, VRAW leaves 2.0 V and comes back to it
+BROWNOUT_END = 1400      # us, PGOOD must be back well before
+LOAD_AT = DC_END         # us, the 0 to 50 uA step starts, once the trim has settled
+LOAD_END = 1700
 BAND = 0.02              # startup_settle: within 2 % of the final value
 FINAL_DRIFT = 2e-3       # V between two windows 40 us apart before the final value counts
 

@@ -95,7 +95,7 @@ def test_ngspice_signs_match_the_hand_working(tmp_path):
     (np.full(FREQ.shape, 1.0 + 0j), "not above 1"),
     (np.full(FREQ.shape, 1.001 + 0j), "does not fall below 1"),
     (-forward(FREQ), "not negative feedback"),
-    (np.where(FREQ < 1e6, forward(FREQ), 5 + 0j), "more than once"),
+    (np.where(FREQ < 1e6, forward(FREQ), 5 + 0j), "does not fall below 1"),
     (np.where(FREQ < 1e3, np.nan, forward(FREQ)), "not finite"),
 ])
 def test_probe_results_without_a_margin_fail(gain, message):
@@ -166,3 +166,28 @@ def test_garbled_raw_fails(text, message):
 def test_no_node_voltages_fail():
     with pytest.raises(LoopError, match="no node voltages"):
         loopgain.nodesets({"i(vraw)": 1.0})
+
+
+@pytest.mark.parametrize("phases, margin", [
+    ((0.0, 120.0, 235.0, 236.0), 55.5),       # a turn counted too far: 415.5 deg taken back to 55.5
+    ((0.0, -100.0, -180.5, -181.5), -1.0),    # just past -180 deg at the crossover: the margin stays negative
+    ((0.0, 100.0, 180.5, 181.5), 1.0),        # the same distance from -180 deg the other way round
+])
+def test_margin_is_taken_into_one_turn(phases, margin):
+    """The margin is 180 deg plus the phase at the crossover, within (-180, 180] deg."""
+    freq = np.array([1.0, 10.0, 100.0, 1000.0])
+    gain = np.array([2.0, 1.5, 1.01, 0.99]) * np.exp(1j * np.radians(phases))
+    assert loopgain.phase_margin(freq, gain)[1] == pytest.approx(margin, abs=0.6)
+
+
+@pytest.mark.parametrize("phases, margin, crossover", [
+    ((0.0, -120.0, -120.0, -60.0, -60.0), 60.0, (10, 100)),    # the first crossing has the least margin
+    ((0.0, -60.0, -60.0, -120.0, -120.0), 60.0, (1e3, 1e4)),   # the last one has
+])
+def test_least_margin_of_several_crossings(phases, margin, crossover):
+    """|T| falls through 1, rises and falls again: the least margin is taken, either order."""
+    freq = np.array([1.0, 10.0, 100.0, 1e3, 1e4])
+    gain = np.array([3.0, 1.1, 0.9, 1.1, 0.9]) * np.exp(1j * np.radians(phases))
+    found, least = loopgain.phase_margin(freq, gain)
+    assert least == pytest.approx(margin, abs=0.1)
+    assert crossover[0] < found < crossover[1]

@@ -27,7 +27,7 @@ def test_built_regulator_passes():
     netlist = ROOT / "build" / "spice" / "tag_regulator.spice"
     assert netlist.exists(), "run make netlists first"
     blocks = check(netlist, "tag_regulator", ROOT / "xschem")
-    assert set(blocks) == {"tag_regulator", "reference", "tag_amp", "tag_pgood"}
+    assert set(blocks) == {"tag_regulator", "reference", "tag_amp", "tag_buffer", "tag_pgood"}
 
 
 def test_missing_device_fails(tmp_path):

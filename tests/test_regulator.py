@@ -16,10 +16,9 @@ SPEC = importlib.util.spec_from_file_location("regulator_bench", ROOT / "benches
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-NET = """.subckt tag_amp VRAW VOUT G FB REFIN PG VSS
-.ends
-.subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
-xamp VRAW VOUT G FB REFIN PG VSS tag_amp
+NET = """.subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
+xamp VRAW VOUT G FB REFIN PG N1 N2 VSS tag_amp
+XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 XR1 VOUT FB VSS rppd w=0.5e-6 l=10u m=1 b=0
 .ends
 """
@@ -47,22 +46,20 @@ def run_bench(tmp_path, mode, vdd=1.5, iload="0", cload="50p", corner=("mos_tt",
 
 # THE LOOP BREAK
 
-def test_break_cuts_fb_at_the_amplifier_only():
+def test_break_cuts_the_pass_drain_only():
     text = bench.broken_loop(NET)
     block = text[text.index(".subckt tag_regulator_loop"):]
-    assert block.splitlines()[0].endswith("VSS FB FBL")
-    assert "xamp VRAW VOUT G FBL REFIN PG VSS tag_amp" in block
-    assert "XR1 VOUT FB VSS" in block
+    assert block.splitlines()[0].endswith("VSS VD")
+    assert "XMPASS VD G SPASS VRAW sg13_hv_pmos" in block
+    assert "XR1 VOUT FB VSS" in block and "xamp VRAW VOUT G FB" in block
 
 
 @pytest.mark.parametrize("text, message", [
-    (NET.replace(".subckt tag_amp VRAW VOUT G FB REFIN PG VSS", ".subckt tag_amp VRAW VOUT G FBX REFIN PG VSS"),
-     "no .subckt tag_amp"),
-    (NET.replace("xamp VRAW VOUT G FB REFIN", "xamp VRAW VOUT G FB2 REFIN"), "does not take FB"),
-    (NET.replace("xamp VRAW VOUT G FB REFIN PG VSS tag_amp\n", ""), "0 instances"),
-    (NET.replace("xamp VRAW VOUT G FB REFIN PG VSS tag_amp\n",
-                 "xamp VRAW VOUT G FB REFIN PG VSS tag_amp\nxamp2 VRAW VOUT G FB REFIN PG VSS tag_amp\n"),
-     "2 instances"),
+    (NET.replace("XMPASS VOUT G", "XMPASS VX G"), "does not have its drain on VOUT"),
+    (NET.replace("XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1\n", ""), "0 instances"),
+    (NET.replace("XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1\n",
+                 "XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1\n"
+                 "XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1\n"), "2 instances"),
     (NET.replace("tag_regulator", "other"), "no .subckt tag_regulator"),
 ])
 def test_break_refuses_a_netlist_it_cannot_cut(text, message):
@@ -100,15 +97,24 @@ def test_loop_needs_cload(tmp_path):
 
 # THE SECOND LOOP METHOD, ONCE
 
-def test_double_injection_against_single_voltage_injection(tmp_path):
-    """At tt, 1.5 V, no load, 50 pF (the least margin of the typical corner) the two methods
-    agree within 3 deg, and the crossover sits near the hand figure gm1 / (2 pi Cc) times the
-    divider's 1/2, some 5 kHz (within 30 %)."""
+def test_double_injection_against_single_current_injection(tmp_path):
+    """At tt, 1.5 V, 50 uA, 10 pF the two methods agree within 3 deg. The break is at the pass
+    device's drain, a current source into VOUT, so the return side's impedance is far above the
+    forward side's and the current injection alone, Ti, comes close to the true loop gain."""
+    assert NETLIST.exists(), "run make netlists first"
+    figures = run_bench(tmp_path, "loop", iload="50u", cload="10p", both=True)
+    assert abs(figures["pm"] - figures["pm_current"]) < 3
+    assert figures["pm"] > 45
+
+
+@pytest.mark.xfail(reason="listed miss: a check of the Miller-compensated loop of commit 9c22ca5; the current "
+                          "buffer's loop crosses over near 100 kHz at no load, see Tag regulator sizing, "
+                          "section Loop design", strict=False)
+def test_crossover_against_the_miller_hand_figure(tmp_path):
+    """The old hand figure gm1 / (2 pi Cc) times the divider's 1/2, some 5 kHz (within 30 %)."""
     assert NETLIST.exists(), "run make netlists first"
     figures = run_bench(tmp_path, "loop", both=True)
-    assert abs(figures["pm"] - figures["pm_voltage"]) < 3
     assert figures["crossover_hz"] == pytest.approx(5.0e3, rel=0.3)
-    assert figures["pm"] > 45
 
 
 # QUIESCENT CURRENT AGAINST THE BUDGET

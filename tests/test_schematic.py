@@ -95,7 +95,7 @@ def test_built_netlist_matches_the_sources():
     netlist = ROOT / "build" / "spice" / "tag_regulator.spice"
     assert netlist.exists(), "run make netlists first"
     blocks = subcircuits(netlist.read_text())
-    assert set(blocks) == {"tag_regulator", "reference", "tag_amp", "tag_pgood"}
+    assert set(blocks) == {"tag_regulator", "reference", "tag_amp", "tag_buffer", "tag_pgood"}
     for name, lines in blocks.items():
         source = subcircuits((ROOT / "xschem" / "source" / f"{name}.cir").read_text())[name]
         assert sorted(" ".join(words).upper() for words in lines) == \

@@ -42,10 +42,13 @@ def pass_gate_swing(tmp_path):
     return float(line.split("=")[1])
 
 
+@pytest.mark.xfail(reason="listed miss: a check of the Miller-compensated design of commit 94970d0, where the "
+                          "gate moved one for one with VOUT; the current buffer moves it some 18 times as far, "
+                          "see Tag regulator sizing, section Load-step budget", strict=False)
 def test_load_droop_against_the_gate_swing(tmp_path):
-    """The amplifier is far too slow for a 1 us edge (crossover 6 to 40 kHz), so the pass gate
-    moves only through CC, one for one with VOUT: the droop is about the gate swing that the pass
-    device needs for 50 uA more. Within 30 %."""
+    """The old design's check: with the Miller capacitor the pass gate moved one for one with VOUT,
+    so the droop was about the gate swing that the pass device needs for 50 uA more. Within
+    30 %."""
     assert NETLIST.exists(), "run make netlists first"
     swing = pass_gate_swing(tmp_path / "sweep")
     droop = run_bench(tmp_path / "bench", "load", vdd=1.5, cload="10p")["dv"] * 1e-3

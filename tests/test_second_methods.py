@@ -1,0 +1,196 @@
+"""Second methods for the figures of the regulator's command benches, each at one point (tt, 27 C).
+
+Each figure that signoff takes as printed from benches/regulator.py is checked once against a
+different way of getting it: a second bench or deck for dc.vout, line.line_reg, psrr.psrr_1mhz
+and ripple.ripple, and a hand model for load.dv. The tolerances catch a factor of 2 and a
+swapped sign; each test says why its tolerance is what it is.
+"""
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from akis import benchsim
+from test_regulator import NETLIST, bench, run_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def header(tmp_path, vdd, iload="0", cload="10p"):
+    """The header signoff would write at tt, 27 C, as run_bench writes it."""
+    return (f"* test\n.lib {MODELS}/cornerMOShv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n"
+            f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd={vdd}\n.param iload={iload}\n"
+            f".param cload={cload}\n")
+
+
+def settled_deck(tmp_path, vdd, iload, cload, analysis, source):
+    """A deck that starts from the settled block: the bench's own settling transient, then an
+    operating point from its last point, then the given analysis with VRAW from source."""
+    cells = NETLIST.read_text()
+    head = header(tmp_path, vdd, iload, cload)
+    workdir = tmp_path / f"settle_{vdd}"
+    nodes = bench.settle(head, cells, [], workdir, bench.DUT)
+    text = "\n".join(["* second method", head, cells, bench.DUT, *nodes, source, "iload vout 0 {iload}",
+                      "cload vout 0 {cload}", ".control", *analysis, ".endc", ".end"])
+    return text, workdir
+
+
+# DC.VOUT
+
+def test_dc_vout_against_twice_vref_of_the_tc_bench(tmp_path):
+    """VOUT = (1 + Rf0/Rf1) VREF = 2 VREF with Rf0 = Rf1 (eq. (5) of "Regulated Voltage Supply for
+    Passive RFID Tag"). The tc bench reads VREF alone at 27 C; the dc bench VOUT at tt, 2.0 V, no
+    load. They differ by the OTA's offset and the divider's ratio, a few mV: within 1 %, which
+    catches a divider of other than 1:1 and a VOUT of VREF or 4 VREF."""
+    assert NETLIST.exists(), "run make netlists first"
+    vout = run_bench(tmp_path / "dc", "dc", vdd=2.0, cload="10p")["vout"]
+    tc = benchsim.run(ROOT / "benches" / "tc.sp", [NETLIST], vdd=2.0, corner="tt", workdir=tmp_path / "tc",
+                      figures=["vref_room"])
+    assert vout == pytest.approx(2 * tc["vref_room"], rel=0.01)
+
+
+# LINE.LINE_REG
+
+def operating_vout(tmp_path, vdd):
+    text, workdir = settled_deck(tmp_path, vdd, "50u", "10p", ["op", "print v(vout)"], "vraw vraw 0 {vdd}")
+    output = benchsim.ngspice(text, workdir, "op", recovered=True)
+    return bench.printed_values(output, ["v(vout)"])["v(vout)"]
+
+
+def test_line_regulation_against_an_operating_point_pair(tmp_path):
+    """The line bench reads VOUT in two transient windows, at 1.5 V and 500 us after a ramp to
+    3.0 V. Two operating points, each started from its own settled transient, give the same
+    DC figure |VOUT(3.0 V) - VOUT(1.5 V)| / 1.5 V at tt, 50 uA. Within 30 %: the figure is some
+    mV/V, and a factor of 2 or a figure in V/V would fail."""
+    assert NETLIST.exists(), "run make netlists first"
+    line = run_bench(tmp_path / "line", "line", iload="50u", cload="10p")["line_reg"]
+    pair = abs(operating_vout(tmp_path, 3.0) - operating_vout(tmp_path, 1.5)) / 1.5 * 1e3
+    assert pair > 0.05, "the two operating points are equal: the pair measures nothing"
+    assert line == pytest.approx(pair, rel=0.3)
+
+
+# PSRR.PSRR_1MHZ AND RIPPLE.RIPPLE
+
+def swing(tmp_path, vdd, frequency, amplitude, cycles, settle_cycles):
+    """Peak-to-peak VOUT at the sine's frequency over the last `cycles` periods of a sine on VRAW,
+    from the settled block. The transient leaves the operating point with a slow drift of VOUT
+    (some mV/us, which a max-min would count at 920 MHz), so VOUT is fitted with a line and the
+    sine's two phases by least squares and the sine's part is kept."""
+    period = 1 / frequency
+    stop = (settle_cycles + cycles) * period
+    step = period / 50
+    analysis = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "wrdata swing.txt v(vout)"]
+    source = f"vraw vraw 0 dc {{vdd}} sin({{vdd}} {amplitude} {frequency:g})"
+    text, workdir = settled_deck(tmp_path, vdd, "50u", "10p", analysis, source)
+    benchsim.ngspice(text, workdir, f"swing_{frequency:g}", recovered=True)
+    data = np.loadtxt(workdir / "swing.txt")
+    time, vout = data[:, 0], data[:, 1]
+    keep = time >= settle_cycles * period
+    if keep.sum() < 10 * cycles:
+        raise AssertionError(f"only {keep.sum()} points in the fitted window")
+    phase = 2 * math.pi * frequency * time[keep]
+    basis = np.column_stack([np.ones(keep.sum()), time[keep], np.sin(phase), np.cos(phase)])
+    fit = np.linalg.lstsq(basis, vout[keep], rcond=None)[0]
+    return 2 * math.hypot(fit[2], fit[3])
+
+
+def test_psrr_against_a_transient_sine(tmp_path):
+    """The psrr bench takes |VOUT/VRAW| at 1 MHz from a small-signal run about the operating
+    point. A transient of the same settled block with 10 mV of 1 MHz on VRAW gives the same gain
+    from VOUT's swing after 20 periods. Within 2 dB: a factor of 2 is 6 dB."""
+    assert NETLIST.exists(), "run make netlists first"
+    psrr = run_bench(tmp_path / "psrr", "psrr", vdd=1.5, iload="50u", cload="10p")["psrr_1mhz"]
+    gain = swing(tmp_path, 1.5, 1e6, 10e-3, 10, 20) / 20e-3
+    assert gain > 0, "VOUT did not move"
+    assert -20 * math.log10(gain) == pytest.approx(psrr, abs=2.0)
+
+
+def test_ripple_against_a_transient_sine(tmp_path):
+    """The ripple bench scales the small-signal gain at 920 MHz to 100 mV peak to peak. A
+    transient with that sine on VRAW gives VOUT's swing directly. At 920 MHz the loop plays no
+    part and VOUT sees the capacitive divider of its couplings to VRAW into C_D and the load.
+    Within 25 %: a factor of 2 would fail."""
+    assert NETLIST.exists(), "run make netlists first"
+    ripple = run_bench(tmp_path / "ripple", "ripple", vdd=1.5, iload="50u", cload="10p")["ripple"]
+    measured = swing(tmp_path, 1.5, 920e6, 50e-3, 10, 40) * 1e3
+    assert measured > 0, "VOUT did not move"
+    assert measured == pytest.approx(ripple, rel=0.25)
+
+
+# LOAD.DV
+
+PASS_SWEEP = """* the pass device with its source resistor: drain current against gate voltage
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+xpass vout g spass vraw sg13_hv_pmos w=10u l=0.45u ng=2 m=1
+xrps vraw spass 0 rppd w=2e-6 l=7.4u m=1 b=0
+vraw vraw 0 1.5
+vout vout 0 1.2
+vg g 0 1.5
+.control
+dc vg 1.5 0.2 -0.001
+let id = i(vout)
+wrdata iv.txt id
+.endc
+.end
+"""
+
+COX = 4.15e-15            # F/um2, hv nmos gate: architecture, section "Output capacitor"
+CMIM = (1.5e-15, 40e-18)  # F/um2 and F/um of cap_cmim: akis.tech
+
+
+def pass_curve(tmp_path):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "sweep.sp").write_text(PASS_SWEEP.format(models=MODELS))
+    init = MODELS.parent / ".spiceinit"
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + init.read_text())
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True, text=True,
+                   env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120, check=True)
+    data = np.loadtxt(tmp_path / "iv.txt")
+    order = np.argsort(data[:, 0])
+    return data[order, 0], data[order, 1]
+
+
+def hand_droop(gate, current, cload):
+    """The current buffer's local loop by hand: G moves A = 2 Cc / C_G times VOUT's change, the
+    pass device gives its swept current at that gate, and C_D plus the load capacitance takes the
+    difference to the load's 1 us edge from 0 to 50 uA. C_G by hand: the pass gate's area at the
+    kit's oxide capacitance, 0.3 fF/um of overlap on the four gate edges of MCN and MCP and on the
+    pass device's, and 15 fF of drains; Cc and C_D from the drawn areas."""
+    cc = CMIM[0] * 18.2 ** 2 + CMIM[1] * 4 * 18.2
+    cg = COX * 10 * 0.45 + 0.3e-15 * (2 * 10 + 10 + 15) + 15e-15
+    cd = 6 * (CMIM[0] * 70 ** 2 + CMIM[1] * 280) + 6 * COX * 450 * 10
+    gain = 2 * cc / cg
+    divider = 0.2e-6
+    order = np.argsort(current)
+    start = np.interp(divider, current[order], gate[order])
+    dt = 1e-9
+    time = np.arange(0, 20e-6, dt)
+    load = np.interp(time, [0, 1e-6, 20e-6], [0, 50e-6, 50e-6])
+    v, lowest = 0.0, 0.0
+    for i_load in load:
+        g = start + gain * v
+        v += (np.interp(g, gate, current) - divider - i_load) / (cd + cload) * dt
+        lowest = min(lowest, v)
+    return -lowest
+
+
+def test_load_step_against_the_buffer_gain_by_hand(tmp_path):
+    """The load bench's largest departure at tt, 1.5 V, 10 pF against the droop of the hand model
+    of the buffer's local loop (hand_droop). The model takes the common-gate devices as ideal
+    current buffers; in the block part of each coupling capacitor's current goes into the output
+    conductance of the sink MNS and the source MPS instead, so the bench is expected above the
+    model: between 0.75 and 1.6 times it, which a factor of 2 either way leaves."""
+    assert NETLIST.exists(), "run make netlists first"
+    gate, drain = pass_curve(tmp_path / "sweep")
+    current = np.abs(drain)
+    droop = hand_droop(gate, current, 10e-12)
+    dv = run_bench(tmp_path / "load", "load", vdd=1.5, cload="10p")["dv"] * 1e-3
+    assert 5e-3 < droop < 0.2
+    assert 0.75 <= dv / droop <= 1.6, f"bench {dv * 1e3:.1f} mV against {droop * 1e3:.1f} mV by hand"

@@ -1,0 +1,51 @@
+* Class-AB current buffer that drives the pass gate G in place of a Miller capacitor (cascode
+* compensation). CCN and CCP (0.5 pF each) couple VOUT into the sources SN and SP of two
+* common-gate devices, MCN (hv nmos) and MCP (hv pmos), whose drains both drive G. A droop of
+* VOUT pulls SN down and MCN's current rises exponentially, so G falls; an overshoot pushes SP up
+* and MCP pulls G up the same way. One bias current of some 300 nA flows through the stack:
+* VRAW, MPS, MCP, G, MCN, then MNS and the trim MTL on MTR, VSS.
+* Both sides come from one mirror: MPB, a copy of the reference's current on PG, feeds the nmos
+* line VBN (MCNR on MND); MNS carries 26 units of MND. MNBA to MNBD, four units of MND two by two
+* in series, feed the pmos line VBP (MCPR on MPDA to MPDD, four units of MPS's unit two by two);
+* MPS carries 30 units. MPB's and MND's own errors enter both sides alike. MCNR and MCPR run at
+* the current density of MCN and MCP, MND and MPD at a higher one, which sets SN and SP some
+* 0.15 V from their rails and keeps MNS and MPS in saturation.
+* Trim: the mirror's sides differ by some 17 nA (sigma) between mismatch samples with unit
+* devices this small (design review, case Y3), which the OTA alone would turn into some 60 mV at
+* VOUT. MNS gives the nmos side 26 parts of 30, and MTR under its limiter MTL (at most some
+* 100 nA) the rest, some 40 nA. MTR's gate TR is a diode MTD with CTR, fed by MPT (a twentieth of
+* the pmos line's unit, 0.5 nA) and by copies of three eighths of the OTA's two halves: MQ2
+* through MPX and MPY pushes in the N2 half, MQ1 draws out the N1 half. Whatever current the OTA
+* must give G at DC unbalances its halves, TR moves, and MTR takes that current over, some thirty
+* times the OTA's share; above some 10 kHz CTR holds TR and the trim plays no part.
+.subckt tag_buffer VRAW VOUT G PG N1 N2 VSS
+*.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I VSS:B
+XMPB VBN PG VRAW VRAW sg13_hv_pmos w=0.36u l=20u ng=1 m=1
+XMCNR VBN VBN XN VSS sg13_hv_nmos w=0.5u l=0.75u ng=1 m=1
+XMND XN VBN VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
+XMNS SN VBN VSS VSS sg13_hv_nmos w=7.8u l=30u ng=26 m=1
+XMCN G VBN SN VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=1
+XMNB2C VBP VBN XB VSS sg13_hv_nmos w=0.5u l=0.75u ng=1 m=1
+XMNBA XB VBN XB1 VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
+XMNBB XB1 VBN VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
+XMNBC XB VBN XB2 VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
+XMNBD XB2 VBN VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
+XMPDA YP1 VBP VRAW VRAW sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMPDB YP VBP YP1 VRAW sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMPDC YP2 VBP VRAW VRAW sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMPDD YP VBP YP2 VRAW sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMCPR VBP VBP YP VRAW sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XMPS SP VBP VRAW VRAW sg13_hv_pmos w=15u l=20u ng=30 m=1
+XMCP G VBP SP VRAW sg13_hv_pmos w=15u l=1u ng=3 m=1
+XMTL SN VBN TD VSS sg13_hv_nmos w=3u l=30u ng=10 m=1
+XMTR TD TR VSS VSS sg13_hv_nmos w=16.5u l=5u ng=2 m=1
+XMTD TR TR VSS VSS sg13_hv_nmos w=0.6u l=10u ng=1 m=1
+XCTR TR VSS cap_cmim w=65u l=65u m=1
+XMPT TR VBP VRAW VRAW sg13_hv_pmos w=0.3u l=240u ng=1 m=1
+XMQ1 TR N1 VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XMQ2 NX N2 VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XMPX NX NX VRAW VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
+XMPY TR NX VRAW VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
+XCCN VOUT SN cap_cmim w=18.2u l=18.2u m=1
+XCCP VOUT SP cap_cmim w=18.2u l=18.2u m=1
+.ends
