@@ -115,9 +115,9 @@ def phase_margin(freq, gain):
     T must be above 1 at the lowest frequency and below 1 at the highest. The phase is unwrapped
     from the lowest frequency, where a negative feedback loop has T near its positive DC value
     (a phase near 0). At each crossing of |T| = 1 the margin is 180 deg plus the phase there,
-    taken into (-180, 180] deg: a lightly damped pair of zeros below the crossover turns the
-    phase by nearly 180 deg between two points of the sweep, which the unwrapping can count a
-    turn too far, and the margin is the distance from -180 deg either way. Where |T| stays near
+    taken into (-180, 180] deg: where the phase turns fast between two points of the sweep (the
+    current buffer's loop at 50 uA did so in earlier sizings), the unwrapping can count a turn
+    too far, and the margin is the distance from -180 deg either way. Where |T| stays near
     1 over a band and crosses it several times (the current buffer's plateau at no load), the
     least margin of all the crossings is the loop's, and its crossing is the crossover.
     """

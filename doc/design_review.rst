@@ -10,7 +10,7 @@ Table 1 keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 
 The primitive library is built, and the tag regulator on its schematic, with
-every row measured there; its layout is not built yet. The rows, faults and studies named below that do not exist yet are marked
+every row measured there and its current buffer drawn; its layout is not built yet. The rows, faults and studies named below that do not exist yet are marked
 (to be built). They stand in ``signoff/pending``
 under their block until they are met. Tables 2 and 4 give each case's fix as the plan now
 stands, which in places replaces the fix of an earlier table.
@@ -712,3 +712,200 @@ it; the bench cases X5 were fixed.
      - low
      - The change was taken out.
      - * tag_regulator row iq: 0.543 uA in the run on the tree of commit 94970d0
+
+Review of the current-buffer plan
+---------------------------------
+
+The regulator's schematic missed every transient row, and the plan was
+changed to a class-AB current buffer in place of the Miller capacitor, with
+about 100 pF on VOUT inside the block. One reviewer who had no part in the
+change read the requirements, the locked table and the changed plan, moved
+the study cell to the plan's design point and ran it in ngspice at the five
+corners, with an ideal reference, bias sources and holds. Table 8 keeps the
+five cases of ``shared/design-review.md``, section "Review of the
+current-buffer plan", with the fix as the plan now stands and the row or run
+that covers it. The current buffer is drawn; the start-up sequence, the OTA's
+tail boost and power-good's rate detector are not, and are marked (to be
+built). "The run on commit 37be91f" below is ``signoff run
+signoff/tag_regulator.toml`` in ``.ci/run`` on a clean clone of that commit.
+
+.. list-table:: Table 8. Cases of the review of the current-buffer plan
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - U1
+     - At the plan's first design point (250 nA stack, 12 Mohm divider,
+       cap_cmim from VRAW into the buffer's sources) load_step was 35.7 to
+       39.1 mV, phase_margin_no_load 33.1 to 36.5 deg and phase_margin at
+       50 uA, 3.3 V, 10 pF 42.7 to 44.6 deg.
+     - high
+     - The drawn buffer keeps a stack of some 300 nA and the 6 Mohm
+       divider and has no coupling from VRAW. Its coupling capacitors are
+       0.5 pF each and C_D is 158 pF: with 104 pF the margin at 50 uA was
+       43.0 deg (sf_hot, 3.3 V, 10 pF). load_step still misses (attempt 3).
+     - * tag_regulator rows load_step (26.6 to 42.8 mV, missed),
+         phase_margin (at least 50.2 deg) and phase_margin_no_load (at
+         least 78.9 deg) on the schematic, in the run on commit 37be91f
+   * - U2
+     - The plan's budget mixed figures of different runs; the measured
+       parts summed to 1081 to 1231 nA, over the iq row, and a 400 nA
+       reference would still settle in 44 to 65 us.
+     - high
+     - The budget is recounted by ``akis.budget`` from the drawn sizes with
+       the buffer, its bias and its trim: 867 nA at tt. The reference keeps
+       its 280 nA. startup_settle is left to the start-up work, without
+       more static current.
+     - * tag_regulator row iq: 0.947 uA at tt, 3.3 V, in the run on commit
+         37be91f; ``tests/test_regulator.py`` holds it within 10 % of the
+         count
+       * startup_settle (to be built)
+   * - U3
+     - The coupling capacitors push 2 Cc dVOUT/dt into G against the OTA's
+       40 nA, so VOUT rises at some 40 mV/us and settled only at 66 us with
+       an ideal reference.
+     - high
+     - The OTA's tail is to be boosted to some 150 nA from REFOK until
+       PGOOD (to be built).
+     - * tag_regulator row startup_settle (to be built)
+   * - U4
+     - A 0.7 V fall of VRAW in 1 us at 50 uA takes VOUT below 1.14 V before
+       the 1.35 V headroom detector can act, and the return overshoots to
+       1.37 V.
+     - high
+     - A VRAW rate detector for PGOOD and holds that latch released (to be
+       built).
+     - * tag_regulator rows pgood_brownout and pgood_brownout_high (to be
+         built)
+   * - U5
+     - C_D and 10 pF add some 144 pC at 1.2 V before PGOOD, which a weak
+       field must deliver.
+     - medium
+     - C_D is as small as the phase margin at 50 uA allows, which is 158 pF
+       as drawn: 190 pC with 10 pF of load. The weak-field rows of the OTP
+       read path are to be run for at least 450 us (to be built).
+     - * otp_read rows weak_field_reads and weak_field_errors (to be built)
+
+Review of the current buffer
+----------------------------
+
+The current buffer was drawn with three departures from the plan: a trim that
+takes over the OTA's DC share of the difference between the buffer's two bias
+currents, the OTA's adaptive bias taken out, and the benches' steady figures
+read 1.5 ms after the VRAW ramp. One reviewer who had no part in it was given
+the architecture, the locked limits and the changed sources and benches, and
+ran ngspice decks and ``signoff sim`` at the corners and in 200 mismatch
+samples of its own seeds. The reviewer ran the version with a kick capacitor
+CTK from VRAW into the trim's node and a trim of 20 to 37 nA; the design was
+changed after the review as the fourth column says. Table 9 keeps the twelve
+cases. The reviewer's decks were not kept in the project.
+
+.. list-table:: Table 9. Cases of the review of the current buffer
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Y1
+     - CTK coupled every VRAW step into the trim's node TR: after a step of
+       VRAW from 2.3 to 3.0 V at 50 uA the trim rose from 1.4 to 891 nA and
+       VOUT sat at 2.92 V for some 55 us with PGOOD high.
+     - high
+     - Fixed: CTK is taken out, and the trim runs through a limiter MTL of
+       at most some 100 nA.
+     - * the run on commit 37be91f; the VRAW step itself has no row
+   * - Y2
+     - The trim winds up while VRAW dips: 1.1335 V while PGOOD was high at
+       tt, no load (pgood_brownout), and 1.903 V on the return at 50 uA
+       (pgood_brownout_high).
+     - high
+     - Partly: the limiter bounds the wound-up trim. An anti-windup that
+       holds TR while PGOOD is low is left to the power-good work, which
+       owns the four power-good rows.
+     - * tag_regulator rows pgood_brownout and pgood_brownout_high, missed
+         on the schematic in the run on commit 37be91f (to be built)
+   * - Y3
+     - The trim added current to the nmos side only and its range was too
+       small: in 200 samples at tt, 1.5 V, no load it sat at zero in 15, and
+       7 were outside 1.14 to 1.26 V. The buffer's sides differ by some
+       17 nA sigma, not the 8 nA of the source's comment.
+     - high
+     - Fixed: MNS gives 26 parts of 30, so the trim's nominal is some
+       40 nA, up to the limiter's 100 nA; the pmos line's copy MNB2 and the
+       pmos line's diode MPD are four units each. The 200 samples were not
+       run again.
+     - * tag_regulator row vout_mismatch: 1.1632 to 1.2427 V in 160 runs,
+         met, in the run on commit 37be91f
+   * - Y4
+     - iq was 954 nA at tt, 3.3 V, over the 950 nA target, and 1467 nA in
+       one sample where the trim was out of range.
+     - medium
+     - Fixed at tt: MPB feeds 5 % less and the over-voltage comparator
+       takes half its current.
+     - * tag_regulator row iq: 0.947 uA at tt, 3.3 V, in the run on commit
+         37be91f
+   * - Y5
+     - load_step missed at every point, 41.8 to 67.0 mV.
+     - high
+     - Partly: MND, MNS, MPD and MPS run at a higher current density, so SN
+       and SP sit further from their rails and the sink and source take less
+       of the coupled charge. Still missed; attempt 3 in Tag regulator
+       sizing, section Load-step budget.
+     - * tag_regulator row load_step: 26.6 to 42.8 mV in the run on commit
+         37be91f
+   * - Y6
+     - With 100 fF more on G and 50 fF on SN and SP (an estimate), load_step
+       was 93.9 mV at tt, 3.3 V, 10 pF.
+     - medium
+     - Open: the layout must keep G, SN and SP small, and load_step is to
+       be run on the extracted netlist.
+     - * tag_regulator row load_step after extraction (to be built)
+   * - Y7
+     - The phase margin was thin at 3.3 V, 50 uA, 10 pF: 47.4 deg at
+       sf_hot.
+     - medium
+     - Fixed: C_D is six units (158 pF) in place of four.
+     - * tag_regulator row phase_margin: at least 50.2 deg in the run on
+         commit 37be91f
+   * - Y8
+     - The loop probe at the pass drain leaves the over-voltage sink's loop
+       closed, and the bench's docstring said every path ended there.
+     - medium
+     - The docstring is corrected. The sink is off in regulation, so its
+       small-signal loop gain is nil; the transients see it.
+     - * ``benches/regulator.py``, mode loop
+   * - Y9
+     - At tt, 2.0 V, no load PGOOD rose twice during start-up, with the
+       trim wound up to 568 nA while VOUT sat at VRAW.
+     - medium
+     - Open: the start-up sequence and the OTA's tail boost are the
+       start-up work.
+     - * tag_regulator rows startup_settle, startup_peak, pgood_start (to be
+         built)
+   * - Y10
+     - The 1.5 ms benches are long enough (400 samples settled within
+       0.03 mV), but no row shows the trim's settling after PGOOD.
+     - low
+     - Open: a figure of the startup bench, with the start-up work.
+     - * tag_regulator row startup_settle (to be built)
+   * - Y11
+     - One of 400 samples aborted with a time step too small at the
+       reference's node A (case W10).
+     - low
+     - The command benches run with a shunt of 1e13 ohm on every node; a
+       dc run of a mismatch sample that aborted so without the shunt
+       completed with it.
+     - * every bench run of the configuration
+   * - Y12
+     - Without the adaptive bias, DC load regulation rests on the trim, and
+       the OTA's header still described the removed device.
+     - low
+     - The header is corrected. Load regulation is part of the vout rows.
+     - * tag_regulator row vout in the run on commit 37be91f

@@ -1,8 +1,8 @@
 # Tag regulator sizing
 
-The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design, the process spread, the start-up and load-step budgets, and the worst figure of each row measured so far. The transient rows are measured and miss; the layout follows.
+The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design with the class-AB current buffer that drives the pass gate, the process spread, the start-up and load-step budgets, and the worst figure of each row measured so far. The start-up and power-good rows are measured and miss, the load step misses after attempt 3; the layout follows.
 
-The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_amp, tag_pgood, tag_regulator). `python3 -m akis.schematic xschem` draws each as an xschem schematic, and each block that another uses as a symbol; the build netlists the schematics with xschem, and a test checks that netlist against the sources device by device.
+The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_amp, tag_buffer, tag_pgood, tag_regulator). `python3 -m akis.schematic xschem` draws each as an xschem schematic, and each block that another uses as a symbol; the build netlists the schematics with xschem, and a test checks that netlist against the sources device by device.
 
 ## Block
 
@@ -11,14 +11,15 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 | reference | MP1 to MP3, M6, M7, R1, R2A, R2B, R3 (tapped), amplifier MIA, MIB, MPF, MPG, tails MT and MT2 | VREF = 0.6 V; PG and A bias the other blocks; R3's taps VRT (97.5 %) and VFT (96 %) set power-good's thresholds |
 | reference start-up | CZ, MZD, MSP, MZU, MZ, MZR | pulls PG down while VRAW rises and while I1 is short; off once started |
 | soft start | RSS (2 Mohm), CSS (2.0 pF) | VREF into the amplifier's input REFIN with a 4.0 us time constant |
-| error amplifier | tail MT (gate PG, 6.7 nA), pmos pair MI1 (FB), MI2 (REFIN), nmos diodes MN1, MN2, 1:1 mirrors onto the pass gate G | a symmetrical OTA from VRAW whose output swings to VRAW; the pmos pair keeps the tail in saturation with inputs at 0.6 V |
-| adaptive bias | MA, 0.3/10 um, gate G | a copy of the pass current fed into the tail |
-| dynamic gate drive | MN2C, MP5, MP5O, MN1C, MDD, MDN | DR rises when the FB side carries 1.4 times the reference side (VOUT some 25 mV low) and MDN pulls G down; no current in MDN in regulation |
-| over-voltage sink | MP3O, MN2O, MOD, MOV | OV rises when the reference side carries 1.4 times the FB side and MOV sinks from VOUT; off in regulation |
-| pass device | MPASS, hv pmos 10/0.45 um | |
+| error amplifier | tail MT (gate PG, 40 nA), pmos pair MI1 (FB), MI2 (REFIN), nmos diodes MN1, MN2, 1:1 mirrors onto the pass gate G | a symmetrical OTA from VRAW that sets G's DC level; the pmos pair keeps the tail in saturation with inputs at 0.6 V. No adaptive bias: its gate was 11 of G's 45 fF |
+| over-voltage sink | MP3O, MN2O, MOD, MOV | OV rises when the reference side carries twice the FB side (VOUT some 50 mV high) and MOV sinks from VOUT; off in regulation |
+| current buffer | CCN, CCP (0.50 pF each), common-gate MCN (nmos) and MCP (pmos), sink MNS, source MPS | couples VOUT's changes into G through the common-gate devices' sources SN and SP; some 300 nA through the stack |
+| buffer bias | MPB, MCNR, MND (nmos line VBN); MNBA to MNBD with MNB2C, MCPR, MPDA to MPDD (pmos line VBP) | one mirror for both sides: 26 units of MND in MNS, 30 units of MPD in MPS |
+| trim | MTL, MTR, MTD, CTR (6.35 pF), MPT, MQ1, MQ2, MPX, MPY | MTR (some 40 nA, at most some 100 nA through MTL) gives the nmos side the rest of the pmos side's current; TR integrates the OTA's imbalance |
+| pass device | MPASS, hv pmos 10/0.45 um, and RPS (rppd, 1.0 kohm) in its source | |
+| output capacitor C_D | CDN1 to CDN6 (hv nmos gates, 450/10 um each) under CDM1 to CDM6 (cap_cmim, 70 x 70 um each) | 158 pF on VOUT: 6 x (18.9 pF of gate, from an AC run at tt, 1.2 V, plus 7.36 pF of MIM) |
 | divider | RF0A to RF0D (Rf0), RF1A to RF1D (Rf1), eight rppd units of 750 kohm | VOUT = (1 + Rf0/Rf1) VREF, eq. (5) of "Regulated Voltage Supply for Passive RFID Tag", section 5; 200 nA |
 | feed-forward | CFF, 1.02 pF across Rf0 | |
-| Miller capacitor | CC, 1.54 pF from VOUT to G | |
 | start-up hold | MHU, MHD, MHOLD | holds G at VRAW until the reference conducts |
 | power-good | comparator MC1 (FB) against PREF, MSWR and MSWF switching PREF between VRT and VFT; logic | PGOOD at VOUT level = comparator and REFOK |
 | headroom detector | MH0, MH1 (gate VREF), MHD, MHM, MHR, MHX, MHS | a replica of the amplifier's tail headroom; HL high when VRAW is too low |
@@ -83,7 +84,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 
 ## Current budget
 
-`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. Where a node is pulled both ways the weaker side sets the current. The divider draws VOUT / (Rf0 + Rf1).
+`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. Where a node is pulled both ways the weaker side sets the current. The divider draws VOUT / (Rf0 + Rf1). The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
 
 | block | branch | current | note |
 |---|---|---|---|
@@ -91,63 +92,62 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | reference | amplifier tail MT (gate A) and MT2 | 6.3 nA | MT2 copies MTP through MTD |
 | reference | tail bias MTP | 3.3 nA |  |
 | reference | start-up sense MZU | 3.3 nA | into MZ and MZR; MZD and MSP carry nothing |
-| error amplifier | tail MT | 6.7 nA |  |
-| error amplifier | MP3 and MPO branches | 6.7 nA | each half of the tail, at balance |
-| error amplifier | droop comparator MP5 and DR | 3.3 nA | DR held low: the pull-up MP5O sets it |
-| error amplifier | over-voltage comparator OV | 1.7 nA | OV held low: the pull-up MP3O sets it |
+| error amplifier | tail MT | 40.0 nA |  |
+| error amplifier | MP3 and MPO branches | 40.0 nA | each half of the tail, at balance |
+| error amplifier | over-voltage comparator OV | 5.0 nA | OV held low: the pull-up MP3O sets it |
+| current buffer | bias lines MPB and MNB2 | 16.0 nA | one mirror for both sides; MNB2 is two by two units |
+| current buffer | stack MPS, MCP, MCN, MNS with MTR | 239.9 nA | the pmos line times its mirror |
+| current buffer | trim copies MQ1, MQ2, MPY and feed MPT | 22.9 nA | three eighths of the OTA's halves |
 | divider | Rf0 + Rf1 | 200.0 nA | through the pass device |
 | power-good | comparator tail MCT | 6.7 nA | MC3P is off while OKX is high |
 | power-good | headroom MH0 and pull-up MHR | 10.0 nA | MHX is cut off by MHS while the headroom is good |
 | power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
 | start-up hold | HB: MHD against MHU | 3.7 nA | the weaker side |
-| all | total at zero load | 522 nA | 48 % under the 1 uA limit |
+| all | total at zero load | 867 nA | 13 % under the 1 uA limit |
 
-The dc bench measured iq = 0.543 uA at tt, 1.5 V and 0.544 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0, 4 % above the count; `tests/test_regulator.py` holds the two within 10 %. The plan's budget gave the amplifier 200 nA; the drawn amplifier takes 18 nA at zero load, which is what sets its slow large-signal behaviour (review case W4, and the start-up and load-step budgets below). The margin of 46 % under 1 uA leaves room to raise it.
+The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted.
 
 ## Loop design
 
-The loop has two gain stages and a Miller capacitor. The OTA's transconductance gm1 drives the pass gate G; CC (1.54 pF) from VOUT to G splits the poles; the pass device gm_p drives VOUT, loaded by CL, the divider and the load; the divider returns FB = VOUT / 2, and CFF across Rf0 takes the tap's lag away. The loop bench breaks the loop at the amplifier's FB input, a gate.
+The Miller capacitor is gone. The OTA's output current and the current buffer's both land on the pass gate G, whose own capacitance C_G is small (28.3 fF at no load and 33.8 fF at 50 uA, from an AC current into G at tt, 1.5 V, by a run outside CI). Two paths close the loop through G:
 
-Hand figures at tt and 27 C (n = 1.35 for the amplifier's pmos pair and 1.3 for the pass device, VT = 25.7 mV):
+- the OTA's, gm1 times FB = VOUT / 2 into G, which integrates on C_G; it sets G's DC level, and together with the output node it makes a double integrator at low frequency;
+- the buffer's: VOUT's changes couple through CCN and CCP (Cc = 0.50 pF each) into the sources of the common-gate devices MCN and MCP, whose drains carry the current 2 Cc dVOUT/dt into G, so G moves A = 2 Cc / C_G times VOUT's change. This path's zero at gm1 / (4 Cc) against the OTA's turns the double integrator back to a single one.
+
+The trim adds a third, slow path: TR integrates the OTA's DC imbalance on CTR, and MTR turns it into stack current. It raises the OTA's DC share some thirtyfold and is gone above some 10 kHz, where CTR holds TR.
+
+Hand figures at tt and 27 C (n = 1.35 for the pmos pair and the common-gate devices, VT = 25.7 mV):
 
 | figure | expression | value |
 |---|---|---|
-| gm1 | (I_T / 2) / (n VT), I_T = 6.7 nA | 97 nS |
-| crossover | (1/2) gm1 / (2 pi CC) | 5.0 kHz |
-| CFF zero | 1 / (2 pi Rf0 CFF), Rf0 = 3.0 Mohm | 52 kHz |
-| CFF pole | 1 / (2 pi (Rf0 // Rf1) (CFF + C_FB)), C_FB about 0.1 pF | about 95 kHz |
-| mirror poles | gm of MN1, MN2, MP3 at 3.35 nA over 0.25 to 0.4 pF of gates | 40 to 60 kHz at no load |
-| output pole p2 | gm_p / (2 pi CL) | see below |
-| right-half-plane zero | gm_p / (2 pi CC) | 620 kHz at no load, higher with load |
+| gm1 | (I_T / 2) / (n VT), I_T = 40 nA | 0.58 uS |
+| OTA path's zero against the buffer's | gm1 / (8 pi Cc) | 46 kHz |
+| buffer gain A | 2 Cc / C_G | 35 at no load, 30 at 50 uA (C_G from the AC run); 21 with C_G by hand (47 fF) |
+| common-gate pole | (I_stack / n VT) / (2 pi Cc), I_stack = 300 nA | 2.7 MHz |
+| buffer path's crossover at no load | gm_p A / (2 pi C_L), gm_p = 6 uS at 200 nA, C_L = 158 + 10 pF | 199 kHz |
 
-| load | gm_p | p2 at 10 pF | p2 at 50 pF |
-|---|---|---|---|
-| none (200 nA of divider) | 6.0 uS | 96 kHz | 19 kHz |
-| 1 uA | 36 uS | 570 kHz | 114 kHz |
-| 50 uA | about 0.6 mS | about 10 MHz | about 2 MHz |
+The loop bench breaks the loop at the pass device's drain, where both regulating paths end (the over-voltage sink's path stays closed, and is off in regulation). Measured by `python3 benches/regulator.py loop --both` at tt, 27 C, on the netlist of commit 37be91f (runs outside CI, with the same bench that signoff runs):
 
-Measured by `python3 benches/regulator.py loop --both` at tt, 27 C, on the netlist of commit 9c22ca5 (the same bench that signoff runs, with the single-injection margin and the crossover printed as well):
-
-| VRAW | load | CL | crossover | phase margin | single voltage injection |
+| VRAW | load | CL | crossover | phase margin | single current injection |
 |---|---|---|---|---|---|
-| 1.5 V | none | 10 pF | 5.73 kHz | 77.9 deg | 78.1 deg |
-| 1.5 V | none | 50 pF | 5.44 kHz | 63.7 deg | 63.9 deg |
-| 1.5 V | 1 uA | 10 pF | 6.41 kHz | 81.5 deg | 81.8 deg |
-| 1.5 V | 1 uA | 50 pF | 6.39 kHz | 77.6 deg | 77.8 deg |
-| 1.5 V | 50 uA | 10 pF | 39.5 kHz | 83.0 deg | 84.8 deg |
-| 1.5 V | 50 uA | 50 pF | 39.4 kHz | 80.9 deg | 82.6 deg |
-| 3.3 V | none | 10 pF | 5.83 kHz | 77.8 deg | 78.0 deg |
-| 3.3 V | none | 50 pF | 5.52 kHz | 63.3 deg | 63.5 deg |
-| 3.3 V | 1 uA | 10 pF | 6.44 kHz | 81.4 deg | 81.7 deg |
-| 3.3 V | 1 uA | 50 pF | 6.41 kHz | 77.5 deg | 77.7 deg |
-| 3.3 V | 50 uA | 10 pF | 40.7 kHz | 82.0 deg | 83.8 deg |
-| 3.3 V | 50 uA | 50 pF | 40.7 kHz | 79.8 deg | 81.6 deg |
+| 1.5 V | none | 10 pF | 57.3 kHz | 93.2 deg | 93.2 deg |
+| 1.5 V | none | 50 pF | 42.5 kHz | 84.9 deg | 85.0 deg |
+| 1.5 V | 1 uA | 10 pF | 462 kHz | 95.2 deg | 95.1 deg |
+| 1.5 V | 1 uA | 50 pF | 357 kHz | 99.0 deg | 98.8 deg |
+| 1.5 V | 50 uA | 10 pF | 2.59 MHz | 59.0 deg | 58.1 deg |
+| 1.5 V | 50 uA | 50 pF | 2.20 MHz | 63.5 deg | 62.5 deg |
+| 3.3 V | none | 10 pF | 65.9 kHz | 97.1 deg | 97.2 deg |
+| 3.3 V | none | 50 pF | 48.8 kHz | 91.1 deg | 91.2 deg |
+| 3.3 V | 1 uA | 10 pF | 507 kHz | 93.4 deg | 93.3 deg |
+| 3.3 V | 1 uA | 50 pF | 395 kHz | 97.0 deg | 96.9 deg |
+| 3.3 V | 50 uA | 10 pF | 3.35 MHz | 51.5 deg | 51.4 deg |
+| 3.3 V | 50 uA | 50 pF | 2.88 MHz | 55.8 deg | 55.7 deg |
 
-The crossover at no load is 5.4 to 5.8 kHz against 5.0 kHz by hand, 9 to 15 % apart. At no load and 50 pF, p2 (19 kHz) is 3.5 times the crossover and costs some 16 deg, and the mirror poles most of the rest, which leaves 63 deg; at 10 pF p2 moves to 96 kHz and the margin to 78 deg. That is case R5 of the design review: no load is the worst point, and it holds 45 deg with 16 deg to spare. With load, the adaptive bias raises the tail: the crossover at 50 uA (39.5 kHz) puts it near 50 nA, so MA adds about 1/1000 of the load current, while p2 rises some hundredfold, and the margin grows.
+At 1 and 50 uA the crossover lies where the buffer path alone sets it, and at 50 uA it reaches the common-gate pole (2.7 MHz), which takes most of the margin: this is what sets C_D. With four units of C_D (104 pF) in place of six, phase_margin was 43.0 deg at sf_hot, 3.3 V, 50 uA, 10 pF (runs outside CI on the netlist before commit 37be91f). At no load the measured crossover is 57 kHz against the hand figure of 199 kHz: near the crossover |T| stays within 1 dB of unity over some 35 to 80 kHz (at tt, 1.5 V, 50 pF it crosses three times), where the buffer path's gain is flat in frequency. A resistive pole at G would give that shape; it was not measured apart. The bench takes the least margin of all crossings (`akis.loopgain.phase_margin`), and takes the margin into one turn: in earlier sizings of this issue the unwrapped phase gained a whole turn between some 100 and 400 kHz at 50 uA, and the bench printed margins of 409 to 457 deg, which are 49 to 97 deg.
 
-The second method: the bench's figure comes from Middlebrook's double injection (a series voltage and a shunt current injection, one AC run each, combined as T = (Tv Ti - 1) / (Tv + Ti + 2), in `akis.loopgain`). A single voltage injection at the same break, a gate, gives Tv alone. The two agree within 0.3 deg without load and within 1.8 deg at 50 uA, where the gate's capacitance starts to load the divider. `tests/test_regulator.py` checks the two within 3 deg at tt, 1.5 V, no load and 50 pF, and the crossover against the 5.0 kHz hand figure within 30 %. `tests/test_loopgain.py` checks the arithmetic on a loop of known gain worked by hand, once as numbers and once through ngspice with the bench's own probe elements.
+The second method: the single current injection Ti alone. At a break into the drain of a current source, the return side's impedance is far above the forward side's, so Ti comes close to the loop gain; it agrees with the double injection within 1 deg (table). `tests/test_regulator.py` checks the two within 3 deg at tt, 1.5 V, 50 uA, 10 pF. The old check of the crossover against the Miller loop's 5 kHz hand figure stays in `tests/test_regulator.py` as a listed miss (it fails and does not fail CI).
 
-Over all corners in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5, phase_margin is 75.9 to 85.2 deg (least at ff_hot, 3.3 V, 1 uA, 50 pF) and phase_margin_no_load 60.7 to 78.8 deg (least at fs_cold, 3.3 V, 50 pF).
+Over all corners in the run on commit 37be91f, phase_margin is 50.2 to 100.3 deg (least at sf_hot, 3.3 V, 50 uA, 10 pF) and phase_margin_no_load 78.9 to 98.3 deg (least at ff_hot, 1.5 V, 50 pF).
 
 ## Resistor area
 
@@ -162,7 +162,7 @@ R1, R2A, R2B and R3 come to 27.8 Mohm, more than the plan's 15 Mohm, because the
 | soft start RSS | 2.0 Mohm | 3892 um | 7,692 | 4,281 um2 |
 | all | | | | 76,643 um2 |
 
-The capacitors take another 3,372 um2 of cap_cmim. This is well over the 50,000 um2 of the stretch area row. The reference's resistors scale as 1 / I1: at I1 = 45 nA they take about 40,000 um2 and the reference about 400 nA, which the budget's 46 % margin can carry. The choice is left for the layout issue, where the area row is measured.
+The capacitors of the reference, soft start, divider and power-good take another 2,348 um2 of cap_cmim. The current buffer adds CCN and CCP (662 um2) and the trim's CTR (4,225 um2), and C_D takes six cap_cmim units of 4,900 um2 over six hv nmos gates of 4,500 um2, 29,400 um2 in all, so cap_cmim comes to some 36,600 um2. This is well over the 50,000 um2 of the stretch area row. The reference's resistors scale as 1 / I1: at I1 = 45 nA they take about 40,000 um2 and the reference about 400 nA, which the budget's 46 % margin can carry. The choice is left for the layout issue, where the area row is measured.
 
 ## Process spread and mismatch
 
@@ -202,11 +202,11 @@ In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean 
 
 ## Transient rows
 
-The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration). The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm on every node, which ran the dc runs that aborted with a time step too small at the reference's node A). Every bench that needs the settled block reads it 1.5 ms after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the load step), because the trim settles up to some 1 ms after the ramp in the slowest mismatch samples: VOUT's start-up overshoot must first decay through the divider, and only then does the OTA's imbalance drive TR. The startup bench runs for 1 ms and the brownout bench dips VRAW at 1 ms. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
 
 ### Start-up budget at ss_cold, no load, 50 pF
 
-A transient of the netlist of commit 94970d0 at ss_cold, 1.5 V, no load and 50 pF (trapezoidal integration, outside CI) shows the phases:
+This budget is of the Miller design; the current buffer's start-up is measured in the startup bench (Measured rows) and its budget is the start-up work's. A transient of the netlist of commit 94970d0 at ss_cold, 1.5 V, no load and 50 pF (trapezoidal integration, outside CI) shows the phases:
 
 | phase | time | what sets it |
 |---|---|---|
@@ -225,59 +225,101 @@ The issue asked to check the start-up settle time against the soft-start time co
 
 ### Load-step budget at 10 pF
 
-The loop's crossover is 5.7 kHz without load and 40 kHz at 50 uA, so the amplifier does not answer within the 1 us edge: a linear estimate from the crossover, dI / (2 pi f_c CL) = 50 uA / (2 pi x 40 kHz x 10 pF), gives 20 V, which only says that the loop plays no part. The pass gate then moves only through CC, one for one with VOUT, and VOUT falls until the pass device carries the load: the droop is the gate swing that the pass device needs for 0.2 to 50.2 uA. A DC sweep of the pass device alone (tt, 27 C, VRAW 1.5 V, VOUT 1.2 V) gives 0.471 V, and the load bench at the same point gives 0.458 V, 3 % apart (`tests/test_transient.py`, within 30 %). That is the hand check of the load bench, and the same figure as case R1 of the design review.
+With the current buffer the loop's crossover is 2.2 to 3.4 MHz at 50 uA, and the buffer answers within the 1 us edge. The droop is then set by how far G must move and how far the buffer moves it for a given change of VOUT:
 
-For 30 mV, the gate must move 0.44 V within the edge by a drive of its own: 1.54 pF x 0.44 V in about 0.5 us is 1.4 uA, switched on by a droop of under 30 mV. A detector biased in subthreshold answers 30 mV with a current change of exp(30 mV / n VT), about 2.3 times, so a 1.4 uA drive needs some 0.6 uA of bias, more than the block's budget leaves. Over all points, load_step is 406 to 474 mV in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0, worst at sf_hot, 1.5 V, 10 pF. The row is out of reach on this design.
+| figure | value | source |
+|---|---|---|
+| gate swing for 0.2 to 50.2 uA | 0.554 V | DC sweep of the pass device with RPS, tt, 27 C, VRAW 1.5 V, VOUT 1.2 V (`tests/test_second_methods.py`) |
+| A by hand, 2 Cc / C_G | 21 | C_G = 47 fF from the pass gate's area at 4.15 fF/um2, 0.3 fF/um of gate overlap and 15 fF of drains |
+| A measured at the edge's end | some 18 | the gate's 0.55 V against VOUT's 30.1 mV at the end of the 1 us edge, tt, 1.5 V, 10 pF |
+| droop by hand | 26.1 mV | the hand model of the local loop with the swept pass current and C_D (`hand_droop` in `tests/test_second_methods.py`) |
+| load bench, tt, 1.5 V, 10 pF | 38.0 mV | 30.1 mV at the edge's end and 38.0 mV 2 us later; on release +36.0 mV, then -30.1 mV |
+
+The hand model takes the common-gate devices as ideal current buffers. In the block part of each coupling capacitor's current goes into the output conductance of the sink MNS and the source MPS instead: with SN at 0.12 V and MNS at the edge of saturation, a run of an earlier sizing showed MCN's current falling by 1.9 nA while CCN carried 14.2 nA out of SN. Raising SN to 0.17 V and SP to 0.135 V under VRAW (MND, MNS, MPD and MPS at twice their length) took the load step from some 62 to 38 mV at tt, 1.5 V, 10 pF and from 67 to 42 mV at sf_hot (runs outside CI on the intermediate netlists of this issue). The bench stays 1.46 times over the hand model; `tests/test_second_methods.py` holds the ratio between 0.75 and 1.6.
+
+For 30 mV the buffer's gain must rise by some 40 %: more coupling, or less capacitance on G. Either raises the crossover at 50 uA, where the common-gate pole already takes most of the margin (50.2 deg at the worst point with 158 pF of C_D), so it costs more C_D, or more stack current at load. The layout will add capacitance on G, SN and SP: with an estimate of 100 fF on G and 50 fF on SN and SP the review of the current buffer found 93.9 mV (case Y6).
 
 ### Attempts on the transient rows
 
-Two attempts on the transient rows were made and measured on the schematic; both were taken back out, so the circuit is the one of commit 8b1ec0f.
+Two attempts on the transient rows were made and measured on the schematic of the Miller design; both were taken back out, and the Miller design of commit 8b1ec0f stood until attempt 3.
 
 The first, outside CI and in several variants, released the pass-gate hold with REFOK, after a REFOK delay long enough for VREF to settle (some 40 to 130 us), made the over-voltage sink ten times stronger with a pull-up of the pass gate from the same comparator, and tried the droop drive at three and at thirty times its comparator current. A soft start from 0 V, holding REFIN at VSS through the soft start's resistor, loaded VREF down to 0.14 V and moved PGOOD's thresholds with it, and was dropped first. The last variant gave, at six corner points at 1.5 and 3.3 V with no load and 50 pF or 50 uA and 10 pF, start-up peaks of 1.25 to 1.45 V (against up to 2.58 V now), refok_vref of 0.7 to 79 %, and settling of 146 to 260 us, with several runs still moving 400 us after the ramp. The dc and loop benches then lost their figures at some points, because VOUT had not settled when they read it.
 
 The second, at commit 1ba5039 and run in CI, kept only power-good changes: an upper comparator (VOUT over 1.26 V, from a new tap of R3 and the divider's tap F5), a blanking delay after REFOK, and capacitors from VRAW that held REFOK and PGOOD low while VRAW rose. In the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 1ba5039, pgood_start missed only at ff_hot (1.1332 V, VREF's own error), against 0.500 V now, but pgood_start_high still reached 1.600 V and pgood_brownout 0.765 V. A review of the change (design review, cases X1 to X7) found that it made pgood_brownout fail at ss_cold, where it had passed (1.104 against 1.162 V), raised PGOOD 45 to 100 us later, and let PGOOD pulse during the start-up overshoot and the brownout's return, which would give the OTP read extra rising edges. Since the rows it aimed at still missed, it was taken out again.
 
+### Attempt 3 on load_step: the current buffer
+
+What changed, after the review of the current-buffer plan (design review, Table 8): CC is gone; the class-AB current buffer (tag_buffer) drives G with 2 x 0.50 pF of coupling and some 300 nA through its stack; C_D of 158 pF (six units of hv nmos gate under cap_cmim) sits on VOUT; RPS (1.0 kohm) is in the pass device's source; the OTA's tail is 40 nA and its adaptive bias and the dynamic gate drive are gone; the over-voltage sink's comparator takes half its current. The loop bench breaks the loop at the pass device's drain. Three parts depart from the plan, each for a measured reason:
+
+- The trim. A plain mirror for both sides (the plan's) left the sides 7.6 nA (sigma) apart in 16 samples at tt with G held at 0.9 V, 2.2 % of 350 nA, some 26 mV at VOUT through the OTA's 0.58 uS; the review of the current buffer found 17 nA sigma on the first trim version (case Y3). Devices large enough to hold 0.5 % would put some 10 pF on the 10 nA bias lines. MTR now takes over the OTA's DC share, and vout_mismatch is met (1.1632 to 1.2427 V).
+- A stack copied from the OTA's halves, tried first: the whole stack then follows the OTA at DC, but its lines of 5 nA into some 3 pF took 400 to 600 us to settle after a ramp, with a relaxation oscillation before, and with the adaptive tail the two lines' different speeds gave load steps of 106 to 127 mV. Taken out.
+- The adaptive bias. Its gate was 11 of G's 45 fF at 50 uA, which divides the buffer's gain.
+
+Figures of the sizing steps (runs outside CI on the intermediate netlists; the last line is the run on commit 37be91f):
+
+| step | load_step, 20 points | phase_margin at 50 uA, worst |
+|---|---|---|
+| Cc 0.5 pF, C_D 104 pF, SN at 0.12 V | 43 to 69 mV (19 points) | 49.5 deg |
+| Cc 0.75 pF, same | 38 to 51 mV (3 points) | 37.4 deg (3 points) |
+| Cc 1 pF, same | 31 to 42 mV (3 points) | 32.0 deg (3 points) |
+| Cc 0.5 pF, SN at 0.17 V, C_D 104 pF, trim as drawn | 32 to 43 mV (4 points) | 43.0 deg (3 points) |
+| as drawn: the same with C_D 158 pF | 26.6 to 42.8 mV | 50.2 deg |
+
+load_step stays missed at 16 of 20 points, worst 42.8 mV at sf_hot, 1.5 V, 10 pF, and it stands in `signoff/pending` with this record; Load-step budget above gives what limits it.
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
-| vout | 1.1357 V; 1.2613 V | ff_hot, -30 C, 3.3 V, 50 uA; ss_cold, -30 C, 1.5 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot (attempt 2) |
-| vout_mismatch | 1.1629 V; 1.2455 V | tt, 3.3 V, 50 uA, sample 19; tt, 1.5 V, 50 uA, sample 16 | 1.14 to 1.26 V | met |
-| iq | 0.544 uA | tt, 3.3 V | at most 1.0 uA | met |
-| line_regulation | 0.13 mV/V | ss_cold, 50 uA | at most 10 mV/V | met |
-| phase_margin | 75.9 deg | ff_hot, 3.3 V, 1 uA, 50 pF | at least 45 deg | met |
-| phase_margin_no_load | 60.7 deg | fs_cold, 3.3 V, 50 pF | at least 45 deg | met |
-| load_step | 474 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at every point |
-| startup_settle | 202 us | ss_cold, 3.3 V, no load, 50 pF | at most 50 us | missed at every point |
-| startup_peak | 2.58 V | fs_cold, 3.3 V, 50 uA, 50 pF | at most 1.32 V | missed at 36 of 40 points |
-| pgood_start | 0.500 V | ff_hot, 3.3 V, no load, 50 pF | at least 1.14 V | missed at 26 of 40 points |
-| pgood_start_high | 2.58 V | fs_cold, 3.3 V, 50 uA, 50 pF | at most 1.26 V | missed at every point |
-| pgood_brownout | 0.765 V | ff_hot, 50 uA | at least 1.14 V | missed at 9 of 10 points |
-| pgood_brownout_high | 1.90 V | sf_hot, 50 uA | at most 1.26 V | missed at every point |
-| refok_vref | 265 % | ff_hot, 3.3 V | at most 2 % | missed at every point |
-| reference_low_rail | 0.021 % | sf_hot | at most 1 % | met |
-| reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met |
-| psrr_1mhz (stretch) | 0.13 dB | fs_cold | at least 20 dB | missed at every corner |
-| ripple_920mhz (stretch) | 0.53 mV | ss_cold | at most 2 mV | met |
+| vout | 1.1382 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 24 of 90 points (VREF's process spread, design review R2) |
+| vout_mismatch | 1.1632 V; 1.2427 V | tt, 1.5 V, 50 uA, sample 1; tt, 3.3 V, no load, sample 16 | 1.14 to 1.26 V | met; mean 1.2027 V, sigma 18.9 mV over 160 runs |
+| iq | 0.947 uA | tt, 3.3 V | at most 1.0 uA | met |
+| line_regulation | 1.44 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| phase_margin | 50.2 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met |
+| phase_margin_no_load | 78.9 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
+| load_step | 42.8 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 16 of 20 points (attempt 3); 26.6 mV at best (ss_cold, 3.3 V, 50 pF) |
+| startup_settle | 683 us | ss_cold, 3.3 V, no load, 50 pF | at most 50 us | missed at every point |
+| startup_peak | 3.30 V | fs_cold, 3.3 V, no load, 10 pF | at most 1.32 V | missed at every point |
+| pgood_start | 1.029 V | ff_hot, 1.5 V, 50 uA, 50 pF | at least 1.14 V | missed at 22 of 40 points |
+| pgood_start_high | 3.29 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.26 V | missed at every point |
+| pgood_brownout | 0.827 V | ff_hot, 50 uA | at least 1.14 V | missed at 8 of 10 points |
+| pgood_brownout_high | 1.88 V | fs_cold, 50 uA | at most 1.26 V | missed at every point |
+| refok_vref | 276 % | ff_hot, 3.3 V | at most 2 % | missed at every point |
+| reference_low_rail | 0.34 % | tt | at most 1 % | met |
+| reference_tc (stretch) | 28.6 ppm/C | ff_hot | at most 50 ppm/C | met |
+| psrr_1mhz (stretch) | 5.3 dB | sf_hot | at least 20 dB | missed at every corner |
+| ripple_920mhz (stretch) | 0.099 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5824 V; 0.6242 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed, 4 of 40 outside |
-| vref_cold, vref_room, vref_hot (stretch) | 0.5681 V; 0.6308 V | ff_hot; ss_cold, both at -30 C | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 134 us | fs_cold | at most 40 us | missed at every corner |
+| vref_mismatch (stretch) | 0.5823 V; 0.6240 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed |
+| vref_cold, vref_room, vref_hot (stretch) | 0.5679 V; 0.6306 V | ff_hot; ss_cold, both at -30 C | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
+| reference_settle (stretch) | 137 us | fs_cold | at most 40 us | missed at every corner |
 | reference_slow_start (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
 | reference_restart (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
 
-The supply rejection at 1 MHz is near 0 dB because the pass gate does not follow VRAW above the loop's crossover (review case W4). The DC and loop figures equal those of the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c22ca5 within 0.1 mV and 0.01 deg, though every transient now runs with gear integration.
+The start-up and power-good rows belong to the start-up and power-good work. With the current buffer, start-up overshoots to VRAW as before (startup_peak 3.30 V against 2.58 V for the Miller design), because G is not held while VRAW rises (review case W3), and VOUT then settles in 130 to 683 us, the trim's settling included. The supply rejection at 1 MHz is 5.3 to 5.9 dB: the pass device's source moves with VRAW, while G follows VRAW only through its capacitance to it.
+
+## Second methods
+
+Each kind of figure that the command benches print is compared once, at tt and 27 C, with a second method in CI (`tests/test_second_methods.py`, `tests/test_regulator.py`):
+
+| figure | second method | tolerance | at |
+|---|---|---|---|
+| dc.vout | twice VREF of the tc bench at 27 C | 1 % | 2.0 V, no load |
+| line.line_reg | two operating points, at 1.5 and 3.0 V, each from its own settled transient | 30 % | 50 uA |
+| loop.pm | the single current injection | 3 deg | 1.5 V, 50 uA, 10 pF |
+| load.dv | the hand model of the buffer's local loop (Load-step budget) | 0.75 to 1.6 times | 1.5 V, 10 pF |
+| psrr.psrr_1mhz | a transient with 10 mV of 1 MHz on VRAW, the sine's part of VOUT fitted | 2 dB | 1.5 V, 50 uA, 10 pF |
+| ripple.ripple | a transient with 100 mV peak to peak of 920 MHz on VRAW, fitted the same way | 25 % | 1.5 V, 50 uA, 10 pF |
+
+The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses.
 
 ## Open points for the next parts
 
-The review of the regulator schematic (design review, cases W1 to W10) and the transient benches agree on where the design falls short. What this issue changed and measured is above; what stays open:
-
-- The reference settles only 120 to 133 us after its kick (W2, V4): its amplifier's 6 nA tail drives some 1 pF on PG. A faster reference is the first condition for startup_settle and refok_vref.
-- The amplifier's 18 nA cannot move the pass gate with VRAW (W4) or within a load edge (W5, the load-step budget). The pass gate's own tracking of VRAW (a capacitor from G to VRAW of 1 pF, tried outside CI, left the loop without a regulating operating point at tt and fs_cold) and a drive of its own for the load step remain to be designed.
-- PGOOD glitches high while VRAW rises (W8), has no upper threshold (W6), and its comparators, at a few nA, answer in microseconds, too late for the 1 us dip of the brownout rows. The window and blanking tried in the second attempt showed that an upper threshold needs hysteresis and a comparator faster than the path that raises PGOOD (cases X1 to X7).
-- The pass-gate hold does not hold during a fast ramp (W3).
-- The headroom detector's hysteresis is 72 to 87 mV, short of the some 120 mV the architecture asks for (W1).
-- Stronger droop and over-voltage drives (up to some hundred times their comparator currents) made the loop ring in a limit cycle of about 50 us, so they are drawn at three times (droop) and thirty times (sink).
+- load_step misses by up to 43 %: the buffer's gain must rise by some 40 % without losing the margin at 50 uA (Load-step budget). More stack current at load, with the two sides kept equal, would lift the common-gate pole; the layout must keep G, SN and SP small (design review, case Y6).
+- The trim settles only after VOUT's start-up overshoot has decayed, up to some 1 ms after the ramp, and it winds up while VRAW dips (cases Y2, Y9, Y10); an anti-windup and a preset of TR belong to the start-up and power-good work, with the OTA's tail boost (case U3) and the holds that latch released (case U4).
+- G is not held at VRAW while VRAW rises (W3), so VOUT follows the ramp to VRAW.
+- PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1).
+- The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
 - The crossings outside CI have not been run.
