@@ -839,8 +839,11 @@ cases. The reviewer's decks were not kept in the project.
      - high
      - Fixed: MNS gives 26 parts of 30, so the trim's nominal is some
        40 nA, up to the limiter's 100 nA; the pmos line's copy MNB2 and the
-       pmos line's diode MPD are four units each. The 200 samples were not
-       run again.
+       pmos line's diode MPD are four units each. The reviewer's 200 samples
+       were not run again; in 80 samples of seeds 41 to 120 at tt, 1.5 V,
+       no load (runs outside CI) the trim ran 22 to 52 nA, never at its
+       ends, and one VOUT was 1.263 V, with the trim at 39 nA, inside its
+       range.
      - * tag_regulator row vout_mismatch: 1.1632 to 1.2427 V in 160 runs,
          met, in the run on commit 37be91f
    * - Y4

@@ -13,11 +13,11 @@
 * Trim: the mirror's sides differ by some 17 nA (sigma) between mismatch samples with unit
 * devices this small (design review, case Y3), which the OTA alone would turn into some 60 mV at
 * VOUT. MNS gives the nmos side 26 parts of 30, and MTR under its limiter MTL (at most some
-* 100 nA) the rest, some 40 nA. MTR's gate TR is a diode MTD with CTR, fed by MPT (a twentieth of
-* the pmos line's unit, 0.5 nA) and by copies of three eighths of the OTA's two halves: MQ2
-* through MPX and MPY pushes in the N2 half, MQ1 draws out the N1 half. Whatever current the OTA
-* must give G at DC unbalances its halves, TR moves, and MTR takes that current over, some thirty
-* times the OTA's share; above some 10 kHz CTR holds TR and the trim plays no part.
+* 100 nA) the rest, some 40 nA. MTR's gate TR is a diode MTD with CTR, fed by MPT (a twentieth
+* of the pmos line's unit, some 0.6 nA) and by copies of three eighths of the OTA's two halves:
+* MQ2 through MPX and MPY pushes in the N2 half, MQ1 draws out the N1 half. Whatever current the
+* OTA must give G at DC unbalances its halves, TR moves, and MTR takes that current over, some
+* 25 times the OTA's share; above some 10 kHz CTR holds TR and the trim plays no part.
 .subckt tag_buffer VRAW VOUT G PG N1 N2 VSS
 *.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I VSS:B
 XMPB VBN PG VRAW VRAW sg13_hv_pmos w=0.36u l=20u ng=1 m=1

@@ -2,17 +2,17 @@
 
 CI must end within 60 minutes on a machine of 2 to 8 cores. `.ci/run` installs the Python packages, builds every layout, netlists the xschem schematics, runs pytest and the structure check, then runs `signoff run` on each configuration in `signoff/` one after another.
 
-The primitive library and the tag regulator's schematic exist at this commit. The regulator is measured on its schematic, since its layout is not drawn yet: its configuration runs the dc, line and loop benches and the transient benches (startup, brownout, load, psrr, ripple) at every locked corner and in the 40 mismatch samples of vout_mismatch, besides the reference's benches. The 8-core figures are from `.ci/run` on a clean clone of commit 37be91f with an empty HOME; the 2-core figures are from `.ci/run` on a clean clone of the commit that adds this note, pinned to two cores by `taskset -c 0,1`, which has the same circuit and benches. The check times are those that signoff printed.
+The primitive library and the tag regulator's schematic exist at this commit. The regulator is measured on its schematic, since its layout is not drawn yet: its configuration runs the dc, line and loop benches and the transient benches (startup, brownout, load, psrr, ripple) at every locked corner and in the 40 mismatch samples of vout_mismatch, besides the reference's benches. The 8-core figures are from `.ci/run` on a clean clone of commit 37be91f with an empty HOME; the 2-core figures are from `.ci/run` on a clean clone of commit 01fad60, pinned to two cores by `taskset -c 0,1`, which has the same circuit and benches. The check times are those that signoff printed.
 
 | configuration | wall time, 8 cores | wall time, 2 cores | CPU time | rows that miss |
 |---|---|---|---|---|
-| whole `.ci/run` | 7 min 36 s | TWO_CORE_WALL | 2,653 s (8 cores) | none binding outside the pending list |
-| tag_regulator (`signoff run`, schematic only), spec check | 310 s | TWO_CORE_SPEC | under 44 CPU-minutes | vout at ss_cold and ff_hot, load_step, every start-up and power-good row (pending); stretch rows psrr_1mhz, vref_mismatch, vref_cold, vref_room, vref_hot and reference_settle |
-| primitives (`signoff run`), spec check | 12 s | TWO_CORE_PRIM | | stretch row rarray_mismatch (0.68 % against 0.5 %) |
-| pytest | 120 s | TWO_CORE_PYTEST | | 3 listed misses (xfail) |
+| whole `.ci/run` | 7 min 36 s | 24 min 10 s | 2,653 s (8 cores), 2,754 s (2 cores) | none binding outside the pending list |
+| tag_regulator (`signoff run`, schematic only), spec check | 310 s | 1,290 s | under 44 CPU-minutes | vout at ss_cold and ff_hot, load_step, every start-up and power-good row (pending); stretch rows psrr_1mhz, vref_mismatch, vref_cold, vref_room, vref_hot and reference_settle |
+| primitives (`signoff run`), spec check | 12 s | 43 s | | stretch row rarray_mismatch (0.68 % against 0.5 %) |
+| pytest | 120 s | 108 s | | 3 listed misses (xfail) |
 | rectifier, otp_read | not built | | | |
 
-The tag_regulator configuration makes about 530 ngspice runs: 252 of the dc bench, 10 of the line bench, 60 of the loop bench and 10 of the psrr and ripple benches (each two runs, a settling transient and a small-signal analysis), 40 of the startup bench, 10 of the brownout bench, 20 of the load bench and 75 of the reference's benches. The current buffer's trim made the benches that need the settled block read it 1.5 ms after the ramp in place of 0.5 ms (Tag regulator sizing, section Transient rows), which took the whole `.ci/run` from 1,148 s of CPU on the Miller design (commit 94970d0) to 2,653 s; the configuration's share is under 44 CPU-minutes, inside its 45 in the architecture's budget (design review, case T5). The second methods of the regulator's bench figures add some 40 s to pytest.
+The tag_regulator configuration makes about 530 ngspice runs: 252 of the dc bench, 10 of the line bench, 60 of the loop bench and 10 of the psrr and ripple benches (each two runs, a settling transient and a small-signal analysis), 40 of the startup bench, 10 of the brownout bench, 20 of the load bench and 75 of the reference's benches. The current buffer's trim made the benches that need the settled block read it 1.5 ms after the ramp in place of 0.5 ms (Tag regulator sizing, section Transient rows), which took the whole `.ci/run` from 1,148 s of CPU on the Miller design (commit 94970d0) to 2,653 s; the configuration's share is under 44 CPU-minutes, inside its 45 in the architecture's budget (design review, case T5). The second methods of the regulator's bench figures add some 40 s to pytest. On two cores the whole CI takes 24 minutes, which leaves some 36 of its 60 for the rectifier and OTP read configurations.
 
 A first 2-core run of this configuration did not finish in 20 minutes: every dc run took 40 s in place of 1.5 s. ngspice's own default starts a second thread that spins while it waits, which the environment's OMP_NUM_THREADS does not stop, and two runs on two cores then starve each other. The init file that `akis.benchsim` writes for the command benches sets `num_threads=1`, as signoff does for its own decks (commit 1e867f6).
 

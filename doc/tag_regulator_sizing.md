@@ -114,7 +114,7 @@ The Miller capacitor is gone. The OTA's output current and the current buffer's 
 - the OTA's, gm1 times FB = VOUT / 2 into G, which integrates on C_G; it sets G's DC level, and together with the output node it makes a double integrator at low frequency;
 - the buffer's: VOUT's changes couple through CCN and CCP (Cc = 0.50 pF each) into the sources of the common-gate devices MCN and MCP, whose drains carry the current 2 Cc dVOUT/dt into G, so G moves A = 2 Cc / C_G times VOUT's change. This path's zero at gm1 / (4 Cc) against the OTA's turns the double integrator back to a single one.
 
-The trim adds a third, slow path: TR integrates the OTA's DC imbalance on CTR, and MTR turns it into stack current. It raises the OTA's DC share some thirtyfold and is gone above some 10 kHz, where CTR holds TR.
+The trim adds a third, slow path: TR integrates the OTA's DC imbalance on CTR, and MTR turns it into stack current. It carries some 25 times the OTA's DC share (1 + 3/8 of MTR's 40 nA over MTD's 0.63 nA, at tt), with its pole at some 450 Hz and its zero near 11 kHz, above which CTR holds TR.
 
 Hand figures at tt and 27 C (n = 1.35 for the pmos pair and the common-gate devices, VT = 25.7 mV):
 
@@ -321,5 +321,6 @@ The issue asked for hand figures of the gate's coupling at 1 MHz and of the capa
 - The trim settles only after VOUT's start-up overshoot has decayed, up to some 1 ms after the ramp, and it winds up while VRAW dips (cases Y2, Y9, Y10); an anti-windup and a preset of TR belong to the start-up and power-good work, with the OTA's tail boost (case U3) and the holds that latch released (case U4).
 - G is not held at VRAW while VRAW rises (W3), so VOUT follows the ramp to VRAW.
 - PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1).
+- The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF. A MOV ten times wider changed nothing in a start-up at tt, 1.5 V, no load, because the comparator did not trip while REFIN still carried the kicked VREF (runs outside CI on an intermediate netlist).
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
 - The crossings outside CI have not been run.
