@@ -24,21 +24,26 @@ XR1 VOUT FB VSS rppd w=0.5e-6 l=10u m=1 b=0
 """
 
 
+def header_text(vdd=1.5, iload="0", cload="50p", corner=("mos_tt", "res_typ", "cap_typ")):
+    """The header signoff would write for one bench run, at 27 C."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return (f"* test\n.lib {models}/cornerMOShv.lib {corner[0]}\n.lib {models}/cornerRES.lib {corner[1]}\n"
+            f".lib {models}/cornerCAP.lib {corner[2]}\n.temp 27\n.param vdd={vdd}\n.param iload={iload}\n"
+            f".param cload={cload}\n")
+
+
 def run_bench(tmp_path, mode, vdd=1.5, iload="0", cload="50p", corner=("mos_tt", "res_typ", "cap_typ"), both=False):
     """One bench run as signoff would start it, at 27 C."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
-    header.write_text(f"* test\n.lib {models}/cornerMOShv.lib {corner[0]}\n.lib {models}/cornerRES.lib {corner[1]}\n"
-                      f".lib {models}/cornerCAP.lib {corner[2]}\n.temp 27\n.param vdd={vdd}\n.param iload={iload}\n"
-                      f".param cload={cload}\n")
+    header.write_text(header_text(vdd, iload, cload, corner))
     cells = tmp_path / "cells.spice"
     cells.write_text(NETLIST.read_text())
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
     try:
-        header_text, cells_text, extra, workdir = bench.environment(mode)
+        head, cells_text, extra, workdir = bench.environment(mode)
         options = {"both": True} if both else {}
-        return bench.MODES[mode](header_text, cells_text, extra, workdir, **options)
+        return bench.MODES[mode](head, cells_text, extra, workdir, **options)
     finally:
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             os.environ.pop(name, None)

@@ -7,32 +7,22 @@ swapped sign; each test says why its tolerance is what it is.
 """
 
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from akis import benchsim
-from test_regulator import NETLIST, bench, run_bench
+from test_regulator import NETLIST, bench, header_text, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-def header(tmp_path, vdd, iload="0", cload="10p"):
-    """The header signoff would write at tt, 27 C, as run_bench writes it."""
-    return (f"* test\n.lib {MODELS}/cornerMOShv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n"
-            f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd={vdd}\n.param iload={iload}\n"
-            f".param cload={cload}\n")
 
 
 def settled_deck(tmp_path, vdd, iload, cload, analysis, source):
     """A deck that starts from the settled block: the bench's own settling transient, then an
     operating point from its last point, then the given analysis with VRAW from source."""
     cells = NETLIST.read_text()
-    head = header(tmp_path, vdd, iload, cload)
+    head = header_text(vdd, iload, cload)
     workdir = tmp_path / f"settle_{vdd}"
     nodes = bench.settle(head, cells, [], workdir, bench.DUT)
     text = "\n".join(["* second method", head, cells, bench.DUT, *nodes, source, "iload vout 0 {iload}",
@@ -78,9 +68,9 @@ def test_line_regulation_against_an_operating_point_pair(tmp_path):
 
 def swing(tmp_path, vdd, frequency, amplitude, cycles, settle_cycles):
     """Peak-to-peak VOUT at the sine's frequency over the last `cycles` periods of a sine on VRAW,
-    from the settled block. The transient leaves the operating point with a slow drift of VOUT
-    (some mV/us, which a max-min would count at 920 MHz), so VOUT is fitted with a line and the
-    sine's two phases by least squares and the sine's part is kept."""
+    from the settled block. VOUT drifts in the transient (2.4 mV over the 54 ns of the 920 MHz run
+    at tt, more than the ripple), which a max-min would count, so VOUT is fitted with a line and
+    the sine's two phases by least squares and the sine's part is kept."""
     period = 1 / frequency
     stop = (settle_cycles + cycles) * period
     step = period / 50
@@ -125,8 +115,6 @@ def test_ripple_against_a_transient_sine(tmp_path):
 # LOAD.DV
 
 PASS_SWEEP = """* the pass device with its source resistor: drain current against gate voltage
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
 .temp 27
 xpass vout g spass vraw sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 xrps vraw spass 0 rppd w=2e-6 l=7.4u m=1 b=0
@@ -146,12 +134,8 @@ CMIM = (1.5e-15, 40e-18)  # F/um2 and F/um of cap_cmim: akis.tech
 
 
 def pass_curve(tmp_path):
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "sweep.sp").write_text(PASS_SWEEP.format(models=MODELS))
-    init = MODELS.parent / ".spiceinit"
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + init.read_text())
-    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True, text=True,
-                   env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120, check=True)
+    """Drain current against gate voltage of the pass device with RPS, at tt, 27 C."""
+    benchsim.ngspice(header_text(cload="10p") + PASS_SWEEP, tmp_path, "sweep")
     data = np.loadtxt(tmp_path / "iv.txt")
     order = np.argsort(data[:, 0])
     return data[order, 0], data[order, 1]

@@ -1,17 +1,15 @@
 """Hand checks of the regulator's transient benches, each at one point (tt, 27 C)."""
 
 import math
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from test_regulator import NETLIST, run_bench
+from akis import benchsim
+from test_regulator import NETLIST, bench, header_text, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = """* the pass device alone: Vsg for a drain current, with VOUT at 1.2 V and VRAW at 1.5 V
-.lib {models}/cornerMOShv.lib mos_tt
 .temp 27
 xpass vout g vraw vraw sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 vraw vraw 0 1.5
@@ -31,15 +29,8 @@ print droop
 
 def pass_gate_swing(tmp_path):
     """How far the pass gate must fall for the pass current to go from the divider's 0.2 uA to 50.2 uA."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    tmp_path.mkdir(parents=True, exist_ok=True)
-    (tmp_path / "sweep.sp").write_text(SWEEP.format(models=models))
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + init.read_text())
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
-    line = next(line for line in done.stdout.splitlines() if line.startswith("droop = "))
-    return float(line.split("=")[1])
+    output = benchsim.ngspice(header_text() + SWEEP, tmp_path, "sweep")
+    return bench.printed_values(output, ["droop"])["droop"]
 
 
 @pytest.mark.xfail(reason="listed miss: a check of the Miller-compensated design of commit 94970d0, where the "
