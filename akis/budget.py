@@ -5,8 +5,10 @@ current I1 + I2 (pmos mirrors with gate PG, against MP1) or I1 (nmos mirrors wit
 against M7). A copy carries that current scaled by its W/L against the device it copies, which
 holds for long-channel devices in subthreshold to some 10 %. The sizes come from
 xschem/source, so the budget follows the drawing; the currents I1 and I2 come from akis.sizing.
-Where a node is pulled both ways, the weaker side sets the current (noted in each row). The
-divider draws VOUT / (Rf0 + Rf1) from the pass device.
+The divider draws VOUT / (Rf0 + Rf1) from the pass device. The start-up's holds, timer and fast
+bias draw current only until the soft start is over (the latch and its inverters are CMOS, the
+timer's capacitor stops its charging copy once charged, and the fast bias and the trim's preset
+are switched out), so none of them has a row.
 
     python3 -m akis.budget      prints the table with its sum and the margin under 1 uA
 """
@@ -118,8 +120,6 @@ def branches(found=None, result=None):
         ("power-good", "headroom MH0 and pull-up MHR", pg("tag_pgood.MH0") + pg("tag_pgood.MHR"),
          "MHX is cut off by MHS while the headroom is good"),
         ("power-good", "delay threshold pull-up MDTP", pg("tag_pgood.MDTP"), "MDC stops once CD is charged"),
-        ("start-up hold", "HB: MHD against MHU", min(a("tag_regulator.MHD"), pg("tag_regulator.MHU")),
-         "the weaker side"),
     ]
     return rows
 

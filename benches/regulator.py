@@ -6,7 +6,11 @@
     python3 benches/regulator.py loop --both   also pm_current, of the single current injection,
                                                and crossover_hz (not printed for signoff)
     python3 benches/regulator.py startup   settle (us), vpeak, vout_pgood, vout_pgood_high (V),
-                                           vref_refok (%), after a 1 us VRAW ramp
+                                           vref_refok (%), after a 1 us VRAW ramp, once for each
+                                           maximum time step
+    python3 benches/regulator.py ref       vref (V), settle_us (us) after a 1 us VRAW ramp, once for
+                                           each maximum time step, and iref (uA) of the reference
+                                           alone on its own supply
     python3 benches/regulator.py brownout  vout_pgood, vout_pgood_high (V), VRAW 2.0 to 1.3 V and back
     python3 benches/regulator.py load      dv (mV), for 0 to 50 uA and back in 1 us edges
     python3 benches/regulator.py psrr      psrr_1mhz (dB), small-signal, about the operating point
@@ -26,6 +30,11 @@ and the current buffer's paths both end) and refuses an operating point whose VO
 
 The load capacitance has no bearing on the dc and line figures; where a row does not give
 cload, those two benches run with 10 pF.
+
+The reference has a state without current, and whether a start-up reaches it can depend on the
+simulator's time step, so the startup and ref benches run twice, with a maximum time step of
+0.5 us and of 0.1 us, and print each figure once for each run: signoff judges every value. A run
+whose VREF ends under 0.3 V has not started, and it voids the bench.
 """
 
 import math
@@ -33,6 +42,8 @@ import os
 import pathlib
 import re
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -69,8 +80,30 @@ DC_END = 1500
 # (review of the regulator schematic, case W10); gear integration runs them. With 1.5 ms runs, gear
 # alone still aborted four of 252 (three mismatch samples of the dc bench at node A, one settle of
 # the loop bench at PG); a shunt of 1e13 ohm on every node, 0.1 pA at 1 V and far under the block's
-# smallest branch of 0.5 nA, ran the first of them to the figure of a run with reltol=5e-4
-GEAR = ".option method=gear rshunt=1e13"
+# smallest branch of 0.5 nA, ran the first of them to the figure of a run with reltol=5e-4. With the
+# start-up's holds, runs aborted at node A again, at the same instant in either method and with
+# either matrix solver (one at 0.128 us into the ramp), until every node also had 1 fF to ground,
+# well under the wiring of any drawn node
+GEAR = ".option method=gear rshunt=1e13 cshunt=1e-15"
+# With the start-up sequence, runs abort far more often, nearly always between 80 and 160 us, where
+# REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck (1 us step,
+# stopped at 200 us; runs outside CI on the netlist of this change) some half aborted under each of
+# gear, gear with 10 fF on every node, KLU and itl4=100, and 3 with 100 fF on every node. 100 fF on
+# the nodes of tag_buffer alone left 13 aborts, on the logic nodes alone 53. The events are the
+# switches that the release throws, each of them joining or parting nodes of a few fF, within one
+# step of up to 1 us. So a run that aborts is run again with each setting below in turn, and the
+# bench fails only if every one aborts. The settings ran different points to the end: of the 40
+# start-up points at a 0.5 us step, 27, 32, 34 and 29 for the first three and the fourth retry, and
+# no point aborted under all of them. 10 fF is about the wiring of a short drawn node; abstol
+# 1e-11 A is 2 % of the smallest branch. The last, 100 fF on every node, is more than any drawn
+# node but the largest carries: it adds 100 fF to the pass gate's 45 fF, which lowers the current
+# buffer's gain, so a load step measured under it reads high. The log names the setting that ran.
+RETRIES = (".option method=gear rshunt=1e13 cshunt=1e-14",
+           ".option method=gear rshunt=1e13 cshunt=1e-14 abstol=1e-11 vntol=1e-5",
+           ".option method=trap rshunt=1e13 cshunt=1e-15",
+           ".option method=gear rshunt=1e13 cshunt=1e-14 reltol=1e-4",
+           ".option method=trap rshunt=1e13 cshunt=1e-14",
+           ".option method=gear rshunt=1e13 cshunt=1e-13")
 
 
 class BenchError(RuntimeError):
@@ -78,7 +111,7 @@ class BenchError(RuntimeError):
 
 
 # the parameters that each bench takes from the header; vdd comes with every corner
-NEEDS = {"dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
+NEEDS = {"ref": ["cload"], "dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
          "brownout": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
          "ripple": ["iload", "cload"]}
 
@@ -99,11 +132,30 @@ def environment(mode):
     for name in ["vdd"] + NEEDS[mode]:
         if name in params:
             continue
-        if name == "cload" and mode in ("dc", "line"):
+        if name == "cload" and mode in ("dc", "line", "ref"):
             extra.append(".param cload=10p")
         else:
             raise BenchError(f"the header gives no {name}, which the {mode} bench needs")
     return header_text, netlist.read_text(), extra, pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def simulate(text, workdir, stem, recovered=False):
+    """ngspice on one deck. A run that aborts with a time step too small is run again with each
+    of RETRIES in place of GEAR, and fails the bench only if every setting aborts."""
+    settings = [GEAR, *RETRIES] if GEAR in text else [GEAR]
+    for setting in settings:
+        try:
+            output = benchsim.ngspice(text.replace(GEAR, setting), workdir, stem, recovered=recovered)
+        except benchsim.SimError:
+            log = pathlib.Path(workdir) / f"{stem}.log"
+            if setting == settings[-1] or not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"regulator: {stem} aborted with a time step too small under '{setting}'; run again",
+                  file=sys.stderr)
+            continue
+        if setting != GEAR:
+            print(f"regulator: {stem} ran under '{setting}'", file=sys.stderr)
+        return output
 
 
 def broken_loop(netlist_text):
@@ -143,7 +195,7 @@ def settle(header, cells, extra, workdir, dut, probe=""):
     """Transient to the regulating state; returns the .nodeset lines of its last point."""
     text = "\n".join([f"* tag regulator settle for {workdir.name}", header, *extra, cells, dut,
                       SETTLE.format(probe=probe, gear=GEAR)])
-    benchsim.ngspice(text, workdir, "settle")
+    simulate(text, workdir, "settle")
     raw = workdir / "settle.raw"
     if not raw.is_file():
         raise BenchError("the settle run wrote no settle.raw")
@@ -171,7 +223,7 @@ def transient(header, cells, extra, workdir, stem, source, stop, windows):
                   f"meas tran ir{index} avg i(vraw) from={start}u to={end}u"]
         names += [f"vo{index}", f"ir{index}"]
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
-    return printed_values(benchsim.ngspice("\n".join(lines), workdir, stem), names)
+    return printed_values(simulate("\n".join(lines), workdir, stem), names)
 
 
 def settled(found, late, early, what):
@@ -243,6 +295,11 @@ LOAD_AT = DC_END         # us, the 0 to 50 uA step starts, once the trim has set
 LOAD_END = 1700
 BAND = 0.02              # startup_settle: within 2 % of the final value
 FINAL_DRIFT = 2e-3       # V between two windows 40 us apart before the final value counts
+STEPS = ("0.5u", "0.1u")  # maximum time steps of the startup and ref benches
+VREF_DEAD = 0.3          # V: a VREF under it at the end of a run is the state without current
+REF_END = 200            # us, end of the ref run; its final value is the average of the last 20 us
+REF_BAND = 0.01          # reference_settle: within 1 % of the final value
+REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr reference"
 
 
 def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u"):
@@ -250,7 +307,7 @@ def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1
     lines = ["* tag regulator " + stem, header, *extra, cells, DUT, *elements, "cload vout 0 {cload}", GEAR,
              ".control", f"tran 0.05u {stop}u 0 {step}",
              f"wrdata {stem}.txt " + " ".join(vectors), ".endc", ".end"]
-    benchsim.ngspice("\n".join(lines), workdir, stem)
+    simulate("\n".join(lines), workdir, stem)
     path = workdir / f"{stem}.txt"
     if not path.is_file():
         raise BenchError(f"the {stem} run wrote no {stem}.txt")
@@ -271,23 +328,66 @@ def final_value(time, value, what):
     return steady(time, value, FINAL[1], FINAL_DRIFT, f"{what} at the end of the run")
 
 
-def startup(header, cells, extra, workdir):
+def started(final, what):
+    """A VREF that ends near 0 V is the state without current, and the run gives no figure."""
+    if final < VREF_DEAD:
+        raise BenchError(f"VREF ends at {final:.3f} V in the {what} run: the reference did not start")
+    return final
+
+
+def last_outside(time, value, final, band):
+    """Last time that value is outside band (a fraction) of final; 0 if it never is."""
+    outside = np.abs(value / final - 1) > band
+    return float(time[outside].max()) if outside.any() else 0.0
+
+
+def startup_once(header, cells, extra, workdir, step):
     """VRAW from 0 to {vdd} in 1 us with the logic load and {cload}; everything from t = 0."""
     time, (vout, pgood, refok, vref, vraw) = wave(
-        header, cells, extra, workdir, "startup", ["vraw vraw 0 pwl 0 0 1u {vdd}", LOGIC_LOAD], START_END,
-        ["v(vout)", "v(pgood)", "v(refok)", "v(vref)", "v(vraw)"])
+        header, cells, extra, workdir, f"startup_{step}", ["vraw vraw 0 pwl 0 0 1u {vdd}", LOGIC_LOAD], START_END,
+        ["v(vout)", "v(pgood)", "v(refok)", "v(vref)", "v(vraw)"], step=step)
+    vref_final = started(final_value(time, vref, "VREF"), "startup")
     final = final_value(time, vout, "VOUT")
     pgood_high = waveform.high(pgood, vout)
     if not pgood_high[time >= FINAL[0] * 1e-6].all():
         raise BenchError("PGOOD is not high over the final window")
     low, high = waveform.extremes_while(vout, pgood_high)
-    vref_final = final_value(time, vref, "VREF")
     at_refok = waveform.at_rises(vref, waveform.high(refok, vraw))
     return {"settle": waveform.settle_time(time, vout, final, BAND) * 1e6,
             "vpeak": float(vout.max()),
             "vout_pgood": low,
             "vout_pgood_high": high,
             "vref_refok": float(max(abs(at_refok / vref_final - 1))) * 100}
+
+
+def both_steps(run):
+    """Each figure of run(step) for every maximum time step, in the order of STEPS."""
+    figures = {}
+    for step in STEPS:
+        for name, value in run(step).items():
+            figures.setdefault(name, []).append(value)
+    return figures
+
+
+def startup(header, cells, extra, workdir):
+    return both_steps(lambda step: startup_once(header, cells, extra, workdir, step))
+
+
+def ref_once(header, cells, extra, workdir, step):
+    """VREF of the block and the current of a second reference on its own supply VRAWR."""
+    time, (vref, current) = wave(
+        header, cells, extra, workdir, f"ref_{step}",
+        ["vraw vraw 0 pwl 0 0 1u {vdd}", "vrawr vrawr 0 pwl 0 0 1u {vdd}", REF_ALONE], REF_END,
+        ["v(vref)", "i(vrawr)"], step=step)
+    window = ((REF_END - 20) * 1e-6, REF_END * 1e-6)
+    final = started(waveform.average(time, vref, *window), "ref")
+    return {"vref": final,
+            "settle_us": last_outside(time, vref, final, REF_BAND) * 1e6,
+            "iref": -waveform.average(time, current, *window) * 1e6}
+
+
+def ref(header, cells, extra, workdir):
+    return both_steps(lambda step: ref_once(header, cells, extra, workdir, step))
 
 
 def brownout(header, cells, extra, workdir):
@@ -339,7 +439,7 @@ def ripple(header, cells, extra, workdir):
     return {"ripple": 100 * supply_gain(header, cells, extra, workdir, 920e6)}
 
 
-MODES = {"dc": dc, "line": line, "loop": loop, "startup": startup, "brownout": brownout, "load": load,
+MODES = {"ref": ref, "dc": dc, "line": line, "loop": loop, "startup": startup, "brownout": brownout, "load": load,
          "psrr": psrr, "ripple": ripple}
 
 
@@ -355,8 +455,9 @@ def main(argv=None):
     except (BenchError, loopgain.LoopError, waveform.WaveError, benchsim.SimError) as error:
         print(f"regulator {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

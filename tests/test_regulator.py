@@ -17,7 +17,7 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 NET = """.subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
-xamp VRAW VOUT G FB REFIN PG N1 N2 VSS tag_amp
+xamp VRAW VOUT G FB REFIN PG N1 N2 BSTB VSS tag_amp
 XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 XR1 VOUT FB VSS rppd w=0.5e-6 l=10u m=1 b=0
 .ends
@@ -139,22 +139,6 @@ def test_budget_sums_its_rows():
     assert "under the 1 uA limit" in text
     divider = next(row for row in rows if row[0] == "divider")[2]
     assert divider == pytest.approx(1.2 / 6.0e6, rel=0.01)
-
-
-def test_budget_takes_the_weaker_side_in_both_orders():
-    found = budget.devices()
-    weak_pull_down = dict(found)
-    rows = {row[1]: row[2] for row in budget.branches(weak_pull_down)}
-    result = sizing.size(sizing.load())
-    up = (result.i1 + result.i2) * budget.aspect(found, "tag_regulator.MHU") / budget.aspect(found, "reference.MP1")
-    down = result.i1 * budget.aspect(found, "tag_regulator.MHD") / budget.aspect(found, "reference.M7")
-    assert down < up and rows["HB: MHD against MHU"] == pytest.approx(down)
-    # make the pull-down the stronger side: the pull-up then sets the current
-    strong = dict(found)
-    model, parameters = found["tag_regulator.MHD"]
-    strong["tag_regulator.MHD"] = (model, dict(parameters, w="20u"))
-    rows = {row[1]: row[2] for row in budget.branches(strong)}
-    assert rows["HB: MHD against MHU"] == pytest.approx(up)
 
 
 @pytest.mark.parametrize("change, message", [

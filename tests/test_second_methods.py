@@ -2,7 +2,9 @@
 
 Each figure that signoff takes as printed from benches/regulator.py is checked once against a
 different way of getting it: a second bench or deck for dc.vout, line.line_reg, psrr.psrr_1mhz
-and ripple.ripple, and a hand model for load.dv. The tolerances catch a factor of 2 and a
+and ripple.ripple, a hand model for load.dv, and for the startup bench's settle, vpeak and
+vref_refok a second run of its deck with more vectors, read by the code here, with the soft
+start's ramp against a hand figure. The tolerances catch a factor of 2 and a
 swapped sign; each test says why its tolerance is what it is.
 """
 
@@ -12,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from akis import benchsim
+from akis import benchsim, budget, sizing, waveform
 from test_regulator import NETLIST, bench, header_text, run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,3 +180,84 @@ def test_load_step_against_the_buffer_gain_by_hand(tmp_path):
     dv = run_bench(tmp_path / "load", "load", vdd=1.5, cload="10p")["dv"] * 1e-3
     assert 5e-3 < droop < 0.2
     assert 0.75 <= dv / droop <= 1.6, f"bench {dv * 1e3:.1f} mV against {droop * 1e3:.1f} mV by hand"
+
+
+# STARTUP.SETTLE, STARTUP.VPEAK AND STARTUP.VREF_REFOK
+
+START_POINT = {"vdd": 3.3, "iload": "0", "cload": "50p"}
+CMIM_AREA = 1.5e-15          # F/um2 of cap_cmim, without its edge term
+
+
+@pytest.fixture(scope="module")
+def start_up(tmp_path_factory):
+    """The startup bench's figures at tt, 3.3 V, no load, 50 pF (both maximum steps), and a
+    second run of its deck at the 0.1 us step that writes REFIN and REFOK as well."""
+    assert NETLIST.exists(), "run make netlists first"
+    folder = tmp_path_factory.mktemp("startup")
+    figures = run_bench(folder / "bench", "startup", **START_POINT)
+    head = header_text(START_POINT["vdd"], START_POINT["iload"], START_POINT["cload"])
+    time, vectors = bench.wave(head, NETLIST.read_text(), [], folder / "phases", "phases",
+                               ["vraw vraw 0 pwl 0 0 1u {vdd}", bench.LOGIC_LOAD], bench.START_END,
+                               ["v(vout)", "v(refok)", "v(vref)", "v(xdut.refin)", "v(vraw)"], step="0.1u")
+    return figures, time, dict(zip(["vout", "refok", "vref", "refin", "vraw"], vectors))
+
+
+def last_outside(time, value, final, band):
+    outside = np.abs(value / final - 1) > band
+    assert not outside[-1], "the signal ends outside its band"
+    return float(time[np.nonzero(outside)[0][-1] + 1]) if outside.any() else 0.0
+
+
+def first_rise(time, flag, supply):
+    """First time the flag is above half its supply and above 0.5 V, between samples."""
+    high = (flag > 0.5 * supply) & (flag > 0.5)
+    assert high.any(), "the flag never rises"
+    index = int(np.argmax(high))
+    assert index > 0
+    return index
+
+
+def soft_start_by_hand(vref):
+    """The follower's tail MFT, a copy of the core current I1 + I2 on PG by W/L against MP1,
+    slews CSS up to VREF; REFIN then settles through RSS into CSS to 2 %."""
+    found = budget.devices()
+    result = sizing.size(sizing.load())
+    tail = (result.i1 + result.i2) * budget.aspect(found, "tag_regulator.MFT") / budget.aspect(found, "reference.MP1")
+    css = CMIM_AREA * 18 * 18
+    rss = budget.resistance(found, "tag_regulator.RSS")
+    return vref * css / tail + math.log(50) * rss * css
+
+
+def test_startup_settle_against_its_phases(start_up):
+    """settle against the phases of the sequence read from the second run: REFOK's rise (the
+    delay that waits for the reference), REFIN within 2 % of VREF (the soft start's ramp) and VOUT
+    within 2 % (the loop). The bench's settle at the 0.1 us step must be
+    the last of them within 1 us, each phase must follow the one before, and the ramp must be
+    within a factor of 1.6 of the hand figure, which a swapped edge or a factor of 2 leaves."""
+    figures, time, v = start_up
+    window = (time >= bench.FINAL[0] * 1e-6) & (time <= bench.FINAL[1] * 1e-6)
+    vref_final = float(v["vref"][window].mean())
+    vout_final = float(v["vout"][window].mean())
+    refok = time[first_rise(time, v["refok"], v["vraw"])]
+    refin = last_outside(time, v["refin"], vref_final, 0.02)
+    settled = last_outside(time, v["vout"], vout_final, 0.02)
+    assert refok < refin <= settled
+    assert figures["settle"][1] == pytest.approx(settled * 1e6, abs=1.0)
+    ramp, hand = refin - refok, soft_start_by_hand(vref_final)
+    assert 1 / 1.6 < ramp / hand < 1.6, f"REFIN's ramp {ramp * 1e6:.1f} us against {hand * 1e6:.1f} us by hand"
+
+
+def test_startup_peak_and_vref_at_refok_against_a_second_reader(start_up):
+    """vpeak and vref_refok against VOUT's maximum and VREF at REFOK's first rise, read here from
+    the second run. The switches that REFOK throws kick VREF by some 3 mV within 3 ns of the edge
+    (tt, 3.3 V, run of this test), so VREF is read, as the bench reads it, at the first sample with
+    REFOK high, not between samples; the sample before the edge is some 0.5 % nearer the final
+    value. The two runs share their deck but for the vectors written: within 1 mV and within 0.01
+    percentage points or 2 %, which catches a factor of 2 and VREF read before the edge."""
+    figures, time, v = start_up
+    window = (time >= bench.FINAL[0] * 1e-6) & (time <= bench.FINAL[1] * 1e-6)
+    vref_final = float(v["vref"][window].mean())
+    assert figures["vpeak"][1] == pytest.approx(float(v["vout"].max()), abs=1e-3)
+    index = first_rise(time, v["refok"], v["vraw"])
+    mine = abs(v["vref"][index] / vref_final - 1) * 100
+    assert figures["vref_refok"][1] == pytest.approx(mine, rel=0.02, abs=0.01)

@@ -47,8 +47,9 @@ def test_load_droop_against_the_gate_swing(tmp_path):
     assert droop == pytest.approx(swing, rel=0.3)
 
 
-@pytest.mark.xfail(reason="listed miss: the start-up is set by the reference's own settling and the "
-                          "amplifier's slew, not by the soft start; Tag regulator sizing, section Start-up budget",
+@pytest.mark.xfail(reason="listed miss: a check of the soft start of commit 94970d0 (RSS 2 Mohm, CSS 2 pF); the "
+                          "start-up is now set by the REFOK delay that waits for the reference, the follower's "
+                          "ramp of REFIN and the loop; Tag regulator sizing, section Start-up budget",
                    strict=False)
 def test_startup_settle_against_the_soft_start(tmp_path):
     """The issue's hand check: settling to 2 % of an RC rise takes ln(50) RSS CSS after release."""

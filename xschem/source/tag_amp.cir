@@ -10,9 +10,18 @@
 * Over-voltage sink: OV collects a quarter of the reference side (MP3O) against half the FB side
 * (MN2O); once the reference side carries twice the FB side (VOUT some 50 mV high), the excess
 * flows into the diode MOD and MOV sinks some 130 times it from VOUT. Off in regulation.
-.subckt tag_amp VRAW VOUT G FB REFIN PG N1 N2 VSS
-*.PININFO VRAW:B VOUT:B G:O FB:I REFIN:I PG:I N1:O N2:O VSS:B
+* Start-up boost: MTB adds some 110 nA to the tail while BSTB is low (REFOK high, PGOOD still low);
+* MTBS switches its drain into S. With MTBS at MTB's source instead, the source's step at the
+* REFOK edge coupled through MTB's gate and lifted PG by 4.3 mV at fs_cold, 3.3 V, and VREF fell
+* 4 % for some 20 us, against 1 mV and 1 % with the drain switched. MTB is short (2 um) for a small
+* gate: its drain's overlap still couples each step of SB into PG. The coupling
+* capacitors of the current buffer push 2 Cc dVOUT/dt into G against the OTA, so VOUT could rise at
+* only some 40 mV/us on the 40 nA tail alone.
+.subckt tag_amp VRAW VOUT G FB REFIN PG N1 N2 BSTB VSS
+*.PININFO VRAW:B VOUT:B G:O FB:I REFIN:I PG:I N1:O N2:O BSTB:I VSS:B
 XMT S PG VRAW VRAW sg13_hv_pmos w=1.8u l=20u ng=1 m=1
+XMTB SB PG VRAW VRAW sg13_hv_pmos w=0.52u l=2u ng=1 m=1
+XMTBS S BSTB SB VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMI1 N2 FB S S sg13_hv_pmos w=20u l=4u ng=2 m=1
 XMI2 N1 REFIN S S sg13_hv_pmos w=20u l=4u ng=2 m=1
 XMN1 N1 N1 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1

@@ -18,8 +18,22 @@
 * MQ2 through MPX and MPY pushes in the N2 half, MQ1 draws out the N1 half. Whatever current the
 * OTA must give G at DC unbalances its halves, TR moves, and MTR takes that current over, some
 * 25 times the OTA's share; above some 10 kHz CTR holds TR and the trim plays no part.
-.subckt tag_buffer VRAW VOUT G PG N1 N2 VSS
-*.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I VSS:B
+* MSQ1 and MSQ2 connect the copies' sources to their rails only while RUN is high (RUNB low).
+* Through the soft start the OTA is far from balance, so the trim must not integrate. Switches
+* between the copies' drains and TR, as drawn before, joined nodes parked at VSS and VRAW to TR at
+* the RUN edge. While HOLD is high, MPP (a copy of the reference current, some 150 nA) charges CTR
+* into MRD, five times MTR, so TR starts from the nominal trim of some 40 nA, and MTD with MPT keep
+* it there once MPP is switched out.
+* Fast bias: the lines carry some 8 nA into 1 to 2 pF of mirror gates and would take 100 us or more
+* to settle after power-up. While HOLD is high, eight times their current flows into eight times
+* their diodes (MPBB into MCNB and MNDB for VBN; MNPB, MNPA and MNPC from VBP into MCPB, MPDE and
+* MPDF, drawn as the lines' own devices eight times over), so each
+* line slews eight times faster at its own working voltage, and nothing moves when they switch out.
+* Each of these switches is a transmission gate (MPBS with MPBT, MNBS with MNBT, MPSS with MNSS,
+* MPDS with MNDS): the lines sit some 0.7 V from VSS at VRAW = 1.5 V, where a pmos switch alone
+* was off at fs_cold, VBP stayed 0.15 V high with MPS at 3 nA, and VOUT rose to VRAW at release.
+.subckt tag_buffer VRAW VOUT G PG N1 N2 RUN RUNB HOLD HOLDB VSS
+*.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I RUN:I RUNB:I HOLD:I HOLDB:I VSS:B
 XMPB VBN PG VRAW VRAW sg13_hv_pmos w=0.36u l=20u ng=1 m=1
 XMCNR VBN VBN XN VSS sg13_hv_nmos w=0.5u l=0.75u ng=1 m=1
 XMND XN VBN VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
@@ -42,10 +56,33 @@ XMTR TD TR VSS VSS sg13_hv_nmos w=16.5u l=5u ng=2 m=1
 XMTD TR TR VSS VSS sg13_hv_nmos w=0.6u l=10u ng=1 m=1
 XCTR TR VSS cap_cmim w=65u l=65u m=1
 XMPT TR VBP VRAW VRAW sg13_hv_pmos w=0.3u l=240u ng=1 m=1
-XMQ1 TR N1 VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
+XMQ1 TR N1 TQ1 VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
 XMQ2 NX N2 VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
 XMPX NX NX VRAW VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
-XMPY TR NX VRAW VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
+XMPY TR NX TQ2 VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
+XMSQ1 TQ1 RUN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMSQ2 TQ2 RUNB VRAW VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMPP TPP PG VRAW VRAW sg13_hv_pmos w=0.7u l=2u ng=1 m=1
+XMPPS TPP HOLD TR VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMRD TRD TR VSS VSS sg13_hv_nmos w=80u l=5u ng=10 m=1
+XMRDS TR HOLD TRD VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMPBB NBB PG VRAW VRAW sg13_hv_pmos w=0.72u l=5u ng=2 m=1
+XMPBS NBB HOLD VBN VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMNBS VBN HOLD NBD VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMPBT NBB HOLDB VBN VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMNBT VBN HOLDB NBD VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMCNB NBD VBN XNB VSS sg13_hv_nmos w=4u l=0.75u ng=8 m=1
+XMNDB XNB VBN VSS VSS sg13_hv_nmos w=2.4u l=30u ng=8 m=1
+XMNPB PBS VBN XPB VSS sg13_hv_nmos w=4u l=0.75u ng=8 m=1
+XMNPA XPB VBN XPC VSS sg13_hv_nmos w=4.8u l=30u ng=16 m=1
+XMNPC XPC VBN VSS VSS sg13_hv_nmos w=4.8u l=30u ng=16 m=1
+XMPSS VBP HOLDB PBS VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMPDS VBP HOLDB PBD VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMNSS VBP HOLD PBS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMNDS VBP HOLD PBD VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMCPB PBD VBP YPB VRAW sg13_hv_pmos w=4u l=1u ng=8 m=1
+XMPDE YPB VBP YPE VRAW sg13_hv_pmos w=8u l=20u ng=16 m=1
+XMPDF YPE VBP VRAW VRAW sg13_hv_pmos w=8u l=20u ng=16 m=1
 XCCN VOUT SN cap_cmim w=18.2u l=18.2u m=1
 XCCP VOUT SP cap_cmim w=18.2u l=18.2u m=1
 .ends

@@ -9,10 +9,12 @@
 * HL is high (hysteresis).
 * Reference-ready: DL charges CD from a copy of the reference current and is reset while HL is
 * high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold.
-* REFOK = delay over and headroom good, at VRAW level. PGOOD = comparator and REFOK, driven
-* from VOUT by MB4P and MB4N.
-.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT PGOOD REFOK
-*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I PGOOD:O REFOK:O
+* REFOK = delay over and headroom good, at VRAW level. CDT and CHL start DT and HL at VRAW, so REFOK
+* stays low while VRAW rises. PGOOD = comparator, REFOK and RUN (the soft start is over), driven
+* from VOUT by MB4P and MB4N. BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK is high and PGOOD
+* is still low, and boosts the OTA's tail.
+.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT RUN PGOOD REFOK BSTB
+*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I RUN:I PGOOD:O REFOK:O BSTB:O
 XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMC1 CO FB S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
 XMC2 N4 PREF S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
@@ -36,8 +38,10 @@ XMHS HL HOK HX VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMI3N HOK HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMI3P HOK HL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMDC DL PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XCD DL VSS cap_cmim w=12u l=12u m=1
+XCD DL VSS cap_cmim w=30u l=30u m=1
 XMDR DL HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XCDT VRAW DT cap_cmim w=5u l=5u m=1
+XCHL VRAW HL cap_cmim w=5u l=5u m=1
 XMDT DT DL VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
 XMDTP DT PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
 XMA1N RB DT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
@@ -49,9 +53,15 @@ XMA3P RN HOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA4N REFOK RN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMA4P REFOK RN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB2N PN OK X2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB3N X2 REFOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB3N X2 REFOK X4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB5N X4 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB5P PN RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB2P PN OK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB3P PN REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB4N PGOOD PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMS1N BSTB REFOK X3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMS2N X3 PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMS1P BSTB REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMS2P BSTB PN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 .ends
