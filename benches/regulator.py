@@ -11,6 +11,12 @@
     python3 benches/regulator.py ref       vref (V), settle_us (us) after a 1 us VRAW ramp, once for
                                            each maximum time step, and iref (uA) of the reference
                                            alone on its own supply
+    python3 benches/regulator.py tc        vref_cold, vref_room, vref_hot (V), vref_tc (ppm/C) and
+                                           vref_drift_mv: VREF 480 to 500 us after a 1 us ramp at
+                                           -30, -10, 10, 27, 40 and 50 C
+    python3 benches/regulator.py lowrail   vref_shift (%): VREF at VRAW = 1.35 V against 2.0 V
+    python3 benches/regulator.py slowramp  vref (V) 1 ms after a 1 ms VRAW ramp
+    python3 benches/regulator.py dip       vref (V) 500 us after a 10 us dip of VRAW to 0.7 V
     python3 benches/regulator.py brownout  vout_pgood, vout_pgood_high (V), VRAW 2.0 to 1.3 V and back
     python3 benches/regulator.py load      dv (mV), for 0 to 50 uA and back in 1 us edges
     python3 benches/regulator.py psrr      psrr_1mhz (dB), small-signal, about the operating point
@@ -35,6 +41,11 @@ The reference has a state without current, and whether a start-up reaches it can
 simulator's time step, so the startup and ref benches run twice, with a maximum time step of
 0.5 us and of 0.1 us, and print each figure once for each run: signoff judges every value. A run
 whose VREF ends under 0.3 V has not started, and it voids the bench.
+
+The reference's own rows (tc, lowrail, slowramp, dip) were plain decks; they power the whole block,
+whose release aborts many runs with a time step too small, so they run here, where an aborted run
+is run again under the other settings (RETRIES). Each keeps its deck's stimulus, its 10 pF on VOUT,
+no load, and its time steps.
 """
 
 import math
@@ -111,7 +122,7 @@ class BenchError(RuntimeError):
 
 
 # the parameters that each bench takes from the header; vdd comes with every corner
-NEEDS = {"ref": ["cload"], "dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
+NEEDS = {"tc": [], "lowrail": [], "slowramp": [], "dip": [], "ref": ["cload"], "dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
          "brownout": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
          "ripple": ["iload", "cload"]}
 
@@ -439,8 +450,75 @@ def ripple(header, cells, extra, workdir):
     return {"ripple": 100 * supply_gain(header, cells, extra, workdir, 920e6)}
 
 
-MODES = {"ref": ref, "dc": dc, "line": line, "loop": loop, "startup": startup, "brownout": brownout, "load": load,
-         "psrr": psrr, "ripple": ripple}
+# THE REFERENCE'S ROWS
+
+REF_TEMPS = (-30, -10, 10, 27, 40, 50)   # C; the tc bench's temperatures
+REF_LOAD = "cout vout 0 10p"
+
+
+def vref_run(header, cells, extra, workdir, stem, source, stop, measures):
+    """One transient of the block with 10 pF on VOUT and no load, in 0.5 us steps (1 us past 1 ms of
+    run), and the named measures of v(vref), each a meas line's function and window."""
+    step = "1u" if stop > 1000 else "0.5u"
+    lines = ["* tag regulator " + stem, header, *extra, cells, DUT, source, REF_LOAD, GEAR, ".control",
+             f"tran {step} {stop}u"]
+    for name, (function, start, end) in measures.items():
+        lines.append(f"meas tran {name} {function} v(vref) from={start}u to={end}u")
+    lines += [f"print {name}" for name in measures] + [".endc", ".end"]
+    return printed_values(simulate("\n".join(lines), workdir, stem), list(measures))
+
+
+def at_temperature(header, temp):
+    """The header with its .temp line set to temp."""
+    if not re.search(r"^\.temp\s", header, re.MULTILINE):
+        return header + f"\n.temp {temp}\n"
+    return re.sub(r"^\.temp\s.*$", f".temp {temp}", header, flags=re.MULTILINE)
+
+
+def tc(header, cells, extra, workdir):
+    """VREF over 480 to 500 us after a 1 us ramp at each of REF_TEMPS; vref_tc is the box figure
+    over 80 C, vref_drift_mv the largest swing of VREF over 450 to 500 us. The plain deck read VREF
+    at 180 to 200 us, where the start-up's release and RUN edges (up to some 160 us at ss_cold)
+    still moved it by up to 9 mV and took the box figure at ss_cold from 29 to 87 ppm/C."""
+    vrefs, spans = [], []
+    for temp in REF_TEMPS:
+        found = vref_run(at_temperature(header, temp), cells, extra, workdir, f"tc_{temp}",
+                         "vraw vraw 0 pwl 0 0 1u {vdd}", 500,
+                         {"vnow": ("avg", 480, 500), "vtop": ("max", 450, 500), "vbottom": ("min", 450, 500)})
+        vrefs.append(started(found["vnow"], f"tc at {temp} C"))
+        spans.append(found["vtop"] - found["vbottom"])
+    room = vrefs[REF_TEMPS.index(27)]
+    return {"vref_tc": (max(vrefs) - min(vrefs)) / (room * 80) * 1e6,
+            "vref_cold": vrefs[0], "vref_room": room, "vref_hot": vrefs[-1],
+            "vref_drift_mv": max(spans) * 1e3}
+
+
+def lowrail(header, cells, extra, workdir):
+    """VREF at VRAW = 1.35 V (430 to 450 us) against 2.0 V (280 to 300 us), after a start at {vdd}."""
+    found = vref_run(header, cells, extra, workdir, "lowrail",
+                     "vraw vraw 0 pwl 0 0 1u {vdd} 150u {vdd} 160u 2.0 300u 2.0 310u 1.35", 450,
+                     {"vhigh": ("avg", 280, 300), "vlow": ("avg", 430, 450)})
+    high = started(found["vhigh"], "lowrail")
+    return {"vref_shift": abs(found["vlow"] - high) / high * 100}
+
+
+def slowramp(header, cells, extra, workdir):
+    """VREF over the last 100 us of a 2 ms run after a 1 ms VRAW ramp (the weak-field start)."""
+    found = vref_run(header, cells, extra, workdir, "slowramp", "vraw vraw 0 pwl 0 0 1m {vdd}", 2000,
+                     {"vfinal": ("avg", 1900, 2000)})
+    return {"vref": found["vfinal"]}
+
+
+def dip(header, cells, extra, workdir):
+    """VREF over 692 to 712 us, 500 us after a 10 us dip of VRAW to 0.7 V with 1 us edges."""
+    found = vref_run(header, cells, extra, workdir, "dip",
+                     "vraw vraw 0 pwl 0 0 1u {vdd} 200u {vdd} 201u 0.7 211u 0.7 212u {vdd}", 712,
+                     {"vfinal": ("avg", 692, 712)})
+    return {"vref": found["vfinal"]}
+
+
+MODES = {"tc": tc, "lowrail": lowrail, "slowramp": slowramp, "dip": dip, "ref": ref, "dc": dc, "line": line,
+         "loop": loop, "startup": startup, "brownout": brownout, "load": load, "psrr": psrr, "ripple": ripple}
 
 
 def main(argv=None):

@@ -724,10 +724,12 @@ the study cell to the plan's design point and ran it in ngspice at the five
 corners, with an ideal reference, bias sources and holds. Table 8 keeps the
 five cases of ``shared/design-review.md``, section "Review of the
 current-buffer plan", with the fix as the plan now stands and the row or run
-that covers it. The current buffer is drawn; the start-up sequence, the OTA's
-tail boost and power-good's rate detector are not, and are marked (to be
+that covers it. The current buffer, the start-up sequence and the OTA's tail
+boost are drawn; power-good's rate detector is not, and is marked (to be
 built). "The run on commit 37be91f" below is ``signoff run
-signoff/tag_regulator.toml`` in ``.ci/run`` on a clean clone of that commit.
+signoff/tag_regulator.toml`` in ``.ci/run`` on a clean clone of that commit;
+"the start-up run" is the same command on the tree of commit 58564b3, the
+start-up sequence's.
 
 .. list-table:: Table 8. Cases of the review of the current-buffer plan
    :header-rows: 1
@@ -757,28 +759,35 @@ signoff/tag_regulator.toml`` in ``.ci/run`` on a clean clone of that commit.
        reference would still settle in 44 to 65 us.
      - high
      - The budget is recounted by ``akis.budget`` from the drawn sizes with
-       the buffer, its bias and its trim: 867 nA at tt. The reference keeps
-       its 280 nA. startup_settle is left to the start-up work, without
-       more static current.
-     - * tag_regulator row iq: 0.947 uA at tt, 3.3 V, in the run on commit
-         37be91f; ``tests/test_regulator.py`` holds it within 10 % of the
-         count
-       * startup_settle (to be built)
+       the buffer, its bias and its trim, and with the start-up sequence,
+       whose parts draw no static current once released: 863 nA at tt. The
+       reference keeps its 280 nA. The start-up holds the pass gate and
+       REFIN until REFOK, boosts the OTA, and presets the trim and the
+       buffer's bias, without more static current; the reference itself
+       settles no faster (Tag regulator sizing, Attempt 3 on the start-up
+       rows), and startup_settle stays missed with its three attempts.
+     - * tag_regulator row iq: 0.945 uA at tt, 3.3 V, in the start-up run;
+         ``tests/test_regulator.py`` holds it within 10 % of the count
+       * startup_settle: 124 to 212 us in the start-up run, missed at every
+         point (pending)
    * - U3
      - The coupling capacitors push 2 Cc dVOUT/dt into G against the OTA's
        40 nA, so VOUT rises at some 40 mV/us and settled only at 66 us with
        an ideal reference.
      - high
-     - The OTA's tail is to be boosted to some 150 nA from REFOK until
-       PGOOD (to be built).
-     - * tag_regulator row startup_settle (to be built)
+     - MTB adds some 115 nA to the OTA's 40 nA tail from REFOK until PGOOD
+       (tag_amp). In the start-up run VOUT rises from release to within 2 %
+       of its final value in some 24 to 26 us at ss_cold and fs_cold, 3.3 V,
+       50 pF, after REFIN's ramp of some 20 us.
+     - * tag_regulator rows startup_settle (124 to 212 us, missed) and
+         startup_peak (at most 1.281 V, met) in the start-up run
    * - U4
      - A 0.7 V fall of VRAW in 1 us at 50 uA takes VOUT below 1.14 V before
        the 1.35 V headroom detector can act, and the return overshoots to
        1.37 V.
      - high
-     - A VRAW rate detector for PGOOD and holds that latch released (to be
-       built).
+     - The holds latch released: only a power-on reset sets them (drawn).
+       A VRAW rate detector for PGOOD (to be built).
      - * tag_regulator rows pgood_brownout and pgood_brownout_high (to be
          built)
    * - U5

@@ -41,8 +41,7 @@ def test_dc_vout_against_twice_vref_of_the_tc_bench(tmp_path):
     catches a divider of other than 1:1 and a VOUT of VREF or 4 VREF."""
     assert NETLIST.exists(), "run make netlists first"
     vout = run_bench(tmp_path / "dc", "dc", vdd=2.0, cload="10p")["vout"]
-    tc = benchsim.run(ROOT / "benches" / "tc.sp", [NETLIST], vdd=2.0, corner="tt", workdir=tmp_path / "tc",
-                      figures=["vref_room"])
+    tc = run_bench(tmp_path / "tc", "tc", vdd=2.0)
     assert vout == pytest.approx(2 * tc["vref_room"], rel=0.01)
 
 

@@ -1,6 +1,6 @@
 # Tag regulator sizing
 
-The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design with the class-AB current buffer that drives the pass gate, the process spread, the start-up and load-step budgets, and the worst figure of each row measured so far. The start-up and power-good rows are measured and miss, the load step misses after attempt 3; the layout follows.
+The tag regulator is drawn whole on its schematic, before any layout. This note gives the reference that sets VREF = 0.6 V, the current budget, the loop design with the class-AB current buffer that drives the pass gate, the process spread, the start-up and load-step budgets, and the worst figure of each row measured so far. With the start-up sequence the start-up peak and REFOK's timing are met; startup_settle misses after attempt 3, as does the load step, and the power-good rows miss; the layout follows.
 
 The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_amp, tag_buffer, tag_pgood, tag_regulator). `python3 -m akis.schematic xschem` draws each as an xschem schematic, and each block that another uses as a symbol; the build netlists the schematics with xschem, and a test checks that netlist against the sources device by device.
 
@@ -10,7 +10,7 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 |---|---|---|
 | reference | MP1 to MP3, M6, M7, R1, R2A, R2B, R3 (tapped), amplifier MIA, MIB, MPF, MPG, tails MT and MT2 | VREF = 0.6 V; PG and A bias the other blocks; R3's taps VRT (97.5 %) and VFT (96 %) set power-good's thresholds |
 | reference start-up | CZ, MZD, MSP, MZU, MZ, MZR | pulls PG down while VRAW rises and while I1 is short; off once started |
-| soft start | RSS (2 Mohm), CSS (2.0 pF) | VREF into the amplifier's input REFIN with a 4.0 us time constant |
+| soft start | follower MF1, MF2, MFN1, MFN2 with its tail MFT (a copy of PG, 31 nA by W/L), switched at its source by MFE and held off by MFK; RSS (2.0 Mohm), CSS (18 x 18 um, 0.49 pF by area); MRS | after release the follower slews RX, and through RSS REFIN, from VSS up to VREF at some 60 mV/us; once RUN rises MRS ties RX to VREF and the follower is off |
 | error amplifier | tail MT (gate PG, 40 nA), pmos pair MI1 (FB), MI2 (REFIN), nmos diodes MN1, MN2, 1:1 mirrors onto the pass gate G | a symmetrical OTA from VRAW that sets G's DC level; the pmos pair keeps the tail in saturation with inputs at 0.6 V. No adaptive bias: its gate was 11 of G's 45 fF |
 | over-voltage sink | MP3O, MN2O, MOD, MOV | OV rises when the reference side carries twice the FB side (VOUT some 50 mV high) and MOV sinks from VOUT; off in regulation |
 | current buffer | CCN, CCP (0.50 pF each), common-gate MCN (nmos) and MCP (pmos), sink MNS, source MPS | couples VOUT's changes into G through the common-gate devices' sources SN and SP; some 300 nA through the stack |
@@ -20,10 +20,13 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 | output capacitor C_D | CDN1 to CDN6 (hv nmos gates, 450/10 um each) under CDM1 to CDM6 (cap_cmim, 70 x 70 um each) | 158 pF on VOUT: 6 x (18.9 pF of gate, from an AC run at tt, 1.2 V, plus 7.36 pF of MIM) |
 | divider | RF0A to RF0D (Rf0), RF1A to RF1D (Rf1), eight rppd units of 750 kohm | VOUT = (1 + Rf0/Rf1) VREF, eq. (5) of "Regulated Voltage Supply for Passive RFID Tag", section 5; 200 nA |
 | feed-forward | CFF, 1.02 pF across Rf0 | |
-| start-up hold | MHU, MHD, MHOLD | holds G at VRAW until the reference conducts |
-| power-good | comparator MC1 (FB) against PREF, MSWR and MSWF switching PREF between VRT and VFT; logic | PGOOD at VOUT level = comparator and REFOK |
+| start-up holds | latch MLN1, MLP1, MLN2, MLP2 with CHA (VRAW to HOLD) and CHB (HOLDB to VSS); MREL; MHOLD; MRH | the latch powers up holding: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises; REFOK releases it through MREL, and only a power-on reset sets it again |
+| trim timer | MFC (a copy of PG, 6.7 nA) into CTD (16 x 16 um, 0.38 pF by area), reset by MFR while held; MTN1 against MTP1, MTN2, MTP2, CTDB, CRUN | RUN rises some 30 us after release: the trim's copies are switched in (MSQ1, MSQ2), and PGOOD may rise |
+| start-up boost | MTB (a copy of PG, 115 nA by W/L), switched at its source by MTBS (tag_amp) | adds to the OTA's tail from REFOK until PGOOD (case U3) |
+| buffer start-up | MPP with MPPS, MRD with MRDS (the trim's preset); MPBB, MCNB, MNDB, MNPB, MNPA, MNPC, MCPB, MPDE, MPDF with their transmission gates (fast bias) | while held, TR is preset to the nominal trim and the bias lines VBN and VBP slew at eight times their current |
+| power-good | comparator MC1 (FB) against PREF, MSWR and MSWF switching PREF between VRT and VFT; logic | PGOOD at VOUT level = comparator, REFOK and RUN; BSTB low from REFOK until PGOOD |
 | headroom detector | MH0, MH1 (gate VREF), MHD, MHM, MHR, MHX, MHS | a replica of the amplifier's tail headroom; HL high when VRAW is too low |
-| reference-ready | MDC, CD (0.22 pF), MDR, MDT, MDTP, logic | REFOK at VRAW level, a delay after the reference conducts, reset while HL is high |
+| reference-ready | MDC, CD (30 x 30 um, 1.35 pF by area), MDR, MDT, MDTP, CDT, logic | REFOK at VRAW level, some 80 to 125 us after the ramp, reset while HL is high; CDT and CHL start DT and HL at VRAW, so REFOK stays low while VRAW rises |
 
 The capacitor values are the kit's cap_cmim model at 1.5 fF/um2 plus its edge term.
 
@@ -59,6 +62,8 @@ In the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 9c2
 
 The benches therefore power the block up with a 1 us VRAW ramp and read VREF after the start-up, not from an operating point, which can land in the zero-current state.
 
+The start-up work (Attempt 3 on the start-up rows, below) kept this kick and drew the sequence around it. A study outside CI, on a copy of the reference of commit ded983c, limited the kick with a resistor in series with MSP, switched a diode across PG in while VRAW rose, added 1.35 pF (by area) from VRAW to PG and made MZ and MZR stronger. VREF then settled in 57 to 157 us with flood peaks of 0.7 to 1.9 V, and the reference's loop had 86 deg of margin at 11 kHz, but the copy did not start after a 1 ms ramp at ss_cold and sf_hot, 1.5 V, nor after the 0.7 V dip at ss_cold, 1.5 V, so it was not drawn. The state with every branch off can be left only by a device that conducts with no current in the core: a pull-up with its gate at VSS drew 35 to 300 nA over the corners in that study, against some 87 nA of room under the 950 nA of the budget. So the start-up re-arms from the near-equilibrium with both diodes off (MZU against MZ and MZR) whenever it is reached, and from the state with no current at all only while VRAW rises (CZ). The startup and ref benches run at maximum time steps of 0.5 and 0.1 us, and a run whose VREF ends under 0.3 V voids its bench.
+
 ## Sizing
 
 `python3 -m akis.sizing` sizes the resistors from the device data and the targets VREF = 0.6 V at zero TC, I1 = 30 nA and k = 8. The device data (`akis/data/hv_nmos_unit.csv`, written by `python3 -m akis.devicedata`) is Vgs of the 4/10 um unit, diode-connected, from 1 to 500 nA at six temperatures from -30 to 50 C, at tt, ss and ff. R1 follows from the Vgs difference of one unit at I1 and of eight units at I1. R2/R1 is the value with the least box TC of the bracket Vgs6 + (1 + R2/R1) R1 I1 over the six temperatures, with the rppd temperature coefficient of the kit model applied to I1. R3 sets VREF.
@@ -84,7 +89,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 
 ## Current budget
 
-`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. Where a node is pulled both ways the weaker side sets the current. The divider draws VOUT / (Rf0 + Rf1). The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
+`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. The divider draws VOUT / (Rf0 + Rf1). The start-up's parts draw no static current once the soft start is over, so none has a row: the latch and its inverters are CMOS, the timer's and the delay's copies stop once their capacitors are charged, the follower, the boost, the trim's preset and the fast bias are switched out, and MHOLD and MRH are off. The old hold's row (HB, 3.7 nA) is gone with it. The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
 
 | block | branch | current | note |
 |---|---|---|---|
@@ -102,8 +107,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | power-good | comparator tail MCT | 6.7 nA | MC3P is off while OKX is high |
 | power-good | headroom MH0 and pull-up MHR | 10.0 nA | MHX is cut off by MHS while the headroom is good |
 | power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
-| start-up hold | HB: MHD against MHU | 3.7 nA | the weaker side |
-| all | total at zero load | 867 nA | 13 % under the 1 uA limit |
+| all | total at zero load | 863 nA | 14 % under the 1 uA limit |
 
 The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted.
 
@@ -202,26 +206,29 @@ In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean 
 
 ## Transient rows
 
-The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm on every node, which ran the dc runs that aborted with a time step too small at the reference's node A). Every bench that needs the settled block reads it 1.5 ms after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the load step), because the trim settles up to some 1 ms after the ramp in the slowest mismatch samples: VOUT's start-up overshoot must first decay through the divider, and only then does the OTA's imbalance drive TR. The startup bench runs for 1 ms and the brownout bench dips VRAW at 1 ms. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. The last setting adds 100 fF to the pass gate's 45 fF, so a load step measured under it reads high. A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block reads it 1.5 ms after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the load step), because the trim settles up to some 1 ms after the ramp in the slowest mismatch samples: VOUT's start-up overshoot must first decay through the divider, and only then does the OTA's imbalance drive TR. The startup bench runs for 1 ms and the brownout bench dips VRAW at 1 ms. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
 
-### Start-up budget at ss_cold, no load, 50 pF
+### Start-up budget at ss_cold and fs_cold, 3.3 V, no load, 50 pF
 
-This budget is of the Miller design; the current buffer's start-up is measured in the startup bench (Measured rows) and its budget is the start-up work's. A transient of the netlist of commit 94970d0 at ss_cold, 1.5 V, no load and 50 pF (trapezoidal integration, outside CI) shows the phases:
+Measured phase by phase with the startup bench's deck, with REFIN, REFOK, RUN and PGOOD also written (runs of `benches/regulator.py`'s deck outside CI on the netlist of commit 58564b3, at both maximum steps; the figures at 0.5 us differ from those at 0.1 us by at most 0.4 us, and the table gives 0.1 us). Times are from the start of the 1 us ramp.
 
-| phase | time | what sets it |
-|---|---|---|
-| VRAW ramp | 0 to 1 us | the row; VOUT follows to 0.69 V because the pass gate lags the ramp (review case W3) |
-| reference kick | 1 to 2 us | MSP pulls PG down; VREF peaks at 1.24 V |
-| hold released | about 4 us | HB follows the mirror current, long before VREF has settled |
-| VREF back within 2 % | about 100 us | the reference's amplifier: its tail of 6 nA drives PG, some 1 pF of mirror gates (reference_settle: 96 to 134 us in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0) |
-| pass gate down to its working point | 5 to 60 us | G falls 0.73 V at about 13 mV/us: the amplifier's and droop drive's some 20 nA into CC (1.54 pF) |
-| VOUT rise | 40 to 80 us | the pass current at that gate, about 1 uA into 50 pF |
-| overshoot to 1.39 V and decay | 80 to 150 us | REFIN still carries VREF's excess, and the over-voltage sink takes about 2.5 mV/us off 50 pF |
-| settled within 2 % | about 150 us | the startup bench gives 151.6 us at this point |
+| phase | ss_cold | fs_cold | what sets it |
+|---|---|---|---|
+| VRAW ramp; G held at VRAW, REFIN at VSS | 0 to 1 us | 0 to 1 us | the row; VOUT stays at VSS |
+| reference kick: VREF floods | to 3.26 V | to 3.26 V | CZ's charge, some 10 pC at 3.3 V, against 1 pC needed |
+| VREF back within 2 % of its final value | 73.7 us | 71.7 us | the reference's amplifier: its tail of some 6 nA into some 1 pF of mirror gates |
+| REFOK rises; holds released, boost on | 123.6 us | 104.4 us | CD charged by a copy of the reference current to MDT's threshold; VREF is then 1.3 % off |
+| REFIN within 2 % of VREF | 143.4 us | 121.9 us | the follower's 31 nA into CSS (some 60 mV/us), then RSS CSS: 13.2 us by hand at tt |
+| VOUT within 2 % of its final value | 149.4 us | 127.9 us | the loop follows REFIN; the boosted OTA lets VOUT rise with it |
+| RUN; trim on | 157.6 us | 132.8 us | CTD charged by a copy of the reference current |
+| PGOOD | 157.6 us | 137.2 us | RUN and the comparator |
+| peak of VOUT | 1.278 V | 1.187 V | VOUT's final value is 1.265 V and 1.166 V: VREF's process spread |
 
-For 50 us the budget would need VREF within 2 % by about 20 us, five times faster than the reference's amplifier allows with its 6 nA tail, and a gate drive of some 150 nA so that G reaches its working point in 7 us. Both are large against the 18 nA the amplifier draws, and a droop drive of thirty times its comparator current made the loop ring (Open points). So the startup_settle row is out of reach on this design: 92 to 202 us in the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 94970d0, worst at ss_cold, 3.3 V, no load, 50 pF.
+After REFOK, VREF moves between 0.6243 and 0.6395 V at ss_cold (final 0.6307 V) and between 0.5749 and 0.5917 V at fs_cold (final 0.5812 V): the release and RUN edges kick the reference by about 1 % (Open points). The startup bench's settle is the last time VOUT leaves 2 % of its final value; at these points it is the VOUT line above.
 
-The issue asked to check the start-up settle time against the soft-start time constant within 30 %. The soft start (RSS CSS = 4.0 us) would settle in ln(50) x 4.0 us = 15.6 us, but it does not set the start-up here: the reference's settling and the gate's slew do. `tests/test_transient.py` keeps the check as a listed miss (it fails and does not fail CI).
+For 50 us the delay would have to end by some 25 us with VREF within 2 %, three times faster than the reference comes back from its flood, and the delay is set for the slowest corner: at fs_cold REFOK rises 33 us after VREF is within 2 %, at ss_cold 50 us. A REFOK that sensed VREF's settling directly would save those 30 to 50 us but not the 70 us; see Attempt 3 on the start-up rows.
+
+The budget of the Miller design (commit 94970d0, ss_cold, 1.5 V, no load, 50 pF) settled in 151.6 us, with the hold released at about 4 us, VREF within 2 % at about 100 us and an overshoot to 1.39 V. The issue's old check against the soft start's time constant (ln(50) x RSS CSS of that design, 15.6 us) stays in `tests/test_transient.py` as a listed miss.
 
 ### Load-step budget at 10 pF
 
@@ -267,38 +274,51 @@ Figures of the sizing steps (runs outside CI on the intermediate netlists; the l
 
 load_step stays missed at 16 of 20 points, worst 42.8 mV at sf_hot, 1.5 V, 10 pF, and it stands in `signoff/pending` with this record; Load-step budget above gives what limits it.
 
+### Attempt 3 on the start-up rows: the start-up sequence
+
+What changed, after the review of the current-buffer plan (design review, Table 8, cases U2 to U4):
+
+- Holds. A latch (MLN1, MLP1, MLN2, MLP2) powers up holding, because CHA lifts HOLD with VRAW and CHB keeps HOLDB at VSS, so neither state needs a current: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises. REFOK releases the latch through MREL, and only a power-on reset sets it again, so a dip that drops REFOK does not re-assert the holds (case U4). The old hold (MHU, MHD) is gone.
+- REFOK. CD is 30 x 30 um (1.35 pF by area, from 0.22 pF), so REFOK rises some 80 to 125 us after the ramp, once VREF is back from the kick's flood; CDT and CHL start DT and HL at VRAW, so REFOK cannot pulse while VRAW rises.
+- Soft start. After release a follower (MF1, MF2, MFN1, MFN2, on some 31 nA) slews REFIN from VSS up to VREF through RSS into CSS at some 60 mV/us, and MRS ties RX to VREF once RUN rises. Charging CSS from VREF itself pulled VREF down by a third for some 50 us.
+- Trim and buffer. A timer (MFC into CTD) raises RUN some 30 us after release; until then the trim's copies are off and TR keeps a preset that MPP and MRD set while held, and the buffer's bias lines get eight times their current while held. With pmos switches alone on the fast bias, VBP stayed 0.15 V high at fs_cold, 1.5 V, MPS carried 3 nA at release, and VOUT rose to VRAW (1.496 V at 50 pF); transmission gates took that peak to 1.171 V (runs outside CI on intermediate netlists of this change).
+- Boost. MTB adds some 115 nA (by W/L) to the OTA's tail from REFOK until PGOOD (case U3). With its switch at MTB's source, the source's step coupled through MTB's gate into PG at the REFOK edge: PG rose 4.3 mV and VREF fell 4 % for some 20 us at fs_cold, 3.3 V, 50 pF, against 0.7 mV and about 1 % with the drain switched and MTB at 2 um long (same runs).
+- PGOOD also waits for RUN; BSTB ends the boost when PGOOD rises.
+
+Not built: item 1 of the issue, a reference that settles faster than its static current allows. The kick is still a fixed charge (CZ), and the study under Reference circuit, Start-up, did not start at every corner. VREF comes back within 2 % only some 70 us after the ramp at ss_cold and fs_cold, 3.3 V (Start-up budget), so the REFOK delay, fixed by CD and a copy of the reference current, must cover the slowest corner, and startup_settle stays missed.
+
+Figures, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3 (outside CI): startup_peak 1.163 to 1.281 V at the 80 runs (met; worst ss_cold, 3.3 V, no load, 10 pF); refok_vref 0.84 to 1.53 % (met; worst ff_hot, 3.3 V); startup_settle 124 to 212 us at every point (missed; worst ff_hot, 3.3 V, no load, 50 pF). What limits startup_settle: at ss_cold, 3.3 V, 50 pF VREF is within 2 % at 73.7 us, REFOK rises at 123.6 us, REFIN is within 2 % at 143.4 us and VOUT at 149.4 us (Start-up budget). With REFOK at VREF's own 2 % point the sum would still be near 100 us; 50 us needs VREF within 2 % by some 25 us, which the study of the plan reached only at twice the reference's current (case U2), and iq is not traded for it. startup_settle stands in `signoff/pending` with these three attempts and its best figure; startup_peak and refok_vref are met on the schematic.
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3 (outside CI; the tc, lowrail, slowramp and dip benches of that run were still plain decks, which aborted, and their rows are from `signoff sim` of the command benches on the next commit). The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
-| vout | 1.1382 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 24 of 90 points (VREF's process spread, design review R2) |
-| vout_mismatch | 1.1632 V; 1.2427 V | tt, 1.5 V, 50 uA, sample 1; tt, 3.3 V, no load, sample 16 | 1.14 to 1.26 V | met; mean 1.2027 V, sigma 18.9 mV over 160 runs |
-| iq | 0.947 uA | tt, 3.3 V | at most 1.0 uA | met |
-| line_regulation | 1.44 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
-| phase_margin | 50.2 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met |
-| phase_margin_no_load | 78.9 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
-| load_step | 42.8 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 16 of 20 points (attempt 3); 26.6 mV at best (ss_cold, 3.3 V, 50 pF) |
-| startup_settle | 683 us | ss_cold, 3.3 V, no load, 50 pF | at most 50 us | missed at every point |
-| startup_peak | 3.30 V | fs_cold, 3.3 V, no load, 10 pF | at most 1.32 V | missed at every point |
-| pgood_start | 1.029 V | ff_hot, 1.5 V, 50 uA, 50 pF | at least 1.14 V | missed at 22 of 40 points |
-| pgood_start_high | 3.29 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.26 V | missed at every point |
-| pgood_brownout | 0.827 V | ff_hot, 50 uA | at least 1.14 V | missed at 8 of 10 points |
-| pgood_brownout_high | 1.88 V | fs_cold, 50 uA | at most 1.26 V | missed at every point |
-| refok_vref | 276 % | ff_hot, 3.3 V | at most 2 % | missed at every point |
-| reference_low_rail | 0.34 % | tt | at most 1 % | met |
-| reference_tc (stretch) | 28.6 ppm/C | ff_hot | at most 50 ppm/C | met |
-| psrr_1mhz (stretch) | 5.3 dB | sf_hot | at least 20 dB | missed at every corner |
-| ripple_920mhz (stretch) | 0.099 mV | ss_cold | at most 2 mV | met |
+| vout | 1.1381 V; 1.2647 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
+| vout_mismatch | 1.1564 V; 1.2422 V | tt, 1.5 V, 50 uA, sample 1 | 1.14 to 1.26 V | met over 160 runs |
+| iq | 0.945 uA | tt, 3.3 V | at most 1.0 uA | met; 863 nA counted |
+| line_regulation | 1.51 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met |
+| phase_margin_no_load | 82.6 deg | fs_cold, 1.5 V, 50 pF | at least 45 deg | met |
+| load_step | 38.4 mV | sf_hot, 1.5 V, 50 pF | at most 30 mV | missed at 7 of 20 points (attempt 3); 22.4 mV at best |
+| startup_settle | 212 us | ff_hot, 3.3 V, no load, 50 pF | at most 50 us | missed at every point (attempt 3); 124 us at best |
+| startup_peak | 1.281 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.32 V | met |
+| pgood_start | 1.106 V | ff_hot, 1.5 V, 50 uA, 50 pF | at least 1.14 V | missed at 20 of 80 values |
+| pgood_start_high | 1.281 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.26 V | missed at 24 of 80 values |
+| pgood_brownout | 0.817 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 8 of 10 points |
+| pgood_brownout_high | 1.903 V | sf_hot, 10 pF, 50 uA | at most 1.26 V | missed at every point |
+| refok_vref | 1.53 % | ff_hot, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.31 % | sf_hot | at most 1 % | met (`signoff sim`, command bench) |
+| reference_tc (stretch) | 26.2 ppm/C | ff_hot | at most 50 ppm/C | met (`signoff sim`, command bench, VREF read at 480 to 500 us) |
+| psrr_1mhz (stretch) | 5.26 dB | sf_hot | at least 20 dB | missed at every corner |
+| ripple_920mhz (stretch) | 0.107 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5823 V; 0.6240 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed |
-| vref_cold, vref_room, vref_hot (stretch) | 0.5679 V; 0.6306 V | ff_hot; ss_cold, both at -30 C | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 137 us | fs_cold | at most 40 us | missed at every corner |
-| reference_slow_start (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
-| reference_restart (stretch) | 0.5693 V | ff_hot | 0.5 to 0.7 V | met |
+| vref_mismatch (stretch) | 0.5824 V; 0.6233 V | tt | 0.585 to 0.615 V | missed at 5 of 80 values |
+| vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot (`signoff sim`) |
+| reference_settle (stretch) | 169 us | ss_cold | at most 40 us | missed at every corner |
 
-The start-up and power-good rows belong to the start-up and power-good work. With the current buffer, start-up overshoots to VRAW as before (startup_peak 3.30 V against 2.58 V for the Miller design), because G is not held while VRAW rises (review case W3), and VOUT then settles in 130 to 683 us, the trim's settling included. The supply rejection at 1 MHz is 5.3 to 5.9 dB: the pass device's source moves with VRAW, while G follows VRAW only through its capacitance to it.
+The startup and ref benches ran at both maximum steps, and no run ended at zero current. Of some 600 ngspice runs, 221 aborted at least once and ran under a retry setting; 12 needed the fourth setting and none the last two.
 
 ## Second methods
 
@@ -312,15 +332,18 @@ Each kind of figure that the command benches print is compared once, at tt and 2
 | load.dv | the hand model of the buffer's local loop (Load-step budget) | 0.75 to 1.6 times | 1.5 V, 10 pF |
 | psrr.psrr_1mhz | a transient with 10 mV of 1 MHz on VRAW, the sine's part of VOUT fitted | 2 dB | 1.5 V, 50 uA, 10 pF |
 | ripple.ripple | a transient with 100 mV peak to peak of 920 MHz on VRAW, fitted the same way | 25 % | 1.5 V, 50 uA, 10 pF |
+| startup.settle | the phases of a second run of the same deck that also writes REFIN and REFOK, read by the test's own code: REFOK's rise, REFIN within 2 % of VREF, VOUT within 2 %; REFIN's ramp against the hand figure VREF CSS / I(MFT) + ln(50) RSS CSS (13.2 us at tt with MFT's 31 nA by W/L) | settle within 1 us of the last phase; the ramp within 1.6 times the hand figure | 3.3 V, no load, 50 pF, 0.1 us step |
+| startup.vpeak, startup.vref_refok | VOUT's maximum and VREF at REFOK's first high sample, read from the same second run by the test's own code | 1 mV; 0.01 percentage points or 2 % | same |
 
-The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses.
+The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses. REFOK's edge kicks VREF by some 3 mV within 3 ns (tt, 3.3 V), so the second reader takes VREF at the same first high sample as the bench; between the samples around the edge it read 0.74 % against the bench's 0.49 %.
 
 ## Open points for the next parts
 
 - load_step misses by up to 43 %: the buffer's gain must rise by some 40 % without losing the margin at 50 uA (Load-step budget). More stack current at load, with the two sides kept equal, would lift the common-gate pole; the layout must keep G, SN and SP small (design review, case Y6).
-- The trim settles only after VOUT's start-up overshoot has decayed, up to some 1 ms after the ramp, and it winds up while VRAW dips (cases Y2, Y9, Y10); an anti-windup and a preset of TR belong to the start-up and power-good work, with the OTA's tail boost (case U3) and the holds that latch released (case U4).
-- G is not held at VRAW while VRAW rises (W3), so VOUT follows the ramp to VRAW.
-- PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1).
-- The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF. A MOV ten times wider changed nothing in a start-up at tt, 1.5 V, no load, because the comparator did not trip while REFIN still carried the kicked VREF (runs outside CI on an intermediate netlist).
+- startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
+- The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
+- About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same.
+- The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn.
+- The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
 - The crossings outside CI have not been run.
