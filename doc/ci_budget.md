@@ -17,3 +17,7 @@ The tag_regulator configuration makes about 530 ngspice runs: 252 of the dc benc
 A first 2-core run of this configuration did not finish in 20 minutes: every dc run took 40 s in place of 1.5 s. ngspice's own default starts a second thread that spins while it waits, which the environment's OMP_NUM_THREADS does not stop, and two runs on two cores then starve each other. The init file that `akis.benchsim` writes for the command benches sets `num_threads=1`, as signoff does for its own decks (commit 1e867f6).
 
 The size variants of the primitives are extracted with capacitance only. With wire resistance, Magic took 191 s on the 100 um wide rppd array and 50 s on the 1 mm long one, which put the configuration over 5 CPU-minutes (343 s of CPU in one run).
+
+## With the start-up sequence (commits 58564b3 and 13cb817)
+
+`signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3, on 8 cores, took 18 min 30 s of wall time and 143 CPU-minutes (user time of the command, outside CI), against under 44 CPU-minutes before. The configuration is now over its 45 CPU-minutes, and on two cores it alone would take some 72 minutes, over CI's 60: this is open. Three things add to it: the startup and ref benches run at two maximum steps, the ref bench in the 40 mismatch samples, and 221 of some 600 ngspice runs aborted at the start-up's release and ran again under another setting (Tag regulator sizing, section Transient rows); the runs with the sequence also take more time steps around its edges, which was not measured apart. The whole `.ci/run` on a clean clone of commit 13cb817 on 8 cores was started at the end of the session; its time is not recorded here.
