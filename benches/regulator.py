@@ -54,8 +54,6 @@ import pathlib
 import re
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -98,14 +96,14 @@ DC_END = 1500
 GEAR = ".option method=gear rshunt=1e13 cshunt=1e-15"
 # With the start-up sequence, runs abort far more often, nearly always between 80 and 160 us, where
 # REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck (1 us step,
-# stopped at 200 us; runs outside CI on the netlist of this change) some half aborted under each of
-# gear, gear with 10 fF on every node, KLU and itl4=100, and 3 with 100 fF on every node. 100 fF on
-# the nodes of tag_buffer alone left 13 aborts, on the logic nodes alone 53. The events are the
+# stopped at 200 us; runs outside CI on netlists of this change) 62 to 67 aborted under GEAR, 67
+# with itl4=100, 73 with KLU, and 3 with 100 fF on every node. 100 fF on the nodes of tag_buffer
+# alone left 13 aborts, on the logic nodes alone 53. The events are the
 # switches that the release throws, each of them joining or parting nodes of a few fF, within one
 # step of up to 1 us. So a run that aborts is run again with each setting below in turn, and the
 # bench fails only if every one aborts. The settings ran different points to the end: of the 40
-# start-up points at a 0.5 us step, 27, 32, 34 and 29 for the first three and the fourth retry, and
-# no point aborted under all of them. 10 fF is about the wiring of a short drawn node; abstol
+# start-up points at a 0.5 us step, GEAR ran 27, the first two retries 32 and 34 and the fourth 29,
+# and no point aborted under all four. 10 fF is about the wiring of a short drawn node; abstol
 # 1e-11 A is 2 % of the smallest branch. The last, 100 fF on every node, is more than any drawn
 # node but the largest carries: it adds 100 fF to the pass gate's 45 fF, which lowers the current
 # buffer's gain, so a load step measured under it reads high. The log names the setting that ran.
@@ -309,7 +307,7 @@ FINAL_DRIFT = 2e-3       # V between two windows 40 us apart before the final va
 STEPS = ("0.5u", "0.1u")  # maximum time steps of the startup and ref benches
 VREF_DEAD = 0.3          # V: a VREF under it at the end of a run is the state without current
 REF_END = 200            # us, end of the ref run; its final value is the average of the last 20 us
-REF_BAND = 0.01          # reference_settle: within 1 % of the final value
+REF_BAND = 0.01          # reference_settle: within 1 % of the final value (waveform.settle_time)
 REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr reference"
 
 
@@ -344,12 +342,6 @@ def started(final, what):
     if final < VREF_DEAD:
         raise BenchError(f"VREF ends at {final:.3f} V in the {what} run: the reference did not start")
     return final
-
-
-def last_outside(time, value, final, band):
-    """Last time that value is outside band (a fraction) of final; 0 if it never is."""
-    outside = np.abs(value / final - 1) > band
-    return float(time[outside].max()) if outside.any() else 0.0
 
 
 def startup_once(header, cells, extra, workdir, step):
@@ -393,7 +385,7 @@ def ref_once(header, cells, extra, workdir, step):
     window = ((REF_END - 20) * 1e-6, REF_END * 1e-6)
     final = started(waveform.average(time, vref, *window), "ref")
     return {"vref": final,
-            "settle_us": last_outside(time, vref, final, REF_BAND) * 1e6,
+            "settle_us": waveform.settle_time(time, vref, final, REF_BAND) * 1e6,
             "iref": -waveform.average(time, current, *window) * 1e6}
 
 
