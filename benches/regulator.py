@@ -27,12 +27,13 @@ SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR. The reference has a state without c
 plain operating point can find, and an operating point started from node sets failed at some
 corners, so the dc and line figures come from transients: VRAW ramps in 1 us, the load steps to
 {iload} after 150 us, and VOUT and the VRAW current are averaged over 20 us windows once
-settled (dc: 1480 to 1500 us; line: at 1.5 V, then 500 us after a 300 us ramp to 3.0 V). A
+settled (dc: 580 to 600 us; line: at 1.5 V, then 500 us after a 300 us ramp to 3.0 V). A
 window pair 40 us apart that differs by more than 0.5 mV voids the run. The loop
 bench needs an operating point for its AC runs: it starts it from the node voltages at the end
-of a 1.5 ms transient (.nodeset), breaks the loop at the pass device's drain (where the divider's
+of a 600 us transient (.nodeset), breaks the loop at the pass device's drain (where the divider's
 and the current buffer's paths both end) and refuses an operating point whose VOUT is not within
-0.15 V of 1.2 V.
+0.15 V of 1.2 V. The load bench starts its step's run from the node voltages at the end of such a
+transient (.ic), so that only the step and the 60 us before it run at the 0.1 us step.
 
 The load capacitance has no bearing on the dc and line figures; where a row does not give
 cload, those two benches run with 10 pF.
@@ -63,13 +64,13 @@ DUT = "xdut vraw vout pgood vref refok 0 tag_regulator"
 LOOP_DUT = "xdut vraw vout pgood vref refok 0 vd tag_regulator_loop"
 PASS = "XMPASS"
 SETTLE = """
-vraw vraw 0 pwl 0 0 1u {{vdd}}
-iload vout 0 pwl 0 0 150u 0 160u {{iload}}
+{source}
+{load}
 cload vout 0 {{cload}}
 {probe}
 {gear}
 .control
-tran 1u 1500u 1499u 1u
+tran 1u {stop}u {start}u 1u
 set filetype=ascii
 write settle.raw
 .endc
@@ -81,10 +82,13 @@ VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.15
 SETTLED = 0.5e-3      # V between two windows 40 us apart
 # us: every bench that needs the settled block starts its figures here. The current buffer's trim
-# (tag_buffer) settles up to some 1 ms after a 1 us ramp, in the slowest mismatch samples, because
-# the start-up overshoot must first decay through the divider; see Tag regulator sizing, section
-# Start-up
-DC_END = 1500
+# (tag_buffer) integrates from RUN (some 100 to 165 us after the ramp); in 8 runs of the dc bench's
+# deck that were the slowest before the keeper of DL (outside CI, at this change), VOUT was within
+# 0.1 mV of its value at 1.5 ms by 498 us at worst and within 0.5 mV by 424 us; see Tag regulator
+# sizing, section Transient rows
+DC_END = 600
+LOAD_LINE = "iload vout 0 pwl 0 0 150u 0 160u {iload}"
+RAMP = "vraw vraw 0 pwl 0 0 1u {vdd}"
 # the trapezoidal default aborted some runs with a time step too small at the reference's node A
 # (review of the regulator schematic, case W10); gear integration runs them. With 1.5 ms runs, gear
 # alone still aborted four of 252 (three mismatch samples of the dc bench at node A, one settle of
@@ -106,7 +110,19 @@ GEAR = ".option method=gear rshunt=1e13 cshunt=1e-15"
 # and no point aborted under all four. 10 fF is about the wiring of a short drawn node; abstol
 # 1e-11 A is 2 % of the smallest branch. The last, 100 fF on every node, is more than any drawn
 # node but the largest carries: it adds 100 fF to the pass gate's 45 fF, which lowers the current
-# buffer's gain, so a load step measured under it reads high. The log names the setting that ran.
+# buffer's gain, so a load step measured under it reads high; 10 fF read 38.36 mV against 34.21 mV at
+# sf_hot, 1.5 V, 50 pF. The load and brownout benches therefore run their event from the settled
+# state (.ic), past the release's edges. The log names the setting that ran.
+# The runs whose only product is a DC state (the dc and line benches' transients, and the settling
+# runs before the loop's and the supply gain's operating points and the load step and brownout)
+# start with 30 fF on every node: a shunt capacitance has no part in a DC state, and a window pair
+# 40 us apart that differs by more than 0.5 mV still voids a run. In 127 runs of the dc bench's deck
+# to 200 us (outside CI, netlist of this change) 79 aborted under GEAR, 42 with 10 fF and 21 with
+# 30 fF; in the 8 slowest runs to 1.5 ms, 30 fF moved VOUT at 1.5 ms by at most 0.01 mV and its
+# settling within 0.5 mV from 424 us to 446 us at worst. 100 fF aborted least (3 of 127 before the
+# keeper of DL) but left VOUT 37 mV under its value at 1.5 ms over 540 to 560 us (tt, 3.3 V,
+# mismatch sample 12, on the netlist with the keeper of TD that was taken out again)
+SETTLING = ".option method=gear rshunt=1e13 cshunt=3e-14"
 RETRIES = (".option method=gear rshunt=1e13 cshunt=1e-14",
            ".option method=gear rshunt=1e13 cshunt=1e-14 abstol=1e-11 vntol=1e-5",
            ".option method=trap rshunt=1e13 cshunt=1e-15",
@@ -148,10 +164,11 @@ def environment(mode):
     return header_text, netlist.read_text(), extra, pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
-def simulate(text, workdir, stem, recovered=False):
+def simulate(text, workdir, stem, recovered=False, first=GEAR):
     """ngspice on one deck. A run that aborts with a time step too small is run again with each
-    of RETRIES in place of GEAR, and fails the bench only if every setting aborts."""
-    settings = [GEAR, *RETRIES] if GEAR in text else [GEAR]
+    of RETRIES in place of GEAR, and fails the bench only if every setting aborts. first is the
+    setting of the first run (SETTLING for runs whose only product is a DC state)."""
+    settings = list(dict.fromkeys([first, GEAR, *RETRIES])) if GEAR in text else [GEAR]
     for setting in settings:
         try:
             output = benchsim.ngspice(text.replace(GEAR, setting), workdir, stem, recovered=recovered)
@@ -162,7 +179,7 @@ def simulate(text, workdir, stem, recovered=False):
             print(f"regulator: {stem} aborted with a time step too small under '{setting}'; run again",
                   file=sys.stderr)
             continue
-        if setting != GEAR:
+        if setting != first:
             print(f"regulator: {stem} ran under '{setting}'", file=sys.stderr)
         return output
 
@@ -200,11 +217,11 @@ def broken_loop(netlist_text):
     return netlist_text + "\n" + "\n".join(block) + "\n"
 
 
-def settle(header, cells, extra, workdir, dut, probe=""):
-    """Transient to the regulating state; returns the .nodeset lines of its last point."""
+def settle(header, cells, extra, workdir, dut, probe="", load=LOAD_LINE, source=RAMP, stop=DC_END):
+    """Transient of stop us to the regulating state; returns the .nodeset lines of its last point."""
     text = "\n".join([f"* tag regulator settle for {workdir.name}", header, *extra, cells, dut,
-                      SETTLE.format(probe=probe, gear=GEAR)])
-    simulate(text, workdir, "settle")
+                      SETTLE.format(probe=probe, gear=GEAR, load=load, source=source, stop=stop, start=stop - 1)])
+    simulate(text, workdir, "settle", first=SETTLING)
     raw = workdir / "settle.raw"
     if not raw.is_file():
         raise BenchError("the settle run wrote no settle.raw")
@@ -224,7 +241,7 @@ def printed_values(output, names):
 def transient(header, cells, extra, workdir, stem, source, stop, windows):
     """One transient; the average of v(vout) and -i(vraw) over each (start, end) window in us."""
     lines = ["* tag regulator " + stem, header, *extra, cells, DUT, source,
-             "iload vout 0 pwl 0 0 150u 0 160u {iload}", "cload vout 0 {cload}", GEAR,
+             LOAD_LINE, "cload vout 0 {cload}", GEAR,
              ".control", f"tran 1u {stop}u 0 1u"]
     names = []
     for index, (start, end) in enumerate(windows):
@@ -232,7 +249,7 @@ def transient(header, cells, extra, workdir, stem, source, stop, windows):
                   f"meas tran ir{index} avg i(vraw) from={start}u to={end}u"]
         names += [f"vo{index}", f"ir{index}"]
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
-    return printed_values(simulate("\n".join(lines), workdir, stem), names)
+    return printed_values(simulate("\n".join(lines), workdir, stem, first=SETTLING), names)
 
 
 def settled(found, late, early, what):
@@ -296,12 +313,14 @@ def loop(header, cells, extra, workdir, both=False):
 # the logic that VOUT feeds draws its current only once it is powered: the load rises with VOUT
 # up to 1 V and is the row's full current above
 LOGIC_LOAD = "bload vout 0 i = {iload} * min(max(v(vout), 0), 1)"
-START_END = 1000         # us, end of the start-up run; VOUT settles by 683 us at worst
-FINAL = (980, 1000)      # us, the window of the final values
-BROWNOUT = (1000, 1051)  # us, VRAW leaves 2.0 V and comes back to it
-BROWNOUT_END = 1400      # us, PGOOD must be back well before
-LOAD_AT = DC_END         # us, the 0 to 50 uA step starts, once the trim has settled
-LOAD_END = 1700
+START_END = 450          # us, end of the start-up run; VOUT is within 1 mV of its value at 1.5 ms by
+                         # 342 us at worst in the runs that set DC_END, and FINAL_DRIFT voids a run
+                         # that still moves
+FINAL = (430, 450)       # us, the window of the final values
+BROWNOUT = (60, 111)     # us into the brownout's run from the settled state: VRAW leaves 2.0 V and comes back
+BROWNOUT_END = 460       # us, PGOOD must be back well before
+LOAD_LEAD = 60           # us of the load's run before its step, from the settled state (.ic)
+LOAD_END = 260           # us, end of the load's run
 BAND = 0.02              # startup_settle: within 2 % of the final value
 FINAL_DRIFT = 2e-3       # V between two windows 40 us apart before the final value counts
 STEPS = ("0.5u", "0.1u")  # maximum time steps of the startup and ref benches
@@ -311,9 +330,10 @@ REF_BAND = 0.01          # reference_settle: within 1 % of the final value (wave
 REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr reference"
 
 
-def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u"):
-    """One transient with the block and the given elements; returns time and the vectors."""
-    lines = ["* tag regulator " + stem, header, *extra, cells, DUT, *elements, "cload vout 0 {cload}", GEAR,
+def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u", initial=()):
+    """One transient with the block and the given elements (and .ic lines); returns time and the
+    vectors."""
+    lines = ["* tag regulator " + stem, header, *extra, cells, DUT, *elements, *initial, "cload vout 0 {cload}", GEAR,
              ".control", f"tran 0.05u {stop}u 0 {step}",
              f"wrdata {stem}.txt " + " ".join(vectors), ".endc", ".end"]
     simulate("\n".join(lines), workdir, stem)
@@ -394,11 +414,15 @@ def ref(header, cells, extra, workdir):
 
 
 def brownout(header, cells, extra, workdir):
-    """VRAW 2.0 V, then 1.3 V for 50 us with 1 us ramps, with the logic load and {cload}."""
+    """VRAW 2.0 V, then 1.3 V for 50 us with 1 us ramps, with the logic load and {cload}. The block
+    settles for DC_END us after a 1 us ramp to 2.0 V; the dip's run starts from the node voltages at
+    its end (.ic) and dips BROWNOUT[0] us later."""
+    nodes = settle(header, cells, extra, workdir, DUT, load=LOGIC_LOAD, source="vraw vraw 0 pwl 0 0 1u 2.0")
+    initial = [line.replace(".nodeset", ".ic", 1) for line in nodes]
     start, back = BROWNOUT
-    source = f"vraw vraw 0 pwl 0 0 1u 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
+    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
     time, (vout, pgood) = wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], BROWNOUT_END,
-                               ["v(vout)", "v(pgood)"])
+                               ["v(vout)", "v(pgood)"], initial=initial)
     pgood_high = waveform.high(pgood, vout)
     for where, end in (("before the dip", start), ("at the end of the run", BROWNOUT_END)):
         if not pgood_high[(time >= (end - 20) * 1e-6) & (time <= end * 1e-6)].all():
@@ -409,13 +433,17 @@ def brownout(header, cells, extra, workdir):
 
 
 def load(header, cells, extra, workdir):
-    """0 to 50 uA and back with 1 us edges, 600 us after a 1 us ramp to {vdd}."""
-    step = (f"iload vout 0 pwl 0 0 {LOAD_AT}u 0 {LOAD_AT + 1}u 50u {LOAD_AT + 100}u 50u "
-            f"{LOAD_AT + 101}u 0")
-    time, (vout,) = wave(header, cells, extra, workdir, "load", ["vraw vraw 0 pwl 0 0 1u {vdd}", step],
-                         LOAD_END, ["v(vout)"])
-    before = steady(time, vout, LOAD_AT, SETTLED, "VOUT before the step")
-    return {"dv": waveform.departure(time, vout, before, LOAD_AT * 1e-6) * 1e3}
+    """0 to 50 uA and back with 1 us edges. The block settles for DC_END us after a 1 us ramp to
+    {vdd} with no load; the step's run starts from the node voltages at its end (.ic, solved as an
+    operating point with every node held there) and steps LOAD_LEAD us later."""
+    nodes = settle(header, cells, extra, workdir, DUT, load="iload vout 0 0")
+    initial = [line.replace(".nodeset", ".ic", 1) for line in nodes]
+    at = LOAD_LEAD
+    step = f"iload vout 0 pwl 0 0 {at}u 0 {at + 1}u 50u {at + 100}u 50u {at + 101}u 0"
+    time, (vout,) = wave(header, cells, extra, workdir, "load", ["vraw vraw 0 {vdd}", step],
+                         LOAD_END, ["v(vout)"], initial=initial)
+    before = steady(time, vout, at, SETTLED, "VOUT before the step")
+    return {"dv": waveform.departure(time, vout, before, at * 1e-6) * 1e3}
 
 
 def supply_gain(header, cells, extra, workdir, frequency):

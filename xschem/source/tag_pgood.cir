@@ -8,7 +8,10 @@
 * falls below the pull-up MHR (a quarter of it), so HL rises; MHX with MHS adds an eighth while
 * HL is high (hysteresis).
 * Reference-ready: DL charges CD from a copy of the reference current and is reset while HL is
-* high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold.
+* high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold. Then the keeper
+* MDK1 (on while DT is low) through MDK2 (off while HL is high, so it never fights MDR) takes DL
+* to VRAW at once: left to MDC, DL reached VRAW some 450 us later at 3.3 V, and MDC's gate charge,
+* as it left saturation, moved PG and VREF by 1 mV and VOUT by 2 to 4 mV at that late time.
 * REFOK = delay over and headroom good, at VRAW level. CDT and CHL start DT and HL at VRAW, so REFOK
 * stays low while VRAW rises. PGOOD = comparator, REFOK and RUN (the soft start is over), driven
 * from VOUT by MB4P and MB4N. BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK is high and PGOOD
@@ -40,6 +43,8 @@ XMI3P HOK HL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMDC DL PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XCD DL VSS cap_cmim w=30u l=30u m=1
 XMDR DL HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMDK1 DK DT VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XMDK2 DL HL DK VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 XCDT VRAW DT cap_cmim w=5u l=5u m=1
 XCHL VRAW HL cap_cmim w=5u l=5u m=1
 XMDT DT DL VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1

@@ -26,7 +26,7 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 | buffer start-up | MPP with MPPS, MRD with MRDS (the trim's preset); MPBB, MCNB, MNDB, MNPB, MNPA, MNPC, MCPB, MPDE, MPDF with their transmission gates (fast bias) | while held, TR is preset to the nominal trim and the bias lines VBN and VBP slew at eight times their current |
 | power-good | comparator MC1 (FB) against PREF, MSWR and MSWF switching PREF between VRT and VFT; logic | PGOOD at VOUT level = comparator, REFOK and RUN; BSTB low from REFOK until PGOOD |
 | headroom detector | MH0, MH1 (gate VREF), MHD, MHM, MHR, MHX, MHS | a replica of the amplifier's tail headroom; HL high when VRAW is too low |
-| reference-ready | MDC, CD (30 x 30 um, 1.35 pF by area), MDR, MDT, MDTP, CDT, logic | REFOK at VRAW level, some 80 to 125 us after the ramp, reset while HL is high; CDT and CHL start DT and HL at VRAW, so REFOK stays low while VRAW rises |
+| reference-ready | MDC, CD (30 x 30 um, 1.35 pF by area), MDR, MDT, MDTP, keeper MDK1 and MDK2, CDT, logic | REFOK at VRAW level, some 80 to 125 us after the ramp, reset while HL is high; CDT and CHL start DT and HL at VRAW, so REFOK stays low while VRAW rises; the keeper takes DL to VRAW once DT falls (Late kicks) |
 
 The capacitor values are the kit's cap_cmim model at 1.5 fF/um2 plus its edge term.
 
@@ -206,7 +206,13 @@ In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean 
 
 ## Transient rows
 
-The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. The last setting adds 100 fF to the pass gate's 45 fF, so a load step measured under it reads high. A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block reads it 1.5 ms after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the load step), because the trim settles up to some 1 ms after the ramp in the slowest mismatch samples: VOUT's start-up overshoot must first decay through the divider, and only then does the OTA's imbalance drive TR. The startup bench runs for 1 ms and the brownout bench dips VRAW at 1 ms. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. Every retry setting but two adds 10 to 100 fF to the pass gate's 45 fF, which lowers the current buffer's gain, so a load step measured under one reads high (by 4.2 mV with 10 fF at sf_hot, 1.5 V, 50 pF, below). A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block reads it 600 us after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the settling runs of the load and brownout benches). Before the keeper of DL (Late kicks, below) the trim needed up to 1.5 ms: in the 252 runs of the dc bench's deck, run to 1.5 ms outside CI on the netlist before them, VOUT came within 0.1 mV of its value at 1.5 ms only by 771 us at worst (ss_cold, 50 C, 3.3 V), because a late kick at 3.3 V restarted it. With the keeper, the 8 runs that were slowest came within 0.1 mV by 498 us at worst and within 0.5 mV by 424 us (same deck, netlist of this change), and a window pair 40 us apart that differs by more than 0.5 mV still voids a run. The startup bench runs for 450 us (VOUT within 1 mV of its value at 1.5 ms by 342 us at worst in those runs). The load and brownout benches run their step or dip from the node voltages at the end of a 600 us settling run (.ic, which ngspice solves as an operating point with every node held there), so the 0.1 us step covers only the 60 us before the event and the response. At tt, 1.5 V, 10 pF the load step read 30.634 mV both ways, at ff_hot, 3.3 V, 10 pF 28.774 and 28.775 mV, and the brownout at tt, 2.0 V, 10 pF gave the same lowest and highest VOUT while PGOOD is high to 0.01 mV (1.1368 and 1.5515 V) as a run from the ramp; at sf_hot, 1.5 V, 50 pF it read 34.207 mV against 38.359 mV from the ramp, where the ramp's run had aborted and run again with 10 fF on every node (runs outside CI, `benches/regulator.py` functions on the netlist of this change). A load step read under a retry setting thus reads high. In the run of `signoff run signoff/tag_regulator.toml` on this change's netlist (outside CI) none of the 20 load steps' runs aborted (28 aborts were all in settling runs), and one of the 10 brownout dips ran under a retry setting. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+
+### Late kicks: the keeper of DL
+
+Two nodes of the sequence charge from copies of the reference current long after their edges: DL (the REFOK delay, CD) and TD (the trim timer, CTD). A copy's gate charge changes as it leaves saturation, which moves PG. In a run of the dc bench's deck at tt, 50 C, 3.3 V (outside CI, netlist before the keeper) TD reached VRAW at some 300 us and DL at some 550 us, 400 us after REFOK; at DL's arrival VREF fell by 1.1 mV and VOUT by 2.3 mV, and VRAW's current fell by 9 nA, MDC's current into CD. A keeper now takes DL to VRAW at REFOK's edge: MDK1 (gate DT) through MDK2 (gate HL, off while the headroom detector resets DL through MDR). It draws no static current and never fights the reset.
+
+A keeper of the same kind on TD (gate TDB, off while HOLD is high) was tried and taken out: it put MFC's kick onto RUN's edge, where VREF then fell by 2.1 % (0.6004 to 0.5877 V at tt, 3.3 V, no load, 50 pF, in the second-method test's run), and REFIN left its 2 % band after VOUT had settled, which `test_startup_settle_against_its_phases` caught. TD reaches VRAW by some 150 to 300 us after the ramp, where its kick is smaller than DL's was. In the 8 runs of the dc bench's deck that were slowest before the keeper (1.5 ms, outside CI, netlist of this change), VOUT came within 0.1 mV of its value at 1.5 ms by 498 us at worst, within 0.5 mV by 424 us and within 1 mV by 342 us, against 771, 685 and 649 us without the keeper.
 
 ### Start-up budget at ss_cold and fs_cold, 3.3 V, no load, 50 pF
 
@@ -289,36 +295,39 @@ Not built: item 1 of the issue, a reference that settles faster than its static 
 
 Figures, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3 (outside CI): startup_peak 1.163 to 1.281 V at the 80 runs (met; worst ss_cold, 3.3 V, no load, 10 pF); refok_vref 0.84 to 1.53 % (met; worst ff_hot, 3.3 V); startup_settle 124 to 212 us at every point (missed; worst ff_hot, 3.3 V, no load, 50 pF). What limits startup_settle: at ss_cold, 3.3 V, 50 pF VREF is within 2 % at 73.7 us, REFOK rises at 123.6 us, REFIN is within 2 % at 143.4 us and VOUT at 149.4 us (Start-up budget). With REFOK at VREF's own 2 % point the sum would still be near 100 us; 50 us needs VREF within 2 % by some 25 us, which the study of the plan reached only at twice the reference's current (case U2), and iq is not traded for it. startup_settle stands in `signoff/pending` with these three attempts and its best figure; startup_peak and refok_vref are met on the schematic.
 
+With the keepers of DL and TD (Late kicks), in the run of `signoff run signoff/tag_regulator.toml` on this change's netlist (outside CI; its startup bench ran to 600 us, and `signoff sim` of the 450 us bench at ss_cold, 3.3 V gave the same figures to the last printed digit): startup_peak 1.161 to 1.269 V (met; worst ss_cold, 1.5 V, no load, 10 pF), refok_vref 0.99 to 1.78 % (met; worst ff_hot, 3.3 V), startup_settle 107 to 170 us (missed at every point; worst ss_cold, 1.5 V, 50 uA, 50 pF).
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3 (outside CI; the tc, lowrail, slowramp and dip benches of that run were still plain decks, which aborted, and their rows are from `signoff sim` of the command benches on the next commit). The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on this change's netlist and benches (outside CI, with the keepers of DL and TD; its startup bench ran to 600 us, see Attempt 3 on the start-up rows). The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
-| vout | 1.1381 V; 1.2647 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
-| vout_mismatch | 1.1564 V; 1.2422 V | tt, 1.5 V, 50 uA, sample 1 | 1.14 to 1.26 V | met over 160 runs |
+| vout | 1.1381 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
+| vout_mismatch | 1.1561 V; 1.2417 V | tt, 1.5 V, 50 uA, sample 1; tt, 3.3 V, no load, sample 16 | 1.14 to 1.26 V | met over 160 runs |
 | iq | 0.945 uA | tt, 3.3 V | at most 1.0 uA | met; 863 nA counted |
-| line_regulation | 1.51 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| line_regulation | 1.52 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
 | phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met |
 | phase_margin_no_load | 82.6 deg | fs_cold, 1.5 V, 50 pF | at least 45 deg | met |
-| load_step | 38.4 mV | sf_hot, 1.5 V, 50 pF | at most 30 mV | missed at 7 of 20 points (attempt 3); 22.4 mV at best |
-| startup_settle | 212 us | ff_hot, 3.3 V, no load, 50 pF | at most 50 us | missed at every point (attempt 3); 124 us at best |
-| startup_peak | 1.281 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.32 V | met |
-| pgood_start | 1.106 V | ff_hot, 1.5 V, 50 uA, 50 pF | at least 1.14 V | missed at 20 of 80 values |
-| pgood_start_high | 1.281 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.26 V | missed at 24 of 80 values |
+| load_step | 34.2 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.4 mV at best |
+| startup_settle | 170 us | ss_cold, 1.5 V, 50 uA, 50 pF | at most 50 us | missed at every point (attempt 3); 107 us at best |
+| startup_peak | 1.269 V | ss_cold, 1.5 V, no load, 10 pF | at most 1.32 V | met |
+| pgood_start | 1.096 V | ff_hot, 1.5 V, 50 uA, 50 pF | at least 1.14 V | missed at 12 of 40 points |
+| pgood_start_high | 1.269 V | ss_cold, 1.5 V, no load, 10 pF | at most 1.26 V | missed at 8 of 40 points |
 | pgood_brownout | 0.817 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 8 of 10 points |
 | pgood_brownout_high | 1.903 V | sf_hot, 10 pF, 50 uA | at most 1.26 V | missed at every point |
-| refok_vref | 1.53 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.31 % | sf_hot | at most 1 % | met (`signoff sim`, command bench) |
-| reference_tc (stretch) | 26.2 ppm/C | ff_hot | at most 50 ppm/C | met (`signoff sim`, command bench, VREF read at 480 to 500 us) |
+| refok_vref | 1.78 % | ff_hot, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.07 % | fs_cold | at most 1 % | met |
+| reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
 | psrr_1mhz (stretch) | 5.26 dB | sf_hot | at least 20 dB | missed at every corner |
 | ripple_920mhz (stretch) | 0.107 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5824 V; 0.6233 V | tt | 0.585 to 0.615 V | missed at 5 of 80 values |
-| vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot (`signoff sim`) |
-| reference_settle (stretch) | 169 us | ss_cold | at most 40 us | missed at every corner |
+| vref_mismatch (stretch) | 0.5823 V; 0.6237 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed at 9 of 78 values |
+| vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
+| reference_settle (stretch) | 176 us | ss_cold | at most 40 us | missed at every corner |
+| reference_slow_start, reference_restart (stretch) | 0.564 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
 
-The startup and ref benches ran at both maximum steps, and no run ended at zero current. Of some 600 ngspice runs, 221 aborted at least once and ran under a retry setting; 12 needed the fourth setting and none the last two.
+The startup and ref benches ran at both maximum steps, and no run ended at zero current. signoff keeps one value where a point's two steps give the same figure, hence 79 and 78 values. The previous run (commit 58564b3) read load_step up to 38.4 mV, under a retry setting (Transient rows), reference_low_rail up to 0.31 % and startup_settle 124 to 212 us.
 
 ## Second methods
 
@@ -342,7 +351,7 @@ The issue asked for hand figures of the gate's coupling at 1 MHz and of the capa
 - load_step misses by up to 43 %: the buffer's gain must rise by some 40 % without losing the margin at 50 uA (Load-step budget). More stack current at load, with the two sides kept equal, would lift the common-gate pole; the layout must keep G, SN and SP small (design review, case Y6).
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
-- About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same.
+- About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found.
 - The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
