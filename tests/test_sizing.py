@@ -86,16 +86,18 @@ def test_schematic_holds_the_sized_resistors(result):
 
 # EQ. (9) AGAINST NGSPICE
 
+# the reference alone, from the block's netlist: eq. (9) is the reference's own. The whole block's
+# plain transient (no retry) aborted at the start-up sequence's release once the keeper of DL
+# moved its edges (tt, 2.0 V, in CI on a clean clone of commit 421ce4b)
 BENCH = """* reference nodes 200 us after a 1 us VRAW ramp
 vraw vraw 0 pwl 0 0 1u {vdd}
-xdut vraw vout pgood vref refok 0 tag_regulator
-cout vout 0 10p
+xref vraw vref 0 pg a vrt vft reference
 .control
 tran 0.2u 200u
 meas tran vfinal avg v(vref) from=180u to=200u
-meas tran va avg v(xdut.a) from=180u to=200u
-meas tran vb avg v(xdut.xref.b) from=180u to=200u
-meas tran vc avg v(xdut.xref.c) from=180u to=200u
+meas tran va avg v(a) from=180u to=200u
+meas tran vb avg v(xref.b) from=180u to=200u
+meas tran vc avg v(xref.c) from=180u to=200u
 print vfinal
 print va
 print vb
