@@ -21,3 +21,17 @@ The size variants of the primitives are extracted with capacitance only. With wi
 ## With the start-up sequence (commits 58564b3 and 13cb817)
 
 `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3, on 8 cores, took 18 min 30 s of wall time and 143 CPU-minutes (user time of the command, outside CI), against under 44 CPU-minutes before. The configuration is now over its 45 CPU-minutes, and on two cores it alone would take some 72 minutes, over CI's 60: this is open. Three things add to it: the startup and ref benches run at two maximum steps, the ref bench in the 40 mismatch samples, and 221 of some 600 ngspice runs aborted at the start-up's release and ran again under another setting (Tag regulator sizing, section Transient rows); the runs with the sequence also take more time steps around its edges, which was not measured apart. The whole `.ci/run` on a clean clone of commit 13cb817 on 8 cores was started at the end of the session; its time is not recorded here.
+
+## With the keeper of DL and the shorter benches (commits 421ce4b and a265336)
+
+The benches that need the settled block now read it 600 us after the ramp (the keeper of DL ends the late kick that set 1.5 ms; Tag regulator sizing, section Transient rows), the startup bench runs for 450 us, the load step and the brownout run their event from the settled state, and the runs whose only product is a DC state start with 30 fF on every node, which aborts less often.
+
+| run | wall time | CPU time (user) | what it ran |
+|---|---|---|---|
+| `.ci/run` on a clean clone of commit a265336, empty HOME, pinned to 6 cores (`taskset -c 2-7`) | 24 min 58 s | 120 min | all of CI: pytest 290 s (296 passed, 3 listed misses), primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing; the tag_regulator spec check took 1,163 s |
+| `signoff run signoff/tag_regulator.toml` on the tree of commit 421ce4b, pinned to 2 cores (`taskset -c 0,1`), while the 6-core run above and a 4-minute `.ci/run` of commit 421ce4b (which failed in pytest, see `tests/test_sizing.py`) used the other six | 51 min 9 s | 100 min | the tag_regulator configuration alone |
+| `signoff run signoff/tag_regulator.toml` before the 30 fF start (DL's keeper in, 8 cores, outside CI) | 18 min 19 s | 142 min | the same configuration |
+
+Most of the time is still the aborts at the start-up's release: an aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s for one deck alone; Tag regulator sizing, Open points). In the 6-core run above 122 of some 600 bench runs ran under a retry setting; the dc bench aborted 96 times in 252 runs, against 260 with 1 fF first.
+
+On two cores the tag_regulator configuration alone took 51 min 9 s, so the whole `.ci/run` would take some 60 minutes or more with pytest (290 s on one core) and the primitives: over CI's 60 minutes, and the configuration is over its 45 CPU-minutes. This stays open under issue 16; the aborts are the item to cut (a circuit fix at the release, or the layout's wiring capacitance, which the extraction will show).

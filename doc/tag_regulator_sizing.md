@@ -206,7 +206,7 @@ In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean 
 
 ## Transient rows
 
-The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. Every retry setting but two adds 10 to 100 fF to the pass gate's 45 fF, which lowers the current buffer's gain, so a load step measured under one reads high (by 4.2 mV with 10 fF at sf_hot, 1.5 V, 50 pF, below). A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block reads it 600 us after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the settling runs of the load and brownout benches). Before the keeper of DL (Late kicks, below) the trim needed up to 1.5 ms: in the 252 runs of the dc bench's deck, run to 1.5 ms outside CI on the netlist before them, VOUT came within 0.1 mV of its value at 1.5 ms only by 771 us at worst (ss_cold, 50 C, 3.3 V), because a late kick at 3.3 V restarted it. With the keeper, the 8 runs that were slowest came within 0.1 mV by 498 us at worst and within 0.5 mV by 424 us (same deck, netlist of this change), and a window pair 40 us apart that differs by more than 0.5 mV still voids a run. The startup bench runs for 450 us (VOUT within 1 mV of its value at 1.5 ms by 342 us at worst in those runs). The load and brownout benches run their step or dip from the node voltages at the end of a 600 us settling run (.ic, which ngspice solves as an operating point with every node held there), so the 0.1 us step covers only the 60 us before the event and the response. At tt, 1.5 V, 10 pF the load step read 30.634 mV both ways, at ff_hot, 3.3 V, 10 pF 28.774 and 28.775 mV, and the brownout at tt, 2.0 V, 10 pF gave the same lowest and highest VOUT while PGOOD is high to 0.01 mV (1.1368 and 1.5515 V) as a run from the ramp; at sf_hot, 1.5 V, 50 pF it read 34.207 mV against 38.359 mV from the ramp, where the ramp's run had aborted and run again with 10 fF on every node (runs outside CI, `benches/regulator.py` functions on the netlist of this change). A load step read under a retry setting thus reads high. In the run of `signoff run signoff/tag_regulator.toml` on this change's netlist (outside CI) none of the 20 load steps' runs aborted (28 aborts were all in settling runs), and one of the 10 brownout dips ran under a retry setting. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. Every retry setting but two adds 10 to 100 fF to the pass gate's 45 fF, which lowers the current buffer's gain, so a load step measured under one reads high (by 4.2 mV with 10 fF at sf_hot, 1.5 V, 50 pF, below). A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block reads it 600 us after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the settling runs of the load and brownout benches). Before the keeper of DL (Late kicks, below) the trim needed up to 1.5 ms: in the 252 runs of the dc bench's deck, run to 1.5 ms outside CI on the netlist before them, VOUT came within 0.1 mV of its value at 1.5 ms only by 771 us at worst (ss_cold, 50 C, 3.3 V), because a late kick at 3.3 V restarted it. With the keeper, the 8 runs that were slowest came within 0.1 mV by 498 us at worst and within 0.5 mV by 424 us (same deck, netlist of this change), and a window pair 40 us apart that differs by more than 0.5 mV still voids a run. The startup bench runs for 450 us (VOUT within 1 mV of its value at 1.5 ms by 342 us at worst in those runs). The load and brownout benches run their step or dip from the node voltages at the end of a 600 us settling run (.ic, which ngspice solves as an operating point with every node held there), so the 0.1 us step covers only the 60 us before the event and the response. At tt, 1.5 V, 10 pF the load step read 30.634 mV both ways, at ff_hot, 3.3 V, 10 pF 28.774 and 28.775 mV, and the brownout at tt, 2.0 V, 10 pF gave the same lowest and highest VOUT while PGOOD is high to 0.01 mV (1.1368 and 1.5515 V) as a run from the ramp; at sf_hot, 1.5 V, 50 pF it read 34.207 mV against 38.359 mV from the ramp, where the ramp's run had aborted and run again with 10 fF on every node (runs outside CI, `benches/regulator.py` functions on the netlist of this change). A load step read under a retry setting thus reads high. In `.ci/run` on a clean clone of commit a265336 (outside the project's CI) none of the 20 load steps' runs and none of the 10 brownout dips aborted; the 6 aborts of those benches were all in settling runs. The runs whose only product is a DC state (the dc and line transients, and every settling run) start with 30 fF on every node (SETTLING in `benches/regulator.py`), which cut the dc bench's aborts from 260 in 252 runs (a run outside CI with 1 fF first) to 96 in the same clone's run. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
 
 ### Late kicks: the keeper of DL
 
@@ -295,39 +295,39 @@ Not built: item 1 of the issue, a reference that settles faster than its static 
 
 Figures, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3 (outside CI): startup_peak 1.163 to 1.281 V at the 80 runs (met; worst ss_cold, 3.3 V, no load, 10 pF); refok_vref 0.84 to 1.53 % (met; worst ff_hot, 3.3 V); startup_settle 124 to 212 us at every point (missed; worst ff_hot, 3.3 V, no load, 50 pF). What limits startup_settle: at ss_cold, 3.3 V, 50 pF VREF is within 2 % at 73.7 us, REFOK rises at 123.6 us, REFIN is within 2 % at 143.4 us and VOUT at 149.4 us (Start-up budget). With REFOK at VREF's own 2 % point the sum would still be near 100 us; 50 us needs VREF within 2 % by some 25 us, which the study of the plan reached only at twice the reference's current (case U2), and iq is not traded for it. startup_settle stands in `signoff/pending` with these three attempts and its best figure; startup_peak and refok_vref are met on the schematic.
 
-With the keepers of DL and TD (Late kicks), in the run of `signoff run signoff/tag_regulator.toml` on this change's netlist (outside CI; its startup bench ran to 600 us, and `signoff sim` of the 450 us bench at ss_cold, 3.3 V gave the same figures to the last printed digit): startup_peak 1.161 to 1.269 V (met; worst ss_cold, 1.5 V, no load, 10 pF), refok_vref 0.99 to 1.78 % (met; worst ff_hot, 3.3 V), startup_settle 107 to 170 us (missed at every point; worst ss_cold, 1.5 V, 50 uA, 50 pF).
+With the keeper of DL (Late kicks), in `.ci/run` on a clean clone of commit a265336 (outside the project's CI, 6 cores, empty HOME): startup_peak 1.162 to 1.280 V (met; worst ss_cold, 3.3 V, no load, 10 pF), refok_vref 0.85 to 1.64 % (met; worst ff_hot, 3.3 V), startup_settle 123 to 206 us (missed at every point; worst ff_hot, 3.3 V, no load, 50 pF). With a keeper on TD as well (taken out, Late kicks) a run outside CI gave 107 to 170 us, but with VREF 2.1 % off after RUN.
 
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from the run of `signoff run signoff/tag_regulator.toml` on this change's netlist and benches (outside CI, with the keepers of DL and TD; its startup bench ran to 600 us, see Attempt 3 on the start-up rows). The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from `.ci/run` on a clean clone of commit a265336 (outside the project's CI, 6 cores, empty HOME). The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1381 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
 | vout_mismatch | 1.1561 V; 1.2417 V | tt, 1.5 V, 50 uA, sample 1; tt, 3.3 V, no load, sample 16 | 1.14 to 1.26 V | met over 160 runs |
 | iq | 0.945 uA | tt, 3.3 V | at most 1.0 uA | met; 863 nA counted |
-| line_regulation | 1.52 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| line_regulation | 1.53 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
 | phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met |
 | phase_margin_no_load | 82.6 deg | fs_cold, 1.5 V, 50 pF | at least 45 deg | met |
 | load_step | 34.2 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.4 mV at best |
-| startup_settle | 170 us | ss_cold, 1.5 V, 50 uA, 50 pF | at most 50 us | missed at every point (attempt 3); 107 us at best |
-| startup_peak | 1.269 V | ss_cold, 1.5 V, no load, 10 pF | at most 1.32 V | met |
-| pgood_start | 1.096 V | ff_hot, 1.5 V, 50 uA, 50 pF | at least 1.14 V | missed at 12 of 40 points |
-| pgood_start_high | 1.269 V | ss_cold, 1.5 V, no load, 10 pF | at most 1.26 V | missed at 8 of 40 points |
+| startup_settle | 206 us | ff_hot, 3.3 V, no load, 50 pF | at most 50 us | missed at every point (attempt 3); 123 us at best |
+| startup_peak | 1.280 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.32 V | met |
+| pgood_start | 1.105 V | ff_hot, 1.5 V, 50 uA, 10 pF | at least 1.14 V | missed at 10 of 40 points |
+| pgood_start_high | 1.280 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.26 V | missed at 12 of 40 points |
 | pgood_brownout | 0.817 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 8 of 10 points |
 | pgood_brownout_high | 1.903 V | sf_hot, 10 pF, 50 uA | at most 1.26 V | missed at every point |
-| refok_vref | 1.78 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.07 % | fs_cold | at most 1 % | met |
+| refok_vref | 1.64 % | ff_hot, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.31 % | sf_hot | at most 1 % | met |
 | reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
 | psrr_1mhz (stretch) | 5.26 dB | sf_hot | at least 20 dB | missed at every corner |
 | ripple_920mhz (stretch) | 0.107 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5823 V; 0.6237 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed at 9 of 78 values |
+| vref_mismatch (stretch) | 0.5820 V; 0.6230 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed at 9 of 80 values (5 of 40 samples) |
 | vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 176 us | ss_cold | at most 40 us | missed at every corner |
+| reference_settle (stretch) | 160 us | tt | at most 40 us | missed at every corner |
 | reference_slow_start, reference_restart (stretch) | 0.564 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
 
-The startup and ref benches ran at both maximum steps, and no run ended at zero current. signoff keeps one value where a point's two steps give the same figure, hence 79 and 78 values. The previous run (commit 58564b3) read load_step up to 38.4 mV, under a retry setting (Transient rows), reference_low_rail up to 0.31 % and startup_settle 124 to 212 us.
+The startup and ref benches ran at both maximum steps, and no run ended at zero current. signoff keeps one value where a point's two steps give the same figure, hence 79 values of pgood_start. The previous run (commit 58564b3) read load_step up to 38.4 mV, under a retry setting (Transient rows), and startup_settle 124 to 212 us.
 
 ## Second methods
 
