@@ -34,4 +34,19 @@ The benches that need the settled block now read it 600 us after the ramp (the k
 
 Most of the time is still the aborts at the start-up's release: an aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s for one deck alone; Tag regulator sizing, Open points). In the 6-core run above 122 of some 600 bench runs ran under a retry setting; the dc bench aborted 96 times in 252 runs, against 260 with 1 fF first.
 
-On two cores the tag_regulator configuration alone took 51 min 9 s, so the whole `.ci/run` would take some 60 minutes or more with pytest (290 s on one core) and the primitives: over CI's 60 minutes, and the configuration is over its 45 CPU-minutes. This stays open under issue 16; the aborts are the item to cut (a circuit fix at the release, or the layout's wiring capacitance, which the extraction will show).
+On two cores the tag_regulator configuration alone took 51 min 9 s in that run, but the machine's other six cores were busy with the two other runs of the table; the run on an otherwise quiet machine, below, took 31 minutes.
+
+## Two cores on a quiet machine (commit d500e89)
+
+`.ci/run` on a clean clone of commit d500e89 (the circuit and benches of commit a265336, with the five supply-step rows of the lock pending), with an empty HOME, pinned to two cores (`taskset -c 0,1`). The other six cores ran at most two ngspice runs of the abort study at a time (Tag regulator sizing, Open points); nothing else ran.
+
+| stage | wall time, 2 cores | what it gave |
+|---|---|---|
+| whole `.ci/run` | 34 min 50 s (2,090 s), 64.5 CPU-minutes (user) | exit 0 |
+| pytest | 167 s | 296 passed, 3 listed misses |
+| primitives (`signoff run`): drc, pex, lvs, spec | 25, 26, 26 and 42 s | SIGNOFF PASS |
+| tag_regulator (`signoff run`), spec check | 1,863 s | SIGNOFF OPEN, only pending rows failing |
+
+The regulator's figures in `build/signoff/tag_regulator/spec/values.csv` are the same, value for value, as those of a run of the same tree on eight cores (617 s for the spec check and 65 CPU-minutes, with four runs of the abort study beside it for its first five minutes), and both runs aborted and retried the same runs: 208 aborts in 122 bench runs (dc 96 aborts in 41 of 252 runs, startup 27 in 21 of 40, ref 28 in 23 of 45, tc 17 in 13 of its 30 runs of 5 points). So the whole CI ends in 35 minutes on two cores, inside its 60; the 51 minutes above were a loaded machine's.
+
+The configuration is still over its own budget: its spec check took 1,863 s on two cores, some 62 CPU-minutes, against 45 in the architecture's budget (design review, case T5), and the four configurations' 100. Summed over the points of the 8-core run, the benches' wall times were dc 22.7 minutes, startup 18.9, ref 10.6, loop 9.1, load 5.5, tc 4.1 and brownout 3.8 (the rest under 1.3 each). The aborts at the start-up's release cost some 10 CPU-minutes of it: an aborted attempt runs through the whole start-up before it stops (4.6 s to the abort against 5.1 s for a whole run to 200 us, in the study's 252 runs of the dc deck, four at a time). Cheaper settling runs by time step did not help: in the dc bench's 252 decks under the first setting (SETTLING, runs outside CI on commit d500e89, two at a time on a machine running six), a maximum step of 5 us aborted 85 times, 1 us 41 times (as in CI) and 0.5 us 24 times, but the 0.5 us runs that ran took 6.0 s against 4.7 s, so the retries saved do not pay for them; the DC figures of every run that ran agreed within 0.04 mV. The layout's wiring capacitance, or a circuit change at the release that the study has not found, is what is left to cut; the supply-step benches (design review, the supply-step change) and the layout's extraction will add to the configuration, so its CPU time is an open point of the layout's issue.
