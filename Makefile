@@ -48,8 +48,9 @@ signoff: gds netlists
 	exit $$status
 
 # outside CI: the locked corners plus the crossings of process, passives and supply
-crossings: gds
+crossings: gds netlists
 	signoff run signoff/crossings/primitives.toml --only spec -v
+	signoff run signoff/crossings/tag_regulator.toml --only spec -v
 
 test: install
 	$(MAKE) gds

@@ -346,13 +346,38 @@ Each kind of figure that the command benches print is compared once, at tt and 2
 
 The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses. REFOK's edge kicks VREF by some 3 mV within 3 ns (tt, 3.3 V), so the second reader takes VREF at the same first high sample as the bench; between the samples around the edge it read 0.74 % against the bench's 0.49 %.
 
+## Crossings
+
+`make crossings` runs `signoff/crossings/tag_regulator.toml` once outside CI: the benches of the binding rows (dc, line, loop, startup, brownout, load, lowrail) at the five locked corners and at four crossings of the locked ranges, passives against transistors (ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C) and each process at the other end of temperature (ss with wcs passives at 50 C, ff with bcs passives at -30 C). Rows that sweep vdd or temp with `at` take them from the row, so the low-supply crossings of the primitives' study are the rows' own 1.5 V points here. The run on the tree of commit 54d55a1 (8 cores, 10 min 46 s, 81 CPU-minutes) gave, at the crossings against the locked corners of the same run (which match CI's):
+
+| row | limit | locked corners | crossings, worst |
+|---|---|---|---|
+| vout | 1.14 to 1.26 V | 1.1381 to 1.2646 V | 1.1130 V (ff, wcs passives, 50 C, 1.5 V, 50 uA) and 1.2876 V (ss, bcs passives, 27 C, 3.3 V, no load) |
+| phase_margin | at least 45 deg | at least 49.6 deg | 44.7 deg (ff, wcs passives, 50 C, 3.3 V, 50 uA, 10 pF): breaks the row; 46.9 deg at ss, 50 C |
+| phase_margin_no_load | at least 45 deg | at least 82.6 deg | 78.0 deg (ff, -30 C, 1.5 V, 50 pF) |
+| line_regulation | at most 10 mV/V | at most 1.53 mV/V | 2.07 mV/V (ss, 50 C, 50 uA) |
+| load_step | at most 30 mV | 22.4 to 34.2 mV | 37.0 mV (ss, 50 C, 1.5 V, 10 pF) |
+| startup_settle | at most 50 us | 123 to 206 us | 280 us (ff, wcs passives, 50 C, 3.3 V, no load, 50 pF); best 105 us |
+| startup_peak | at most 1.32 V | at most 1.280 V | 1.301 V (ss, bcs passives, 3.3 V, no load, 10 pF), still met |
+| pgood_start | at least 1.14 V | 1.105 V | 1.086 V (ff, wcs passives, 1.5 V, 50 uA, 10 pF) |
+| pgood_start_high | at most 1.26 V | 1.280 V | 1.301 V (ss, bcs passives, 3.3 V, no load, 10 pF) |
+| refok_vref | at most 2 % | at most 1.64 % | at most 1.35 % |
+| reference_low_rail | at most 1 % | at most 0.31 % | at most 0.04 % |
+
+Two cases break what the locked corners pass, and both stay listed here and in Open points; neither is a row of the configuration, whose CPU time is already over its budget (CI budget):
+
+- phase_margin at ff with wcs passives, 50 C, 3.3 V, 50 uA, 10 pF: 44.7 deg against 45. It was not analysed apart; at 50 uA the margin is set where the crossover reaches the buffer's common-gate pole (Loop design).
+- The brownout at ff with wcs passives, 50 C, no load, 10 pF gave no figure: PGOOD was not high at the end of the run, 348 us after VRAW came back. In a rerun of the deck the reference's kick fired again on the return (VREF to 0.924 V), VOUT rose to 1.894 V, came down slowly (1.152 V at 300 us) and went on down to 1.079 V by 459 us, under PGOOD's threshold; the trim's state in that run was not looked at. The kick disarmed by state (review of the supply-step change, case Z2) is the fix.
+
+vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the locked corners at the passive crossings; VREF itself was not read there. The worst startup_settle (280 us) was not analysed apart.
+
 ## Open points for the next parts
 
 - load_step misses by up to 43 %: the buffer's gain must rise by some 40 % without losing the margin at 50 uA (Load-step budget). More stack current at load, with the two sides kept equal, would lift the common-gate pole; the layout must keep G, SN and SP small (design review, case Y6).
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
 - About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
-- The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn.
+- The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn. The headroom detector's threshold is also too low and spreads too far: in a slow VRAW triangle (2.0 V down to 1.2 V in 400 us and back, no load, runs outside CI of the dc bench's decks on the netlist of commit d500e89) HL rose at VRAW = 1.302 V at ss_cold, 1.233 V at fs_cold and 1.200 V at ss, 50 C, and not at all down to 1.2 V at tt, ff_hot (at 50 C and at -30 C) and sf_hot, against about 1.35 V at every corner in the architecture. Its threshold is VREF plus a pmos Vsg and a saturation voltage, and the Vsg's spread over process and temperature is larger than the window. So in the brownout bench's dip to 1.3 V REFOK stays high at most corners: at ff_hot, 50 uA, 10 pF (rerun of the CI deck) REFOK and HL did not move, PGOOD stayed high while VOUT fell to 0.817 V, and on the return the reference's kick fired again, VREF rose to 0.753 V and VOUT to 1.533 V some 8 us after the return (1.598 V at most), with PGOOD high, because the window's thresholds are taps of the same VREF (review of the supply-step change, case Z2). A window comparator on R3's taps therefore cannot see that overshoot; the kick must be disarmed first.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
-- The crossings outside CI have not been run.
+- Crossings (section Crossings): phase_margin is 44.7 deg at ff with wcs passives, 50 C, 3.3 V, 50 uA, 10 pF, and the brownout at ff with wcs passives, no load, leaves PGOOD low at the end of its run.
