@@ -348,7 +348,7 @@ The issue asked for hand figures of the gate's coupling at 1 MHz and of the capa
 
 ## Crossings
 
-`make crossings` runs `signoff/crossings/tag_regulator.toml` once outside CI: the benches of the binding rows (dc, line, loop, startup, brownout, load, lowrail) at the five locked corners and at four crossings of the locked ranges, passives against transistors (ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C) and each process at the other end of temperature (ss with wcs passives at 50 C, ff with bcs passives at -30 C). Rows that sweep vdd or temp with `at` take them from the row, so the low-supply crossings of the primitives' study are the rows' own 1.5 V points here. The run on the tree of commit 54d55a1 (8 cores, 10 min 46 s, 81 CPU-minutes) gave, at the crossings against the locked corners of the same run (which match CI's):
+`make crossings` runs `signoff/crossings/tag_regulator.toml` once outside CI: the benches of the binding rows (dc, line, loop, startup, brownout, load, lowrail) at the five locked corners and at four crossings of the locked ranges, passives against transistors (ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C) and each process at the other end of temperature (ss with wcs passives at 50 C, ff with bcs passives at -30 C). Rows that sweep vdd or temp with `at` take them from the row, so the low-supply crossings of the primitives' study are the rows' own 1.5 V points here. The run on the tree of commit 54d55a1 with this configuration added (8 cores, 10 min 46 s, 81 CPU-minutes) gave, at the crossings against the locked corners of the same run (which match CI's):
 
 | row | limit | locked corners | crossings, worst |
 |---|---|---|---|
@@ -361,6 +361,8 @@ The issue asked for hand figures of the gate's coupling at 1 MHz and of the capa
 | startup_peak | at most 1.32 V | at most 1.280 V | 1.301 V (ss, bcs passives, 3.3 V, no load, 10 pF), still met |
 | pgood_start | at least 1.14 V | 1.105 V | 1.086 V (ff, wcs passives, 1.5 V, 50 uA, 10 pF) |
 | pgood_start_high | at most 1.26 V | 1.280 V | 1.301 V (ss, bcs passives, 3.3 V, no load, 10 pF) |
+| pgood_brownout | at least 1.14 V | 0.817 V | 0.798 V (ff, wcs passives, 50 uA); one run gave no figure, below |
+| pgood_brownout_high | at most 1.26 V | 1.903 V | 1.893 V (ff, wcs passives, 50 uA) |
 | refok_vref | at most 2 % | at most 1.64 % | at most 1.35 % |
 | reference_low_rail | at most 1 % | at most 0.31 % | at most 0.04 % |
 
