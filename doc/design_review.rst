@@ -787,9 +787,16 @@ start-up sequence's.
        1.37 V.
      - high
      - The holds latch released: only a power-on reset sets them (drawn).
-       A VRAW rate detector for PGOOD (to be built).
-     - * tag_regulator rows pgood_brownout and pgood_brownout_high (to be
-         built)
+       A VRAW rate detector for PGOOD was tried on a copy of the netlist
+       and not drawn: with the current buffer VOUT passes 1.14 V 0.2 us
+       into the fall, with VRAW still at 1.80 V (tt, 50 uA, 10 pF), because
+       G rises with the buffer's pmos side (case Z3), and a detector without
+       static current fired only with VRAW at 1.39 to 1.30 V. The pass
+       gate held to VRAW on falls (Z3) and the kick disarmed (Z2) come
+       first. Open.
+     - * tag_regulator rows pgood_brownout (0.817 V) and pgood_brownout_high
+         (1.903 V) in `.ci/run` on a clean clone of commit d500e89;
+         the detector's runs in Tag regulator sizing, Open points
    * - U5
      - C_D and 10 pF add some 144 pC at 1.2 V before PGOOD, which a weak
        field must deliver.
