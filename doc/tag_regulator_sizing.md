@@ -379,7 +379,7 @@ vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
 - About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
-- The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn. The headroom detector's threshold is also too low and spreads too far: in a slow VRAW triangle (2.0 V down to 1.0 V in 500 us, 20 us there, and back in 500 us, no load; runs outside CI of the dc bench's decks on the netlist of commit d500e89) HL rose (headroom lost) at VRAW = 1.027 V (ff_hot, 50 C) to 1.302 V (ss_cold, -30 C) and fell again at 1.174 to 1.445 V, with 128 to 166 mV of hysteresis, at tt, ss_cold, ff_hot and sf_hot at their own temperatures and at fs_cold, and at tt, ff and ss at the other end of temperature; the architecture asks about 1.35 V and 1.47 V (at most 1.5 V) at every corner. A faster triangle (to 1.2 V in 400 us) moved the threshold at ss, 50 C from 1.169 to 1.200 V, so the detector also lags a slow ramp. Its threshold is VREF plus a pmos Vsg and a saturation voltage, and the Vsg's spread over process and temperature is larger than the window. So in the brownout bench's dip to 1.3 V REFOK stays high at most corners: at ff_hot, 50 uA, 10 pF (rerun of the CI deck) REFOK and HL did not move, PGOOD stayed high while VOUT fell to 0.817 V, and on the return the reference's kick fired again, VREF rose to 0.753 V and VOUT to 1.533 V some 8 us after the return (1.598 V at most), with PGOOD high, because the window's thresholds are taps of the same VREF (review of the supply-step change, case Z2). A window comparator on R3's taps therefore cannot see that overshoot; the kick must be disarmed first. A rate detector was tried on a copy of the netlist (outside CI, brownout decks of the CI run, all ten points): a low-passed copy of VRAW (a long pmos into 0.6 pF) against VRAW through a pmos for falls, and 1 pF into a long nmos to VSS with an nmos on that node for rises, both holding PGOOD low through its NAND. It did not help enough to draw, because VOUT falls first: at tt, 50 uA, 10 pF G rose from 0.95 to 1.50 V within 0.2 us of the fall's start (the buffer's pmos side, review of the supply-step change, case Z3), and VOUT passed 1.14 V with VRAW still at 1.80 V, while the detector fired only with VRAW at 1.39 to 1.30 V, as a detector without static current needs about a threshold voltage. The lowest VOUT with PGOOD high rose only from 0.872 to 0.932 V at that point, and on the return the rise detector released PGOOD 1 us after the edge ended, with VOUT at 1.41 V and VREF kicked. So case U4's premise (VOUT under 1.14 V only at VRAW = 1.42 V) no longer holds with the current buffer: the pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
+- The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn. The headroom detector's threshold is also too low and spreads too far: in a slow VRAW triangle (2.0 V down to 1.0 V in 500 us, 20 us there, and back in 500 us, no load; runs outside CI of the dc bench's decks on the netlist of commit d500e89) HL rose (headroom lost) at VRAW = 1.027 V (ff_hot, 50 C) to 1.302 V (ss_cold, -30 C) and fell again at 1.174 to 1.445 V, with 128 to 166 mV of hysteresis, at tt, ss_cold, ff_hot and sf_hot at their own temperatures and at fs_cold, and at tt, ff and ss at the other end of temperature; the architecture asks about 1.35 V and 1.47 V (at most 1.5 V) at every corner. A faster triangle (to 1.2 V in 400 us) moved the threshold at ss, 50 C from 1.169 to 1.200 V, so the detector also lags a slow ramp. Its threshold is VREF plus a pmos Vsg and a saturation voltage, and the Vsg's spread over process and temperature is larger than the window. So in the brownout bench's dip to 1.3 V REFOK stays high at most corners: at ff_hot, 50 uA, 10 pF (rerun of the CI deck) REFOK and HL did not move, PGOOD stayed high while VOUT fell to 0.817 V, and on the return the reference's kick fired again, VREF rose to 0.753 V and VOUT to 1.533 V some 8 us after the return (1.598 V at most), with PGOOD high, because the window's thresholds are taps of the same VREF (review of the supply-step change, case Z2). A window comparator on R3's taps therefore cannot see that overshoot; the kick must be disarmed first. A rate detector was tried on a copy of the netlist (outside CI, brownout decks of the CI run, all ten points): a low-passed copy of VRAW (a long pmos into 0.6 pF) against VRAW through a pmos for falls, and 1 pF into a long nmos to VSS with an nmos on that node for rises, both holding PGOOD low through its NAND. It did not help enough to draw, because VOUT falls first: at tt, 50 uA, 10 pF G rose from 0.95 to 1.50 V within 0.2 us of the fall's start (the buffer's pmos side, review of the supply-step change, case Z3), and VOUT passed 1.14 V with VRAW still at 1.80 V, while the detector fired only with VRAW at 1.39 to 1.30 V, as a detector without static current needs about a threshold voltage. The lowest VOUT with PGOOD high rose only from 0.872 to 0.932 V at that point, and on the return the rise detector released PGOOD 1 us after the edge ended, with VOUT at 1.41 V and VREF kicked. With the window's upper comparator added as well (a second pmos pair on FB against two new taps above VREF, R3X1 and R3X2 between MP3 and VREF for 1.25 and 1.24 V, switched for hysteresis, and in PGOOD's NAND), the eight of the ten brownout points that ran without a retry (the study's runs have none) gave 0.884 to 1.194 V as the lowest VOUT with PGOOD high, against 0.817 to 1.194 V in CI, and 1.164 to 1.623 V as the highest, against 1.272 to 1.903 V: the kicked VREF carries the upper threshold up with VOUT. So case U4's premise (VOUT under 1.14 V only at VRAW = 1.42 V) no longer holds with the current buffer: the pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
 - Crossings (section Crossings): phase_margin is 44.7 deg at ff with wcs passives, 50 C, 3.3 V, 50 uA, 10 pF, and the brownout at ff with wcs passives, no load, leaves PGOOD low at the end of its run.
