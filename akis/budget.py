@@ -117,6 +117,7 @@ def branches(found=None, result=None):
                                             ("0A", "0B", "0C", "0D", "1A", "1B", "1C", "1D")),
          "through the pass device"),
         ("power-good", "comparator tail MCT", pg("tag_pgood.MCT"), "MC3P is off while OKX is high"),
+        ("power-good", "upper comparator tail MUT", pg("tag_pgood.MUT"), "MU3P is off while OKHX is high, in band"),
         ("power-good", "headroom MH0 and pull-up MHR", pg("tag_pgood.MH0") + pg("tag_pgood.MHR"),
          "MHX is cut off by MHS while the headroom is good"),
         ("power-good", "delay threshold pull-up MDTP", pg("tag_pgood.MDTP"), "MDC stops once CD is charged"),

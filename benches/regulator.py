@@ -327,7 +327,7 @@ STEPS = ("0.5u", "0.1u")  # maximum time steps of the startup and ref benches
 VREF_DEAD = 0.3          # V: a VREF under it at the end of a run is the state without current
 REF_END = 200            # us, end of the ref run; its final value is the average of the last 20 us
 REF_BAND = 0.01          # reference_settle: within 1 % of the final value (waveform.settle_time)
-REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr reference"
+REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr vh1r vh2r reference"
 
 
 def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u", initial=()):

@@ -2,9 +2,10 @@
 
 Each figure that signoff takes as printed from benches/regulator.py is checked once against a
 different way of getting it: a second bench or deck for dc.vout, line.line_reg, psrr.psrr_1mhz
-and ripple.ripple, a hand model for load.dv, and for the startup bench's settle, vpeak and
-vref_refok a second run of its deck with more vectors, read by the code here, with the soft
-start's ramp against a hand figure. The tolerances catch a factor of 2 and a
+and ripple.ripple, a hand model for load.dv, for the startup bench's settle, vpeak, vref_refok,
+vout_pgood and vout_pgood_high a second run of its deck with more vectors, read by the code here,
+with the soft start's ramp against a hand figure, and for the brownout bench's vout_pgood and
+vout_pgood_high a second run of its two decks, read here. The tolerances catch a factor of 2 and a
 swapped sign; each test says why its tolerance is what it is.
 """
 
@@ -197,8 +198,8 @@ def start_up(tmp_path_factory):
     head = header_text(START_POINT["vdd"], START_POINT["iload"], START_POINT["cload"])
     time, vectors = bench.wave(head, NETLIST.read_text(), [], folder / "phases", "phases",
                                ["vraw vraw 0 pwl 0 0 1u {vdd}", bench.LOGIC_LOAD], bench.START_END,
-                               ["v(vout)", "v(refok)", "v(vref)", "v(xdut.refin)", "v(vraw)"], step="0.1u")
-    return figures, time, dict(zip(["vout", "refok", "vref", "refin", "vraw"], vectors))
+                               ["v(vout)", "v(refok)", "v(vref)", "v(xdut.refin)", "v(vraw)", "v(pgood)"], step="0.1u")
+    return figures, time, dict(zip(["vout", "refok", "vref", "refin", "vraw", "pgood"], vectors))
 
 
 def last_outside(time, value, final, band):
@@ -260,3 +261,53 @@ def test_startup_peak_and_vref_at_refok_against_a_second_reader(start_up):
     index = first_rise(time, v["refok"], v["vraw"])
     mine = abs(v["vref"][index] / vref_final - 1) * 100
     assert figures["vref_refok"][1] == pytest.approx(mine, rel=0.02, abs=0.01)
+
+
+# VOUT WHILE PGOOD IS HIGH: STARTUP AND BROWNOUT
+
+def pgood_extremes(time, vout, pgood, start=0.0):
+    """Lowest and highest VOUT over the stretches where PGOOD is high, read stretch by stretch from
+    PGOOD's own edges: high is above half of VOUT, its supply, and above 0.5 V."""
+    level = np.where((pgood > 0.5 * vout) & (pgood > 0.5), 1, 0)
+    level[time < start] = 0
+    edges = np.diff(np.concatenate([[0], level, [0]]))
+    rises, falls = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]
+    assert len(rises) > 0, "PGOOD never rises"
+    stretches = [vout[a:b] for a, b in zip(rises, falls)]
+    return min(float(s.min()) for s in stretches), max(float(s.max()) for s in stretches)
+
+
+def test_startup_pgood_figures_against_a_second_reader(start_up):
+    """vout_pgood and vout_pgood_high of the startup bench (0.1 us step) against VOUT's extremes
+    over PGOOD's high stretches in the second run. Before PGOOD rises VOUT starts at 0 V, so a
+    figure read while PGOOD is low, or at the wrong edge, is off by far more than 1 mV."""
+    figures, time, v = start_up
+    low, high = pgood_extremes(time, v["vout"], v["pgood"])
+    assert figures["vout_pgood"][1] == pytest.approx(low, abs=1e-3)
+    assert figures["vout_pgood_high"][1] == pytest.approx(high, abs=1e-3)
+
+
+BROWNOUT_POINT = {"vdd": 2.0, "iload": "50u", "cload": "10p"}
+
+
+def test_brownout_figures_against_a_second_reader(tmp_path):
+    """The brownout bench at tt, 50 uA, 10 pF against a second run of its settling and dip decks
+    that also writes VRAW, read here from the dip's start: within 1 mV. The dip takes VOUT some
+    0.3 V below its settled value, so a figure read while PGOOD is low, or before the dip, is off
+    by far more; VRAW is checked to dip as the bench says."""
+    assert NETLIST.exists(), "run make netlists first"
+    figures = run_bench(tmp_path / "bench", "brownout", **BROWNOUT_POINT)
+    cells = NETLIST.read_text()
+    head = header_text(**BROWNOUT_POINT)
+    workdir = tmp_path / "second"
+    nodes = bench.settle(head, cells, [], workdir, bench.DUT, load=bench.LOGIC_LOAD,
+                         source="vraw vraw 0 pwl 0 0 1u 2.0")
+    start, back = bench.BROWNOUT
+    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
+    time, (vout, pgood, vraw) = bench.wave(head, cells, [], workdir, "dip", [source, bench.LOGIC_LOAD],
+                                           bench.BROWNOUT_END, ["v(vout)", "v(pgood)", "v(vraw)"],
+                                           initial=[line.replace(".nodeset", ".ic", 1) for line in nodes])
+    assert float(vraw.min()) == pytest.approx(1.3, abs=0.01)
+    low, high = pgood_extremes(time, vout, pgood, start=start * 1e-6)
+    assert figures["vout_pgood"] == pytest.approx(low, abs=1e-3)
+    assert figures["vout_pgood_high"] == pytest.approx(high, abs=1e-3)

@@ -65,11 +65,12 @@ def test_targets_out_of_range_fail(targets):
 
 def test_schematic_holds_the_sized_resistors(result):
     """The drawn reference (its source, which the schematic is written from) holds the sized
-    resistors; R3 is drawn as three pieces tapped for power-good and is checked as their sum."""
+    resistors; R3 is drawn as three pieces tapped for power-good's lower threshold and is checked as
+    their sum, and R3X1 and R3X2 above it give the upper threshold's taps."""
     text = (ROOT / "xschem" / "source" / "reference.cir").read_text()
     lengths = {name: float(value) * 1e-6 for name, value in re.findall(r"^X(R\w+) \S+ \S+ \S+ rppd w=0\.5e-6 l=([\d.]+)u",
                                                                        text, re.MULTILINE)}
-    assert set(lengths) == {"R1", "R2A", "R2B", "R3A", "R3B", "R3C"}
+    assert set(lengths) == {"R1", "R2A", "R2B", "R3A", "R3B", "R3C", "R3X1", "R3X2"}
     for name, value in {"R1": result.r1, "R2A": result.r2, "R2B": result.r2}.items():
         assert lengths[name] == pytest.approx(sizing.resistor_length(value), rel=1e-4), name
 
@@ -80,6 +81,9 @@ def test_schematic_holds_the_sized_resistors(result):
     assert sum(pieces) == pytest.approx(result.r3, rel=1e-4)
     assert (pieces[1] + pieces[2]) / sum(pieces) == pytest.approx(0.975, abs=1e-4)
     assert pieces[2] / sum(pieces) == pytest.approx(0.96, abs=1e-4)
+    # VH1 and VH2 against VREF: VOUT 1.24 and 1.25 V against 1.2 V
+    assert 1 + ohms(lengths["R3X1"]) / sum(pieces) == pytest.approx(1.24 / 1.2, abs=1e-4)
+    assert 1 + (ohms(lengths["R3X1"]) + ohms(lengths["R3X2"])) / sum(pieces) == pytest.approx(1.25 / 1.2, abs=1e-4)
     assert re.search(r"^XM6 C C VSS VSS sg13_hv_nmos w=32u l=10u ng=8", text, re.MULTILINE)
     assert re.search(r"^XM7 A A VSS VSS sg13_hv_nmos w=4u l=10u ng=1", text, re.MULTILINE)
 
@@ -91,7 +95,7 @@ def test_schematic_holds_the_sized_resistors(result):
 # moved its edges (tt, 2.0 V, in `.ci/run` on a clean clone of commit 421ce4b)
 BENCH = """* reference nodes 200 us after a 1 us VRAW ramp
 vraw vraw 0 pwl 0 0 1u {vdd}
-xref vraw vref 0 pg a vrt vft reference
+xref vraw vref 0 pg a vrt vft vh1 vh2 reference
 .control
 tran 0.2u 200u
 meas tran vfinal avg v(vref) from=180u to=200u

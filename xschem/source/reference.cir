@@ -1,6 +1,8 @@
 * Zero-TC subthreshold reference after "Regulated Voltage Supply for Passive RFID Tag", section 6.
 * MP1 to MP3 (gate PG) copy one current into A, B and VREF. A: M7 (one unit) and R2A; B: R1 to
-* M6 (k = 8 units) and R2B; VREF: R3, tapped at 97.5 % (VRT) and 96 % (VFT) for power-good.
+* M6 (k = 8 units) and R2B; VREF: R3, tapped at 97.5 % (VRT) and 96 % (VFT) for power-good's
+* lower threshold. MP3 feeds R3 through R3X2 and R3X1, whose taps VH2 (104.17 % of VREF) and VH1
+* (103.33 %) are power-good's upper threshold; VREF is still R3 times the branch current.
 * The amplifier MIA, MIB, MPF, MPG holds A and B equal. Its tail is MT (gate A) and MT2, a copy of
 * the mirror current through MTP and MTD, so the amplifier stays biased while the mirrors conduct
 * even with A low (the near-equilibrium with both diodes off, case V1 of the design review).
@@ -11,16 +13,18 @@
 * pulling PG down; once the core runs, or while the mirrors are flooded after the kick, MZ and
 * MZR hold Z at VSS and the start-up is off.
 * PG and A bias the other blocks.
-.subckt reference VRAW VREF VSS PG A VRT VFT
-*.PININFO VRAW:B VREF:O VSS:B PG:O A:O VRT:O VFT:O
+.subckt reference VRAW VREF VSS PG A VRT VFT VH1 VH2
+*.PININFO VRAW:B VREF:O VSS:B PG:O A:O VRT:O VFT:O VH1:O VH2:O
 XMP1 A PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
 XMP2 B PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
-XMP3 VREF PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
+XMP3 VH2 PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
 XM7 A A VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
 XM6 C C VSS VSS sg13_hv_nmos w=32u l=10u ng=8 m=1
 XR1 B C VSS rppd w=0.5e-6 l=5361.56u m=1 b=0
 XR2A A VSS VSS rppd w=0.5e-6 l=17803.2u m=1 b=0
 XR2B B VSS VSS rppd w=0.5e-6 l=17803.2u m=1 b=0
+XR3X2 VH2 VH1 VSS rppd w=0.5e-6 l=109.24u m=1 b=0
+XR3X1 VH1 VREF VSS rppd w=0.5e-6 l=437.79u m=1 b=0
 XR3A VREF VRT VSS rppd w=0.5e-6 l=328.27u m=1 b=0
 XR3B VRT VFT VSS rppd w=0.5e-6 l=196.85u m=1 b=0
 XR3C VFT VSS VSS rppd w=0.5e-6 l=12615.88u m=1 b=0

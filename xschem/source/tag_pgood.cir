@@ -3,6 +3,10 @@
 * the pull-up MC3P as a second stage (OKX high while FB is above PREF). PREF is VRT (97.5 % of
 * VREF, VOUT 1.17 V) while the output is low and VFT (96 %, VOUT 1.152 V) while it is high,
 * switched by MSWR and MSWF, which gives the hysteresis.
+* Upper comparator: the pmos pair MU1 (PHREF) and MU2 (FB) on the tail MUT, MU3 with the pull-up
+* MU3P (OKHX high while FB is below PHREF), two inverters to OKH. PHREF is VH2 (104.17 % of VREF,
+* VOUT 1.25 V) while OKH is high and VH1 (103.33 %, VOUT 1.24 V) while it is low, switched by
+* MSWH and MSWL. OKH enters PGOOD's NAND through MB7N and MB7P.
 * Headroom: MH0 feeds MH1, whose source sits a pmos Vsg above VREF like the amplifier's tail.
 * When VRAW nears that level MH0 leaves saturation and its copy in MHM (twice MH0's current)
 * falls below the pull-up MHR (a quarter of it), so HL rises; MHX with MHS adds an eighth while
@@ -13,11 +17,11 @@
 * to VRAW at once: left to MDC, DL reached VRAW some 450 us later at 3.3 V, and MDC's gate charge,
 * as it left saturation, moved PG and VREF by 1 mV and VOUT by 2 to 4 mV at that late time.
 * REFOK = delay over and headroom good, at VRAW level. CDT and CHL start DT and HL at VRAW, so REFOK
-* stays low while VRAW rises. PGOOD = comparator, REFOK and RUN (the soft start is over), driven
+* stays low while VRAW rises. PGOOD = both comparators, REFOK and RUN (the soft start is over), driven
 * from VOUT by MB4P and MB4N. BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK is high and PGOOD
 * is still low, and boosts the OTA's tail.
-.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT RUN PGOOD REFOK BSTB
-*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I RUN:I PGOOD:O REFOK:O BSTB:O
+.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB
+*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I VH1:I VH2:I RUN:I PGOOD:O REFOK:O BSTB:O
 XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMC1 CO FB S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
 XMC2 N4 PREF S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
@@ -31,6 +35,19 @@ XMI2N OK OKB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMI2P OK OKB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMSWR VRT OKB PREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMSWF VFT OK PREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMUT S3 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMU1 CU PHREF S3 S3 sg13_hv_pmos w=10u l=4u ng=1 m=1
+XMU2 N5 FB S3 S3 sg13_hv_pmos w=10u l=4u ng=1 m=1
+XMUN N5 N5 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
+XMUO CU N5 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
+XMU3 OKHX CU VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
+XMU3P OKHX PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMI4N OKHB OKHX VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMI4P OKHB OKHX VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMI5N OKH OKHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMI5P OKH OKHB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMSWH VH2 OKH PHREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMSWL VH1 OKHB PHREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMH0 H PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMH1 HD VREF H H sg13_hv_pmos w=2u l=10u ng=1 m=1
 XMHD HD HD VSS VSS sg13_hv_nmos w=2u l=10u ng=1 m=1
@@ -59,10 +76,12 @@ XMA4N REFOK RN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMA4P REFOK RN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB2N PN OK X2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB3N X2 REFOK X4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB5N X4 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB7N X4 OKH X8 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMB5N X8 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB5P PN RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB2P PN OK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB3P PN REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMB7P PN OKH VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB4N PGOOD PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMS1N BSTB REFOK X3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1

@@ -105,9 +105,10 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | current buffer | trim copies MQ1, MQ2, MPY and feed MPT | 22.9 nA | three eighths of the OTA's halves |
 | divider | Rf0 + Rf1 | 200.0 nA | through the pass device |
 | power-good | comparator tail MCT | 6.7 nA | MC3P is off while OKX is high |
+| power-good | upper comparator tail MUT | 6.7 nA | MU3P is off while OKHX is high, in band |
 | power-good | headroom MH0 and pull-up MHR | 10.0 nA | MHX is cut off by MHS while the headroom is good |
 | power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
-| all | total at zero load | 863 nA | 14 % under the 1 uA limit |
+| all | total at zero load | 870 nA | 13 % under the 1 uA limit |
 
 The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted.
 
