@@ -590,11 +590,17 @@ it and its figure.
      - PGOOD has no upper threshold: it is high with VOUT at 2.67 V
        (start-up) and 2.50 V (VRAW ramp).
      - high
-     - Open. An upper comparator (VOUT over 1.26 V) was tried and taken out
+     - An upper comparator (VOUT over 1.26 V) was tried and taken out
        again (cases X1 to X7): it answered too late for the start-up
-       overshoot and made PGOOD pulse.
+       overshoot and made PGOOD pulse. Attempt 3 on the power-good rows
+       draws it with hysteresis: FB against VH2 and VH1, taps above VREF
+       (VOUT 1.25 and 1.24 V), in PGOOD's NAND. Its thresholds are taps of
+       VREF, so it cannot see VOUT rising with a kicked VREF (case Z2).
+       Open.
      - * tag_regulator rows pgood_start_high and pgood_brownout_high, missed
-         on the schematic (up to 2.58 and 1.90 V) in the run on the tree of commit 94970d0
+         on the schematic (up to 2.58 and 1.90 V) in the run on the tree of commit 94970d0;
+         1.282 and 1.625 V with the upper comparator in `signoff run` on the
+         tree of commit f5322b6
    * - W7
      - REFOK rises while VREF is still far off: at tt, 3.3 V at 15.3 us with
        VREF 211 % high; 39 of 40 start-ups over 2 %.

@@ -298,37 +298,50 @@ Figures, from the run of `signoff run signoff/tag_regulator.toml` on the tree of
 
 With the keeper of DL (Late kicks), in `.ci/run` on a clean clone of commit a265336 (outside the project's CI, 6 cores, empty HOME): startup_peak 1.162 to 1.280 V (met; worst ss_cold, 3.3 V, no load, 10 pF), refok_vref 0.85 to 1.64 % (met; worst ff_hot, 3.3 V), startup_settle 123 to 206 us (missed at every point; worst ff_hot, 3.3 V, no load, 50 pF). With a keeper on TD as well (taken out, Late kicks) a run outside CI gave 107 to 170 us, but with VREF 2.1 % off after RUN.
 
+### Attempt 3 on the power-good rows
+
+What changed: the window's upper comparator is drawn. A second pmos pair (MU1 on PHREF, MU2 on FB, tail MUT, a copy of the reference current like MCT) with the second stage MU3 and its pull-up MU3P compares FB with two new taps above VREF: MP3 now feeds R3 through R3X2 and R3X1, so VH2 is 104.17 % and VH1 103.33 % of VREF (VOUT 1.25 and 1.24 V), and VREF is still R3 times the branch current. PHREF is VH2 while OKH is high and VH1 while it is low (MSWH, MSWL), and OKH enters PGOOD's NAND (MB7N, MB7P). It adds 6.7 nA to the count (Current budget).
+
+What was measured outside CI:
+
+- The headroom detector's threshold is too low and spreads too far: in a slow VRAW triangle (2.0 V down to 1.0 V in 500 us, 20 us there, and back in 500 us, no load; runs outside CI of the dc bench's decks on the netlist of commit d500e89) HL rose (headroom lost) at VRAW = 1.027 V (ff_hot, 50 C) to 1.302 V (ss_cold, -30 C) and fell again at 1.174 to 1.445 V, with 128 to 166 mV of hysteresis, at tt, ss_cold, ff_hot and sf_hot at their own temperatures and at fs_cold, and at tt, ff and ss at the other end of temperature; the architecture asks about 1.35 V and 1.47 V (at most 1.5 V) at every corner. A faster triangle (to 1.2 V in 400 us) moved the threshold at ss, 50 C from 1.169 to 1.200 V, so the detector also lags a slow ramp. Its threshold is VREF plus a pmos Vsg and a saturation voltage, and the Vsg's spread over process and temperature is larger than the window. So in the brownout bench's dip to 1.3 V REFOK stays high at most corners: at ff_hot, 50 uA, 10 pF (rerun of the CI deck) REFOK and HL did not move, PGOOD stayed high while VOUT fell to 0.817 V, and on the return the reference's kick fired again, VREF rose to 0.753 V and VOUT to 1.533 V some 8 us after the return (1.598 V at most), with PGOOD high, because the window's thresholds are taps of the same VREF (review of the supply-step change, case Z2). A window comparator on R3's taps therefore cannot see that overshoot; the kick must be disarmed first.
+- A rate detector was tried on a copy of the netlist (outside CI, brownout decks of the CI run, all ten points): a low-passed copy of VRAW (a long pmos into 0.6 pF) against VRAW through a pmos for falls, and 1 pF into a long nmos to VSS with an nmos on that node for rises, both holding PGOOD low through its NAND. It did not help enough to draw, because VOUT falls first: at tt, 50 uA, 10 pF G rose from 0.95 to 1.50 V within 0.2 us of the fall's start (the buffer's pmos side, review of the supply-step change, case Z3), and VOUT passed 1.14 V with VRAW still at 1.80 V, while the detector fired only with VRAW at 1.39 to 1.30 V, as a detector without static current needs about a threshold voltage. The lowest VOUT with PGOOD high rose only from 0.872 to 0.932 V at that point, and on the return the rise detector released PGOOD 1 us after the edge ended, with VOUT at 1.41 V and VREF kicked.
+- With the rate detector and the upper comparator as drawn now together, the eight of the ten brownout points that did not abort (the study's runs have no retry) gave 0.931 to 1.194 V as the lowest VOUT with PGOOD high, against 0.817 to 1.194 V in CI before the change, and 1.272 to 1.623 V as the highest, against 1.272 to 1.903 V: the kicked VREF carries the upper threshold up with VOUT. The rate detector was then left out: pgood_brownout still missed at 6 of those 8 points with it (8 of 10 without it in CI), and a detector of VRAW's rate must also be armed only near dropout (case Z5), which belongs to the supply-step change.
+
+So case U4's premise (VOUT under 1.14 V only at VRAW = 1.42 V) no longer holds with the current buffer: the pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from `.ci/run` on a clean clone of commit a265336 (outside the project's CI, 6 cores, empty HOME). The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the tree of commit f5322b6 (outside CI, 8 cores), with the upper comparator of power-good; `.ci/run` on a clean clone of the commit that carries this note gave the same values. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1381 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
-| vout_mismatch | 1.1561 V; 1.2417 V | tt, 1.5 V, 50 uA, sample 1; tt, 3.3 V, no load, sample 16 | 1.14 to 1.26 V | met over 160 runs |
-| iq | 0.945 uA | tt, 3.3 V | at most 1.0 uA | met; 863 nA counted |
-| line_regulation | 1.53 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
-| phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met |
-| phase_margin_no_load | 82.6 deg | fs_cold, 1.5 V, 50 pF | at least 45 deg | met |
-| load_step | 34.2 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.4 mV at best |
-| startup_settle | 206 us | ff_hot, 3.3 V, no load, 50 pF | at most 50 us | missed at every point (attempt 3); 123 us at best |
-| startup_peak | 1.280 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.32 V | met |
-| pgood_start | 1.105 V | ff_hot, 1.5 V, 50 uA, 10 pF | at least 1.14 V | missed at 10 of 40 points |
-| pgood_start_high | 1.280 V | ss_cold, 3.3 V, no load, 10 pF | at most 1.26 V | missed at 12 of 40 points |
-| pgood_brownout | 0.817 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 8 of 10 points |
-| pgood_brownout_high | 1.903 V | sf_hot, 10 pF, 50 uA | at most 1.26 V | missed at every point |
-| refok_vref | 1.64 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.31 % | sf_hot | at most 1 % | met |
+| vout_mismatch | 1.1605 V; 1.2472 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
+| iq | 0.954 uA | tt, 3.3 V | at most 1.0 uA | met; 870 nA counted |
+| line_regulation | 1.58 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing, section Crossings) |
+| phase_margin_no_load | 83.4 deg | fs_cold, 1.5 V, 50 pF | at least 45 deg | met |
+| load_step | 34.4 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.4 mV at best |
+| startup_settle | 200 us | ff_hot, 3.3 V, no load, 10 pF | at most 50 us | missed at every point (attempt 3); 115 us at best |
+| startup_peak | 1.282 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.32 V | met |
+| pgood_start | 1.107 V | ff_hot, 1.5 V, 50 uA, 10 pF | at least 1.14 V | missed at 9 of 40 points |
+| pgood_start_high | 1.282 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.26 V | missed at 12 of 40 points |
+| pgood_brownout | 0.813 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 8 of 10 points |
+| pgood_brownout_high | 1.625 V | sf_hot, 10 pF, 50 uA | at most 1.26 V | missed at every point (1.903 V before the upper comparator) |
+| line_step_peak, line_step_low, line_step_vref, line_step_pgood, brownout_peak | | | | not measured: no bench yet (supply-step change) |
+| refok_vref | 1.74 % | ff_hot, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.58 % | sf_hot | at most 1 % | met (0.31 % before the upper taps) |
 | reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
-| psrr_1mhz (stretch) | 5.26 dB | sf_hot | at least 20 dB | missed at every corner |
+| psrr_1mhz (stretch) | 5.27 dB | sf_hot | at least 20 dB | missed at every corner |
 | ripple_920mhz (stretch) | 0.107 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5820 V; 0.6230 V | tt, samples 1 and 16 | 0.585 to 0.615 V | missed at 9 of 80 values (5 of 40 samples) |
+| vref_mismatch (stretch) | 0.5813 V; 0.6213 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 7 of 80 values (4 of 40 samples) |
 | vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 160 us | tt | at most 40 us | missed at every corner |
-| reference_slow_start, reference_restart (stretch) | 0.564 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
+| reference_settle (stretch) | 154 us | tt | at most 40 us | missed at every corner |
+| reference_slow_start, reference_restart (stretch) | 0.569 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
 
-The startup and ref benches ran at both maximum steps, and no run ended at zero current. signoff keeps one value where a point's two steps give the same figure, hence 79 values of pgood_start. The previous run (commit 58564b3) read load_step up to 38.4 mV, under a retry setting (Transient rows), and startup_settle 124 to 212 us.
+The startup and ref benches ran at both maximum steps, and no run ended at zero current. In `.ci/run` on a clean clone of commit a265336, before the upper comparator, pgood_brownout_high read 1.903 V, iq 0.945 uA, reference_low_rail 0.31 %, refok_vref 1.64 % and startup_settle 123 to 206 us; of the other rows line_regulation moved most, from 1.53 to 1.58 mV/V.
 
 ## Second methods
 
@@ -380,7 +393,7 @@ vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
 - About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
-- The trim winds up while VRAW dips (cases Y2, Y9, Y10); PGOOD has no upper threshold and its comparators answer in microseconds (W6, X1 to X7); the headroom detector's hysteresis is 72 to 87 mV, short of some 120 mV (W1); the VRAW rate detector (case U4) is not drawn. The headroom detector's threshold is also too low and spreads too far: in a slow VRAW triangle (2.0 V down to 1.0 V in 500 us, 20 us there, and back in 500 us, no load; runs outside CI of the dc bench's decks on the netlist of commit d500e89) HL rose (headroom lost) at VRAW = 1.027 V (ff_hot, 50 C) to 1.302 V (ss_cold, -30 C) and fell again at 1.174 to 1.445 V, with 128 to 166 mV of hysteresis, at tt, ss_cold, ff_hot and sf_hot at their own temperatures and at fs_cold, and at tt, ff and ss at the other end of temperature; the architecture asks about 1.35 V and 1.47 V (at most 1.5 V) at every corner. A faster triangle (to 1.2 V in 400 us) moved the threshold at ss, 50 C from 1.169 to 1.200 V, so the detector also lags a slow ramp. Its threshold is VREF plus a pmos Vsg and a saturation voltage, and the Vsg's spread over process and temperature is larger than the window. So in the brownout bench's dip to 1.3 V REFOK stays high at most corners: at ff_hot, 50 uA, 10 pF (rerun of the CI deck) REFOK and HL did not move, PGOOD stayed high while VOUT fell to 0.817 V, and on the return the reference's kick fired again, VREF rose to 0.753 V and VOUT to 1.533 V some 8 us after the return (1.598 V at most), with PGOOD high, because the window's thresholds are taps of the same VREF (review of the supply-step change, case Z2). A window comparator on R3's taps therefore cannot see that overshoot; the kick must be disarmed first. A rate detector was tried on a copy of the netlist (outside CI, brownout decks of the CI run, all ten points): a low-passed copy of VRAW (a long pmos into 0.6 pF) against VRAW through a pmos for falls, and 1 pF into a long nmos to VSS with an nmos on that node for rises, both holding PGOOD low through its NAND. It did not help enough to draw, because VOUT falls first: at tt, 50 uA, 10 pF G rose from 0.95 to 1.50 V within 0.2 us of the fall's start (the buffer's pmos side, review of the supply-step change, case Z3), and VOUT passed 1.14 V with VRAW still at 1.80 V, while the detector fired only with VRAW at 1.39 to 1.30 V, as a detector without static current needs about a threshold voltage. The lowest VOUT with PGOOD high rose only from 0.872 to 0.932 V at that point, and on the return the rise detector released PGOOD 1 us after the edge ended, with VOUT at 1.41 V and VREF kicked. With the window's upper comparator added as well (a second pmos pair on FB against two new taps above VREF, R3X1 and R3X2 between MP3 and VREF for 1.25 and 1.24 V, switched for hysteresis, and in PGOOD's NAND), the eight of the ten brownout points that ran without a retry (the study's runs have none) gave 0.884 to 1.194 V as the lowest VOUT with PGOOD high, against 0.817 to 1.194 V in CI, and 1.164 to 1.623 V as the highest, against 1.272 to 1.903 V: the kicked VREF carries the upper threshold up with VOUT. So case U4's premise (VOUT under 1.14 V only at VRAW = 1.42 V) no longer holds with the current buffer: the pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
+- The trim winds up while VRAW dips (cases Y2, Y9, Y10). Power-good (Attempt 3 on the power-good rows): the headroom detector falls at 1.03 to 1.30 V against about 1.35 V; the rate detector is not drawn; the upper comparator cannot see a VOUT that rises with a kicked VREF. The pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
 - Crossings (section Crossings): phase_margin is 44.7 deg at ff with wcs passives, 50 C, 3.3 V, 50 uA, 10 pF, and the brownout at ff with wcs passives, no load, leaves PGOOD low at the end of its run.
