@@ -50,3 +50,9 @@ On two cores the tag_regulator configuration alone took 51 min 9 s in that run, 
 The regulator's figures in `build/signoff/tag_regulator/spec/values.csv` are the same, value for value, as those of a run of the same tree on eight cores (617 s for the spec check and 65 CPU-minutes, with four runs of the abort study beside it for its first five minutes), and both runs aborted and retried the same runs: 208 aborts in 122 bench runs (dc 96 aborts in 41 of 252 runs, startup 27 in 21 of 40, ref 28 in 23 of 45, tc 17 in 13 of its 30 runs of 5 points). So the whole CI ends in 35 minutes on two cores, inside its 60; the 51 minutes above were a loaded machine's.
 
 The configuration is still over its own budget: its spec check took 1,863 s on two cores, some 62 CPU-minutes, against 45 in the architecture's budget (design review, case T5), and the four configurations' 100. Summed over the points of the 8-core run, the benches' wall times were dc 22.7 minutes, startup 18.9, ref 10.6, loop 9.1, load 5.5, tc 4.1 and brownout 3.8 (the rest under 1.3 each). The aborts at the start-up's release cost some 10 CPU-minutes of it: an aborted attempt runs through the whole start-up before it stops (4.6 s to the abort against 5.1 s for a whole run to 200 us, in the study's 252 runs of the dc deck, four at a time). Cheaper settling runs by time step did not help: in the dc bench's 252 decks under the first setting (SETTLING, runs outside CI on commit d500e89, two at a time on a machine running six), a maximum step of 5 us aborted 85 times, 1 us 41 times (as in CI) and 0.5 us 24 times, but the 0.5 us runs that ran took 6.0 s against 4.7 s, so the retries saved do not pay for them; the DC figures of every run that ran agreed within 0.04 mV. The layout's wiring capacitance, or a circuit change at the release that the study has not found, is what is left to cut; the supply-step benches (design review, the supply-step change) and the layout's extraction will add to the configuration, so its CPU time is an open point of the layout's issue.
+
+## With power-good's upper comparator (commit f5322b6)
+
+`signoff run signoff/tag_regulator.toml` on the tree of commit f5322b6, on 8 cores of an otherwise quiet machine (outside CI): 9 min 31 s of wall time (570 s for the spec check) and 72.5 CPU-minutes, against 65 for commit d500e89 in the same setting. The runs aborted 238 times in 140 bench runs, against 208 in 122; the comparator itself adds a few devices to each run. On two cores that is some 36 minutes for this configuration and some 40 for the whole `.ci/run` (scaled from the 2-core run above), inside CI's 60 but further over the configuration's 45 CPU-minutes.
+
+The crossings configuration (`make crossings`, outside CI) took 10 min 46 s and 81 CPU-minutes on 8 cores for the tree of commit 54d55a1 (Tag regulator sizing, section Crossings).
