@@ -292,7 +292,7 @@ What changed, after the review of the current-buffer plan (design review, Table 
 - Boost. MTB adds some 115 nA (by W/L) to the OTA's tail from REFOK until PGOOD (case U3). With its switch at MTB's source, the source's step coupled through MTB's gate into PG at the REFOK edge: PG rose 4.3 mV and VREF fell 4 % for some 20 us at fs_cold, 3.3 V, 50 pF, against 0.7 mV and about 1 % with the drain switched and MTB at 2 um long (same runs).
 - PGOOD also waits for RUN; BSTB ends the boost when PGOOD rises.
 
-Not built: item 1 of the issue, a reference that settles faster than its static current allows. The kick is still a fixed charge (CZ), and the study under Reference circuit, Start-up, did not start at every corner. VREF comes back within 2 % only some 70 us after the ramp at ss_cold and fs_cold, 3.3 V (Start-up budget), so the REFOK delay, fixed by CD and a copy of the reference current, must cover the slowest corner, and startup_settle stays missed.
+Not built: item 1 of the issue, a reference that settles faster than its static current allows. The kick is still a fixed charge (CZ), and the study under Reference circuit, Start-up, did not start at every corner. VREF comes back within 2 % only some 70 us after the ramp at ss_cold and fs_cold, 3.3 V (Start-up budget), so the REFOK delay, fixed by CD and a copy of the reference current, must cover the slowest corner, and startup_settle stays missed. Two runs of the reference alone at ss_cold, -30 C, 3.3 V after a 1 us ramp (outside CI, netlist of commit d500e89, 0.1 us step) show why a faster amplifier alone does not help. As drawn, VREF floods to 3.25 V; the amplifier then pulls PG back past its operating point into the near-equilibrium with both diodes off (VREF 0.29 to 0.35 V from 40 to 100 us, 122 to 145 nA from VRAW), which MZU's 3 nA into Z leaves only slowly, and VREF is within 2 % only at 196 us (without the block's other copies of PG on it). With the amplifier's tail boosted by a pmos copy of PG (1u/5u, some 90 nA by W/L at the operating point) switched in by a source that held it on to 150 us, the boosted amplifier drove PG up to 2.73 V by 2 us and 2.83 V by 10 us, while B was still at 1.83 V (2 us) and above A, and the core stayed at zero current to the end of the run (200 us). The flood is the cause to remove: the kick must end on the core's current, not the amplifier be made faster.
 
 Figures, from the run of `signoff run signoff/tag_regulator.toml` on the tree of commit 58564b3 (outside CI): startup_peak 1.163 to 1.281 V at the 80 runs (met; worst ss_cold, 3.3 V, no load, 10 pF); refok_vref 0.84 to 1.53 % (met; worst ff_hot, 3.3 V); startup_settle 124 to 212 us at every point (missed; worst ff_hot, 3.3 V, no load, 50 pF). What limits startup_settle: at ss_cold, 3.3 V, 50 pF VREF is within 2 % at 73.7 us, REFOK rises at 123.6 us, REFIN is within 2 % at 143.4 us and VOUT at 149.4 us (Start-up budget). With REFOK at VREF's own 2 % point the sum would still be near 100 us; 50 us needs VREF within 2 % by some 25 us, which the study of the plan reached only at twice the reference's current (case U2), and iq is not traded for it. startup_settle stands in `signoff/pending` with these three attempts and its best figure; startup_peak and refok_vref are met on the schematic.
 
