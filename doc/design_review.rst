@@ -934,3 +934,94 @@ cases. The reviewer's decks were not kept in the project.
      - low
      - The header is corrected. Load regulation is part of the vout rows.
      - * tag_regulator row vout in the run on commit 37be91f
+
+Review of the regulator with power-good's upper comparator
+----------------------------------------------------------
+
+After the current buffer, the start-up sequence and power-good's upper
+comparator were drawn, one reviewer who had no part in them was given the
+architecture's section on the tag regulator, the locked limits and the
+regulator's sources and benches (commit 10b53e7), and ran copies of the
+brownout and startup benches' decks at the worst corners: slow dips of VRAW
+(2.0 to 1.3 to 2.0 V at 1 V/ms and at 10 V/ms, 50 us at 1.3 V), 1 ms first
+ramps, and the current of each sub-block at tt. Mismatch samples, slow dips at
+3.3 V and load steps inside a dip were not run. Table 10 keeps the six cases;
+none is fixed yet. The reviewer's decks were not kept in the project.
+
+.. list-table:: Table 10. Cases of the review of the regulator with power-good's upper comparator
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Q1
+     - The trim keeps integrating while the OTA is saturated in dropout. In
+       the slow dip at tt, 50 uA, 10 pF, TR rose from 0.477 to 0.610 V with
+       G near 0.08 V, and when VRAW came back VOUT overshot its final value
+       by 74 to 80 mV at every corner run: 1.3196 V at tt with 70 us ramps,
+       1.342 V at ss_cold, 1.3145 V at sf_hot (final value 1.235 V).
+     - high
+     - Open (case Y2). The trim is to stop while power-good's lower
+       comparator is low, and the OTA's pull of G toward VSS in dropout is
+       to be limited; with the supply-step change.
+     - * tag_regulator rows line_step_peak and brownout_peak (no bench yet)
+   * - Q2
+     - PGOOD pulses, and is high with VOUT over 1.26 V, as VRAW comes back
+       slowly from a dip: at tt, 50 uA it rose three times (853.6, 932.8 and
+       944.7 us) with VOUT up to 1.2764 V, and at sf_hot it was high for
+       65 us in all with VOUT over 1.26 V (up to 1.3142 V). The upper
+       comparator answers 14.2 us (tt) and 19.5 us (sf_hot) after FB passes
+       VH2, and Q1 supplies the overshoot.
+     - high
+     - Open. Q1 first; a faster upper comparator within power-good's
+       current, and REFOK's delay restarted when PGOOD falls so that it
+       cannot rise straight back.
+     - * tag_regulator row pgood_brownout_high (1.625 V, 1 us ramps) in
+         `.ci/run` on a clean clone of commit 10b53e7; the slow dip has no
+         bench
+   * - Q3
+     - pgood_start_high fails at sf_hot, where the vout row passes: at
+       3.3 V, no load, 50 pF PGOOD rises at about 130.5 us, TR steps from
+       0.460 to 0.477 V and VREF dips 1.1 % as BSTB ends the OTA's boost,
+       and VOUT then climbs from 1.237 to 1.2763 V with PGOOD high (over
+       1.26 V from 137.8 to 175.6 us).
+     - medium
+     - Open. End the boost at RUN and raise PGOOD some 40 to 50 us after
+       RUN, once the trim's start has settled.
+     - * tag_regulator row pgood_start_high (1.274 V at sf_hot, 3.3 V, no
+         load, 10 pF) in `.ci/run` on a clean clone of commit 10b53e7
+   * - Q4
+     - The lower comparator is slow, and VFT is only 13 mV above 1.14 V at
+       tt (1.1528 V): in the slow dip FB crossed VFT at 741.0 us but OK fell
+       at 755.2 us, so PGOOD was high down to VOUT = 1.1358 V (1.1214 V with
+       70 us ramps); in the 1 us brownout the delay was 1.07 us.
+     - medium
+     - Open. More tail current in MCT, VRT and VFT raised, and the rate
+       detector (tried and not drawn, Tag regulator sizing, Attempt 3 on the
+       power-good rows).
+     - * tag_regulator row pgood_brownout
+   * - Q5
+     - The headroom detector's hysteresis is 85 to 91 mV, against some
+       120 mV, and it rises (headroom good) at 1.218 V at sf_hot, 1.260 V at
+       tt and 1.418 V at ss_cold, against about 1.47 V, so REFOK rises at
+       VRAW = 1.299 V (sf_hot, slow rise from 1.0 V), below the 1.35 V where
+       the reference is held to 1 %.
+     - low
+     - Open, with the detector's falling threshold (1.03 to 1.30 V, Tag
+       regulator sizing, Attempt 3 on the power-good rows): the detector's
+       threshold is VREF plus a pmos Vsg, whose spread exceeds the window.
+     - * none; no bench moves VRAW slowly through the detector
+   * - Q6
+     - At tt, no load, the block draws 953.8 nA at 3.3 V and 948.1 nA at
+       1.5 V, over the architecture's 950 nA (the 1 uA row is met). The
+       reference draws 285 nA (280 in the budget), the amplifier 84 nA (80)
+       and the buffer 345 nA (320); power-good draws 36.7 nA of its 50 nA.
+     - low
+     - Open. The upper comparator added some 9 nA (0.945 uA before it in
+       the dc bench); the buffer's bias lines, 25 nA over their line, are
+       the place to take it back, against the load step's margin.
+     - * tag_regulator row iq (0.954 uA) in `.ci/run` on a clean clone of
+         commit 10b53e7

@@ -110,7 +110,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
 | all | total at zero load | 870 nA | 13 % under the 1 uA limit |
 
-The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted.
+The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted. With power-good's upper comparator (commit f5322b6) the dc bench measured 0.948 uA at 1.5 V and 0.954 uA at 3.3 V, 9 % over the count of 870 nA and, at 3.3 V, over the 950 nA target (review case Q6).
 
 ## Loop design
 
@@ -300,7 +300,7 @@ With the keeper of DL (Late kicks), in `.ci/run` on a clean clone of commit a265
 
 ### Attempt 3 on the power-good rows
 
-What changed: the window's upper comparator is drawn. A second pmos pair (MU1 on PHREF, MU2 on FB, tail MUT, a copy of the reference current like MCT) with the second stage MU3 and its pull-up MU3P compares FB with two new taps above VREF: MP3 now feeds R3 through R3X2 and R3X1, so VH2 is 104.17 % and VH1 103.33 % of VREF (VOUT 1.25 and 1.24 V), and VREF is still R3 times the branch current. PHREF is VH2 while OKH is high and VH1 while it is low (MSWH, MSWL), and OKH enters PGOOD's NAND (MB7N, MB7P). It adds 6.7 nA to the count (Current budget).
+What changed: the window's upper comparator is drawn. A second pmos pair (MU1 on PHREF, MU2 on FB, tail MUT, a copy of the reference current like MCT) with the second stage MU3 and its pull-up MU3P compares FB with two new taps above VREF: MP3 now feeds R3 through R3X2 and R3X1, so VH2 is 104.17 % and VH1 103.33 % of VREF (VOUT 1.25 and 1.24 V), and VREF is still R3 times the branch current. PHREF is VH2 while OKH is high and VH1 while it is low (MSWH, MSWL), and OKH enters PGOOD's NAND (MB7N, MB7P). It adds 6.7 nA to the count and some 9 nA to the measured iq (Current budget). The review of the block as it now stands (design review, Table 10) found six cases, none fixed yet: the trim's wind-up in dropout and the overshoot after it (Q1, Q2), VOUT's rise after PGOOD at sf_hot as the boost ends (Q3), a slow lower comparator (Q4), the headroom detector's rising threshold and hysteresis (Q5) and iq over 950 nA (Q6).
 
 What was measured outside CI:
 
