@@ -32,8 +32,9 @@ window pair 40 us apart that differs by more than 0.5 mV voids the run. The loop
 bench needs an operating point for its AC runs: it starts it from the node voltages at the end
 of a 600 us transient (.nodeset), breaks the loop at the pass device's drain (where the divider's
 and the current buffer's paths both end) and refuses an operating point whose VOUT is not within
-0.15 V of 1.2 V. The load bench starts its step's run from the node voltages at the end of such a
-transient (.ic), so that only the step and the 60 us before it run at the 0.1 us step.
+0.15 V of 1.2 V. The load and brownout benches start their event's run from the node voltages at
+the end of such a transient (.ic), so that only the event and the 60 us before it run at the 0.1 us
+step.
 
 The load capacitance has no bearing on the dc and line figures; where a row does not give
 cload, those two benches run with 10 pF.
@@ -262,7 +263,7 @@ def settled(found, late, early, what):
 def dc(header, cells, extra, workdir):
     """VOUT and the current from VRAW over the last 20 us of a DC_END run after a 1 us VRAW ramp
     (load from 160 us)."""
-    found = transient(header, cells, extra, workdir, "dc", "vraw vraw 0 pwl 0 0 1u {vdd}", DC_END,
+    found = transient(header, cells, extra, workdir, "dc", RAMP, DC_END,
                       [(DC_END - 20, DC_END), (DC_END - 60, DC_END - 40)])
     settled(found, 0, 1, "at the end of the run")
     return {"vout": found["vo0"], "iq": -found["ir0"] * 1e6}
@@ -367,7 +368,7 @@ def started(final, what):
 def startup_once(header, cells, extra, workdir, step):
     """VRAW from 0 to {vdd} in 1 us with the logic load and {cload}; everything from t = 0."""
     time, (vout, pgood, refok, vref, vraw) = wave(
-        header, cells, extra, workdir, f"startup_{step}", ["vraw vraw 0 pwl 0 0 1u {vdd}", LOGIC_LOAD], START_END,
+        header, cells, extra, workdir, f"startup_{step}", [RAMP, LOGIC_LOAD], START_END,
         ["v(vout)", "v(pgood)", "v(refok)", "v(vref)", "v(vraw)"], step=step)
     vref_final = started(final_value(time, vref, "VREF"), "startup")
     final = final_value(time, vout, "VOUT")
@@ -400,7 +401,7 @@ def ref_once(header, cells, extra, workdir, step):
     """VREF of the block and the current of a second reference on its own supply VRAWR."""
     time, (vref, current) = wave(
         header, cells, extra, workdir, f"ref_{step}",
-        ["vraw vraw 0 pwl 0 0 1u {vdd}", "vrawr vrawr 0 pwl 0 0 1u {vdd}", REF_ALONE], REF_END,
+        [RAMP, "vrawr vrawr 0 pwl 0 0 1u {vdd}", REF_ALONE], REF_END,
         ["v(vref)", "i(vrawr)"], step=step)
     window = ((REF_END - 20) * 1e-6, REF_END * 1e-6)
     final = started(waveform.average(time, vref, *window), "ref")
@@ -413,16 +414,28 @@ def ref(header, cells, extra, workdir):
     return both_steps(lambda step: ref_once(header, cells, extra, workdir, step))
 
 
+def settled_start(header, cells, extra, workdir, load, source=RAMP):
+    """.ic lines of the node voltages at the end of a settling run, for a run that starts there."""
+    nodes = settle(header, cells, extra, workdir, DUT, load=load, source=source)
+    return [line.replace(".nodeset", ".ic", 1) for line in nodes]
+
+
+def brownout_run(header, cells, extra, workdir, vectors):
+    """The brownout's run from the settled block at 2.0 V with the logic load: VRAW dips to 1.3 V
+    at BROWNOUT[0] us and comes back at BROWNOUT[1] us, with 1 us ramps."""
+    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, source="vraw vraw 0 pwl 0 0 1u 2.0")
+    start, back = BROWNOUT
+    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
+    return wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], BROWNOUT_END, vectors,
+                initial=initial)
+
+
 def brownout(header, cells, extra, workdir):
     """VRAW 2.0 V, then 1.3 V for 50 us with 1 us ramps, with the logic load and {cload}. The block
     settles for DC_END us after a 1 us ramp to 2.0 V; the dip's run starts from the node voltages at
     its end (.ic) and dips BROWNOUT[0] us later."""
-    nodes = settle(header, cells, extra, workdir, DUT, load=LOGIC_LOAD, source="vraw vraw 0 pwl 0 0 1u 2.0")
-    initial = [line.replace(".nodeset", ".ic", 1) for line in nodes]
-    start, back = BROWNOUT
-    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
-    time, (vout, pgood) = wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], BROWNOUT_END,
-                               ["v(vout)", "v(pgood)"], initial=initial)
+    time, (vout, pgood) = brownout_run(header, cells, extra, workdir, ["v(vout)", "v(pgood)"])
+    start = BROWNOUT[0]
     pgood_high = waveform.high(pgood, vout)
     for where, end in (("before the dip", start), ("at the end of the run", BROWNOUT_END)):
         if not pgood_high[(time >= (end - 20) * 1e-6) & (time <= end * 1e-6)].all():
@@ -436,8 +449,7 @@ def load(header, cells, extra, workdir):
     """0 to 50 uA and back with 1 us edges. The block settles for DC_END us after a 1 us ramp to
     {vdd} with no load; the step's run starts from the node voltages at its end (.ic, solved as an
     operating point with every node held there) and steps LOAD_LEAD us later."""
-    nodes = settle(header, cells, extra, workdir, DUT, load="iload vout 0 0")
-    initial = [line.replace(".nodeset", ".ic", 1) for line in nodes]
+    initial = settled_start(header, cells, extra, workdir, "iload vout 0 0")
     at = LOAD_LEAD
     step = f"iload vout 0 pwl 0 0 {at}u 0 {at + 1}u 50u {at + 100}u 50u {at + 101}u 0"
     time, (vout,) = wave(header, cells, extra, workdir, "load", ["vraw vraw 0 {vdd}", step],
@@ -503,7 +515,7 @@ def tc(header, cells, extra, workdir):
     vrefs, spans = [], []
     for temp in REF_TEMPS:
         found = vref_run(at_temperature(header, temp), cells, extra, workdir, f"tc_{temp}",
-                         "vraw vraw 0 pwl 0 0 1u {vdd}", 500,
+                         RAMP, 500,
                          {"vnow": ("avg", 480, 500), "vtop": ("max", 450, 500), "vbottom": ("min", 450, 500)})
         vrefs.append(started(found["vnow"], f"tc at {temp} C"))
         spans.append(found["vtop"] - found["vbottom"])

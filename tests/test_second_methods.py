@@ -297,17 +297,9 @@ def test_brownout_figures_against_a_second_reader(tmp_path):
     by far more; VRAW is checked to dip as the bench says."""
     assert NETLIST.exists(), "run make netlists first"
     figures = run_bench(tmp_path / "bench", "brownout", **BROWNOUT_POINT)
-    cells = NETLIST.read_text()
-    head = header_text(**BROWNOUT_POINT)
-    workdir = tmp_path / "second"
-    nodes = bench.settle(head, cells, [], workdir, bench.DUT, load=bench.LOGIC_LOAD,
-                         source="vraw vraw 0 pwl 0 0 1u 2.0")
-    start, back = bench.BROWNOUT
-    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
-    time, (vout, pgood, vraw) = bench.wave(head, cells, [], workdir, "dip", [source, bench.LOGIC_LOAD],
-                                           bench.BROWNOUT_END, ["v(vout)", "v(pgood)", "v(vraw)"],
-                                           initial=[line.replace(".nodeset", ".ic", 1) for line in nodes])
+    time, (vout, pgood, vraw) = bench.brownout_run(header_text(**BROWNOUT_POINT), NETLIST.read_text(), [],
+                                                   tmp_path / "second", ["v(vout)", "v(pgood)", "v(vraw)"])
     assert float(vraw.min()) == pytest.approx(1.3, abs=0.01)
-    low, high = pgood_extremes(time, vout, pgood, start=start * 1e-6)
+    low, high = pgood_extremes(time, vout, pgood, start=bench.BROWNOUT[0] * 1e-6)
     assert figures["vout_pgood"] == pytest.approx(low, abs=1e-3)
     assert figures["vout_pgood_high"] == pytest.approx(high, abs=1e-3)

@@ -55,4 +55,4 @@ The configuration is still over its own budget: its spec check took 1,863 s on t
 
 `signoff run signoff/tag_regulator.toml` on the tree of commit f5322b6, on 8 cores of an otherwise quiet machine (outside CI): 9 min 31 s of wall time (570 s for the spec check) and 72.5 CPU-minutes, against 65 for commit d500e89 in the same setting. The runs aborted 238 times in 140 bench runs, against 208 in 122; the comparator itself adds a few devices to each run. On two cores that is some 35 minutes for this configuration and some 38 for the whole `.ci/run` (the 2-core run above scaled by the CPU time), inside CI's 60 but further over the configuration's 45 CPU-minutes.
 
-The crossings configuration (`make crossings`, outside CI) took 10 min 46 s and 81 CPU-minutes on 8 cores for the tree of commit 54d55a1 (Tag regulator sizing, section Crossings).
+The crossings configuration (`make crossings`, outside CI), in its first form with the benches of the binding rows only, took 10 min 46 s and 81 CPU-minutes on 8 cores for the tree of commit 54d55a1 (Tag regulator sizing, section Crossings). It now includes the whole regulator configuration, stretch benches too, and its time in that form has not been measured.

@@ -362,7 +362,7 @@ The issue asked for hand figures of the gate's coupling at 1 MHz and of the capa
 
 ## Crossings
 
-`make crossings` runs `signoff/crossings/tag_regulator.toml` once outside CI: the benches of the binding rows (dc, line, loop, startup, brownout, load, lowrail) at the five locked corners and at four crossings of the locked ranges, passives against transistors (ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C) and each process at the other end of temperature (ss with wcs passives at 50 C, ff with bcs passives at -30 C). Rows that sweep vdd or temp with `at` take them from the row, so the low-supply crossings of the primitives' study are the rows' own 1.5 V points here. The run on the tree of commit 54d55a1 with this configuration added (8 cores, 10 min 46 s, 81 CPU-minutes) gave, at the crossings against the locked corners of the same run (which match CI's):
+`make crossings` runs `signoff/crossings/tag_regulator.toml` once outside CI: the regulator's configuration at the five locked corners and at four crossings of the locked ranges, passives against transistors (ss with res and cap bcs at -30 C, ff with res and cap wcs at 50 C) and each process at the other end of temperature (ss with wcs passives at 50 C, ff with bcs passives at -30 C). Rows that sweep vdd or temp with `at` take them from the row, so the low-supply crossings of the primitives' study are the rows' own 1.5 V points here. The run on the tree of commit 54d55a1, with a first form of the configuration that held only the benches of the binding rows (dc, line, loop, startup, brownout, load, lowrail; 8 cores, 10 min 46 s, 81 CPU-minutes), gave, at the crossings against the locked corners of the same run (which match CI's):
 
 | row | limit | locked corners | crossings, worst |
 |---|---|---|---|
