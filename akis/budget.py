@@ -8,7 +8,8 @@ xschem/source, so the budget follows the drawing; the currents I1 and I2 come fr
 The divider draws VOUT / (Rf0 + Rf1) from the pass device. The start-up's holds, timer and fast
 bias draw current only until the soft start is over (the latch and its inverters are CMOS, the
 timer's capacitor stops its charging copy once charged, and the fast bias and the trim's preset
-are switched out), so none of them has a row.
+are switched out), so none of them has a row. Power-good's own timer (MGC into CGD) draws only
+while PGOOD is low: its keeper holds CGD at VRAW once the delay is over.
 
     python3 -m akis.budget      prints the table with its sum and the margin under 1 uA
 """

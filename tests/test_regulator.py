@@ -138,7 +138,7 @@ def test_budget_sums_its_rows():
     assert total == pytest.approx(sum(row[2] for row in rows))
     assert "under the 1 uA limit" in text
     divider = next(row for row in rows if row[0] == "divider")[2]
-    assert divider == pytest.approx(1.2 / 6.0e6, rel=0.01)
+    assert divider == pytest.approx(1.2 / 6.6e6, rel=0.01)   # eight units of 825 kohm by hand
 
 
 @pytest.mark.parametrize("change, message", [

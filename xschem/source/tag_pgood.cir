@@ -2,32 +2,57 @@
 * Comparator: pmos pair MC1 (FB) and MC2 (PREF) on a tail copied from the reference, MC3 with
 * the pull-up MC3P as a second stage (OKX high while FB is above PREF). PREF is VRT (97.5 % of
 * VREF, VOUT 1.17 V) while the output is low and VFT (96 %, VOUT 1.152 V) while it is high,
-* switched by MSWR and MSWF, which gives the hysteresis.
+* switched by MSWR and MSWF, which gives the hysteresis. The pair (6/4 um) and MC3 (0.5/0.5 um) are
+* sized for speed at the offset of the earlier 10/4 um pair: alone, with the tail and pull-up from a
+* pmos diode at 6.7 nA, 5 mV of overdrive on FB flipped OK 9.1 us after a fall (13.9 us with the
+* 10/4 um pair and a 1/2 um MC3), and 30 mismatch samples at tt gave 2.35 mV of offset (sigma, on
+* FB) against 2.18 mV (a scratch run, not kept).
 * Upper comparator: the pmos pair MU1 (PHREF) and MU2 (FB) on the tail MUT, MU3 with the pull-up
 * MU3P (OKHX high while FB is below PHREF), two inverters to OKH. PHREF is VH2 (104.17 % of VREF,
 * VOUT 1.25 V) while OKH is high and VH1 (103.33 %, VOUT 1.24 V) while it is low, switched by
 * MSWH and MSWL. OKH enters PGOOD's NAND through MB7N and MB7P.
 * Headroom: MH0 feeds MH1, whose source sits a pmos Vsg above VREF like the amplifier's tail.
 * When VRAW nears that level MH0 leaves saturation and its copy in MHM (twice MH0's current)
-* falls below the pull-up MHR (a quarter of it), so HL rises; MHX with MHS adds an eighth while
-* HL is high (hysteresis).
+* falls below the pull-up MHR (a quarter of it), so HL rises; MHX with MHS adds another quarter
+* while HL is high (hysteresis; the eighth drawn until commit 27c76a4 gave 85 to 91 mV, review
+* case Q5).
 * Reference-ready: DL charges CD from a copy of the reference current and is reset while HL is
 * high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold. Then the keeper
 * MDK1 (on while DT is low) through MDK2 (off while HL is high, so it never fights MDR) takes DL
 * to VRAW at once: left to MDC, DL reached VRAW some 450 us later at 3.3 V, and MDC's gate charge,
 * as it left saturation, moved PG and VREF by 1 mV and VOUT by 2 to 4 mV at that late time.
-* REFOK = delay over and headroom good, at VRAW level. CDT and CHL start DT and HL at VRAW, so REFOK
-* stays low while VRAW rises. PGOOD = both comparators, REFOK and RUN (the soft start is over), driven
-* from VOUT by MB4P and MB4N. BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK is high and PGOOD
-* is still low, and boosts the OTA's tail.
+* REFOK = delay over, headroom good and DL high, at VRAW level. CDT and CHL start DT and HL at
+* VRAW, and DL starts at VSS on CD, which needs no current: MA5N in RN's stack and MA5P across it
+* keep REFOK low while DL is low. With 100 fF from every node to VSS (the benches' last retry), CDT
+* and CHL (37 fF by area) no longer carried DT and HL up with a 1 us ramp, REFOK pulsed high at
+* 0.5 us and released the holds at fs_cold, -30 C, 3.3 V.
+* BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK is high and PGOOD is still low, and boosts the
+* OTA's tail through the soft start, the trim's start and PGOOD's delay. Ended at RUN instead, the
+* boost left VOUT to overshoot by some 30 mV at no load as the trim started, and to come back on
+* the divider's current alone (tt, 3.3 V, no load, 50 pF: 232 us to 2 % against 122 us with the
+* boost held to PGOOD, runs on a copy of the netlist outside CI).
+* PGOOD's timer: W (MW1N to MW4N, MW1P to MW4P) is low only while both comparators, REFOK and RUN
+* are high, and MGR holds CGD at VSS whenever W is high. Once W falls, MGC (a copy of the reference
+* current, some 6.7 nA) charges CGD; MGN1 (strong) against MGP1 (weak), as in the trim's timer,
+* switch near an nmos threshold some 45 us later, and PGEN rises. So PGOOD rises only after VOUT
+* has stayed inside the window for some 45 us: after the start-up, VOUT has come back from the
+* trim's start by then (review case Q3); after a dip, a VOUT that passes through the window on its
+* way up cannot pulse PGOOD (case Q2). Then the keeper MGK (on while GDB is low) takes GD to VRAW
+* at once. Left to MGC, GD reached VRAW some 290 us after RUN at 3.3 V, and MGC's gate charge, as
+* it left saturation, moved VREF by 1.1 mV and VOUT by 5 mV at that late time (as MDC did to DL);
+* with the keeper the same charge lifts PG by 1 mV at PGEN's edge and VREF dips by 0.5 % for some
+* 20 us while the boost ends (tt, 3.3 V, no load). MGR overpowers MGK when W rises. MGN1 and MGP1
+* carry nothing once GD is at VRAW. CGDB starts GDB at VRAW, so PGEN stays low while VRAW rises.
+* PGOOD = PGEN and not W (MP1N, MP2N, MP1P, MP2P on WB), driven from VOUT by MB4P and MB4N, so it
+* falls at once with W.
 .subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB
 *.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I VH1:I VH2:I RUN:I PGOOD:O REFOK:O BSTB:O
 XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XMC1 CO FB S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
-XMC2 N4 PREF S2 S2 sg13_hv_pmos w=10u l=4u ng=1 m=1
+XMC1 CO FB S2 S2 sg13_hv_pmos w=6u l=4u ng=1 m=1
+XMC2 N4 PREF S2 S2 sg13_hv_pmos w=6u l=4u ng=1 m=1
 XMCN N4 N4 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
 XMCO CO N4 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
-XMC3 OKX CO VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
+XMC3 OKX CO VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMC3P OKX PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMI1N OKB OKX VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMI1P OKB OKX VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
@@ -36,11 +61,11 @@ XMI2P OK OKB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMSWR VRT OKB PREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMSWF VFT OK PREF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMUT S3 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XMU1 CU PHREF S3 S3 sg13_hv_pmos w=10u l=4u ng=1 m=1
-XMU2 N5 FB S3 S3 sg13_hv_pmos w=10u l=4u ng=1 m=1
+XMU1 CU PHREF S3 S3 sg13_hv_pmos w=6u l=4u ng=1 m=1
+XMU2 N5 FB S3 S3 sg13_hv_pmos w=6u l=4u ng=1 m=1
 XMUN N5 N5 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
 XMUO CU N5 VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
-XMU3 OKHX CU VSS VSS sg13_hv_nmos w=1u l=2u ng=1 m=1
+XMU3 OKHX CU VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMU3P OKHX PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMI4N OKHB OKHX VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMI4P OKHB OKHX VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
@@ -53,7 +78,7 @@ XMH1 HD VREF H H sg13_hv_pmos w=2u l=10u ng=1 m=1
 XMHD HD HD VSS VSS sg13_hv_nmos w=2u l=10u ng=1 m=1
 XMHM HL HD VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
 XMHR HL PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
-XMHX HX PG VRAW VRAW sg13_hv_pmos w=0.3u l=80u ng=1 m=1
+XMHX HX PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
 XMHS HL HOK HX VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMI3N HOK HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMI3P HOK HL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
@@ -69,23 +94,40 @@ XMDTP DT PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
 XMA1N RB DT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMA1P RB DT VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA2N RN RB X1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMA3N X1 HOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA3N X1 HOK X10 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA5N X10 DL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMA5P RN DL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA2P RN RB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA3P RN HOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMA4N REFOK RN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMA4P REFOK RN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMB2N PN OK X2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB3N X2 REFOK X4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB7N X4 OKH X8 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB5N X8 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMB5P PN RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMB2P PN OK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMB3P PN REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMB7P PN OKH VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMW1N W OK X2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMW2N X2 REFOK X4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMW3N X4 OKH X8 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMW4N X8 RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMW1P W OK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMW2P W REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMW3P W OKH VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMW4P W RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMWIN WB W VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMWIP WB W VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMP1N PN WB X9 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMP2N X9 PGEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMP1P PN WB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMP2P PN PGEN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB4N PGOOD PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMS1N BSTB REFOK X3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMS2N X3 PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMS1P BSTB REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMS2P BSTB PN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMGC GD PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XCGD GD VSS cap_cmim w=20u l=20u m=1
+XMGR GD W VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMGK GD GDB VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XMGN1 GDB GD VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMGP1 GDB GD VRAW VRAW sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XCGDB VRAW GDB cap_cmim w=5u l=5u m=1
+XMGN2 PGEN GDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMGP2 PGEN GDB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 .ends

@@ -1,9 +1,10 @@
 * Tag regulator: VOUT = (1 + Rf0/Rf1) VREF = 1.2 V from VRAW, after "Regulated Voltage Supply for
 * Passive RFID Tag", eq. (5). MPASS is the hv pmos pass device, with RPS (about 1 kohm of rppd) in
-* its source; RF0A to RF0D (Rf0) and RF1A to RF1D (Rf1) are eight equal rppd units of 750 kohm;
-* CFF across Rf0 removes the lag of the tap FB. The current buffer xbuf drives the pass gate G;
-* the OTA xamp sets its DC level. C_D on VOUT is six units of an hv nmos gate capacitor (CDN1
-* to CDN6) under a cap_cmim (CDM1 to CDM6).
+* its source; RF0A to RF0D (Rf0) and RF1A to RF1D (Rf1) are eight equal rppd units of 825 kohm
+* (6.6 Mohm, 182 nA at 1.2 V; 6 Mohm up to commit 27c76a4, review case Q6). CFF across Rf0
+* removes the lag of the tap FB; its area is a tenth under the earlier one, so Rf0 CFF is unchanged.
+* The current buffer xbuf drives the pass gate G; the OTA xamp sets its DC level. C_D on VOUT is
+* six units of an hv nmos gate capacitor (CDN1 to CDN6) under a cap_cmim (CDM1 to CDM6).
 * Start-up: the latch MLN1, MLP1, MLN2, MLP2 powers up holding (HOLD follows VRAW through CHA,
 * HOLDB stays at VSS through CHB), so MHOLD holds G at VRAW and MRH holds REFIN at VSS. REFOK sets
 * the latch released through MREL, and only a power-on reset sets it again.
@@ -38,15 +39,15 @@ XCDM3 VOUT VSS cap_cmim w=70u l=70u m=1
 XCDM4 VOUT VSS cap_cmim w=70u l=70u m=1
 XCDM5 VOUT VSS cap_cmim w=70u l=70u m=1
 XCDM6 VOUT VSS cap_cmim w=70u l=70u m=1
-XCFF VOUT FB cap_cmim w=26u l=26u m=1
-XRF0A VOUT F1 VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF0B F1 F2 VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF0C F2 F3 VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF0D F3 FB VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF1A FB F5 VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF1B F5 F6 VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF1C F6 F7 VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
-XRF1D F7 VSS VSS rppd w=0.5e-6 l=1459.34u m=1 b=0
+XCFF VOUT FB cap_cmim w=24.8u l=24.8u m=1
+XRF0A VOUT F1 VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF0B F1 F2 VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF0C F2 F3 VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF0D F3 FB VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF1A FB F5 VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF1B F5 F6 VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF1C F6 F7 VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
+XRF1D F7 VSS VSS rppd w=0.5e-6 l=1605.27u m=1 b=0
 XRSS RX REFIN VSS rppd w=0.5e-6 l=3892.04u m=1 b=0
 XCSS REFIN VSS cap_cmim w=18u l=18u m=1
 XCHA VRAW HOLD cap_cmim w=8u l=8u m=1
