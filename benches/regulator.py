@@ -326,7 +326,8 @@ BAND = 0.02              # startup_settle: within 2 % of the final value
 FINAL_DRIFT = 2e-3       # V between two windows 40 us apart before the final value counts
 STEPS = ("0.5u", "0.1u")  # maximum time steps of the startup and ref benches
 VREF_DEAD = 0.3          # V: a VREF under it at the end of a run is the state without current
-REF_END = 200            # us, end of the ref run; its final value is the average of the last 20 us
+REF_END = 300            # us, end of the ref run; its final value is the average of the last 20 us,
+                         # after PGOOD's edge (some 180 to 230 us), where the boost's end kicks VREF
 REF_BAND = 0.01          # reference_settle: within 1 % of the final value (waveform.settle_time)
 REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr vh1r vh2r reference"
 

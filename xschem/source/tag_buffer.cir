@@ -18,7 +18,8 @@
 * MQ2 through MPX and MPY pushes in the N2 half, MQ1 draws out the N1 half. Whatever current the
 * OTA must give G at DC unbalances its halves, TR moves, and MTR takes that current over, some
 * 25 times the OTA's share; above some 10 kHz CTR holds TR and the trim plays no part.
-* MSQ1 and MSQ2 connect the copies' sources to their rails only while RUN is high (RUNB low).
+* MSQ1 and MSQ2 connect the copies' sources to their rails only while TRN is high (TRNB low): from
+* RUN on, and once PGOOD has been high only while VOUT is in the window (tag_pgood, trim hold).
 * Through the soft start the OTA is far from balance, so the trim must not integrate. Switches
 * between the copies' drains and TR, as drawn before, joined nodes parked at VSS and VRAW to TR at
 * the RUN edge. While HOLD is high, MPP (a copy of the reference current, some 150 nA) charges CTR
@@ -32,8 +33,8 @@
 * Each of these switches is a transmission gate (MPBS with MPBT, MNBS with MNBT, MPSS with MNSS,
 * MPDS with MNDS): the lines sit some 0.7 V from VSS at VRAW = 1.5 V, where a pmos switch alone
 * was off at fs_cold, VBP stayed 0.15 V high with MPS at 3 nA, and VOUT rose to VRAW at release.
-.subckt tag_buffer VRAW VOUT G PG N1 N2 RUN RUNB HOLD HOLDB VSS
-*.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I RUN:I RUNB:I HOLD:I HOLDB:I VSS:B
+.subckt tag_buffer VRAW VOUT G PG N1 N2 TRN TRNB HOLD HOLDB VSS
+*.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I TRN:I TRNB:I HOLD:I HOLDB:I VSS:B
 XMPB VBN PG VRAW VRAW sg13_hv_pmos w=0.36u l=20u ng=1 m=1
 XMCNR VBN VBN XN VSS sg13_hv_nmos w=0.5u l=0.75u ng=1 m=1
 XMND XN VBN VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1 m=1
@@ -60,8 +61,8 @@ XMQ1 TR N1 TQ1 VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
 XMQ2 NX N2 VSS VSS sg13_hv_nmos w=3u l=10u ng=1 m=1
 XMPX NX NX VRAW VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
 XMPY TR NX TQ2 VRAW sg13_hv_pmos w=1.5u l=20u ng=1 m=1
-XMSQ1 TQ1 RUN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMSQ2 TQ2 RUNB VRAW VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XMSQ1 TQ1 TRN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMSQ2 TQ2 TRNB VRAW VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMPP TPP PG VRAW VRAW sg13_hv_pmos w=0.7u l=2u ng=1 m=1
 XMPPS TPP HOLD TR VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMRD TRD TR VSS VSS sg13_hv_nmos w=80u l=5u ng=10 m=1

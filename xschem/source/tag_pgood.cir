@@ -26,27 +26,38 @@
 * keep REFOK low while DL is low. With 100 fF from every node to VSS (the benches' last retry), CDT
 * and CHL (37 fF by area) no longer carried DT and HL up with a 1 us ramp, REFOK pulsed high at
 * 0.5 us and released the holds at fs_cold, -30 C, 3.3 V.
-* BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK is high and PGOOD is still low, and boosts the
-* OTA's tail through the soft start, the trim's start and PGOOD's delay. Ended at RUN instead, the
-* boost left VOUT to overshoot by some 30 mV at no load as the trim started, and to come back on
-* the divider's current alone (tt, 3.3 V, no load, 50 pF: 232 us to 2 % against 122 us with the
-* boost held to PGOOD, runs on a copy of the netlist outside CI).
 * PGOOD's timer: W (MW1N to MW4N, MW1P to MW4P) is low only while both comparators, REFOK and RUN
 * are high, and MGR holds CGD at VSS whenever W is high. Once W falls, MGC (a copy of the reference
-* current, some 6.7 nA) charges CGD; MGN1 (strong) against MGP1 (weak), as in the trim's timer,
-* switch near an nmos threshold some 45 us later, and PGEN rises. So PGOOD rises only after VOUT
-* has stayed inside the window for some 45 us: after the start-up, VOUT has come back from the
-* trim's start by then (review case Q3); after a dip, a VOUT that passes through the window on its
-* way up cannot pulse PGOOD (case Q2). Then the keeper MGK (on while GDB is low) takes GD to VRAW
-* at once. Left to MGC, GD reached VRAW some 290 us after RUN at 3.3 V, and MGC's gate charge, as
-* it left saturation, moved VREF by 1.1 mV and VOUT by 5 mV at that late time (as MDC did to DL);
-* with the keeper the same charge lifts PG by 1 mV at PGEN's edge and VREF dips by 0.5 % for some
-* 20 us while the boost ends (tt, 3.3 V, no load). MGR overpowers MGK when W rises. MGN1 and MGP1
-* carry nothing once GD is at VRAW. CGDB starts GDB at VRAW, so PGEN stays low while VRAW rises.
+* current, some 27 nA) charges CGD (26 x 26 um). GD passes two thresholds: MGN1 (strong) against
+* MGP1 (weak), as in the trim's timer, switch near an nmos threshold some 20 us after W falls
+* (GDB falls), and MGN4 over the diode MGN5 against MGP4 near two thresholds, some 45 us after W
+* falls (GDB2 falls, PGEN rises). So PGOOD rises only after VOUT has stayed inside the window for
+* some 45 us: after the start-up, VOUT has come back from the trim's start by then (review case
+* Q3); after a dip, a VOUT that passes through the window on its way up cannot pulse PGOOD at once
+* (case Q2). Then the keeper MGK (on while GDB2 is low) takes GD to VRAW. MGC's gate charge, as it
+* leaves saturation, lifts PG and kicks VREF down at that edge; the kick scales with MGC's gate
+* area, so MGC is short (0.3/5 um): with 0.3/20 um VREF fell 3.1 mV 10 us after PGEN against
+* 1.0 mV (tt, 3.3 V, no load, 50 pF, runs on a copy of the netlist outside CI). Without the keeper
+* GD reached VRAW some 290 us after RUN at 3.3 V and moved VREF by 1.1 mV and VOUT by 5 mV at that
+* late time (as MDC did to DL). MGR overpowers MGK when W rises. The inverters carry nothing once
+* GD is at VRAW. CGDB and CGDB2 start GDB and GDB2 at VRAW, so PGEN stays low while VRAW rises.
+* BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK and GDB are high, and boosts the OTA's tail
+* through the soft start, the trim's start and the timer's first 20 us. Its end kicks VREF down by
+* some 1 % for some 30 us (the OTA's tail source and REFIN); PGOOD comes some 25 us later, so that
+* VOUT has come back by then (design review, case R2-4). Ended at RUN, the boost left VOUT to
+* overshoot by some 30 mV at no load as the trim started, and to come back on the divider's current
+* alone (tt, 3.3 V, no load, 50 pF: 232 us to 2 % against 122 us with the boost held through the
+* timer, runs on a copy of the netlist outside CI).
 * PGOOD = PGEN and not W (MP1N, MP2N, MP1P, MP2P on WB), driven from VOUT by MB4P and MB4N, so it
 * falls at once with W.
-.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB
-*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I VH1:I VH2:I RUN:I PGOOD:O REFOK:O BSTB:O
+* Trim hold: SEEN latches high at PGEN's first rise (MSS against the weak MSI2P) and is cleared only
+* while RUN is low, that is from power-on (MSR on RUNB). TRN = RUN and not (SEEN and W) switches
+* the trim's copies in tag_buffer: once PGOOD has been high, the trim holds while VOUT is out of
+* the window or REFOK is low, so it cannot wind up in dropout (review case Q1). Before the first
+* PGOOD the trim runs whenever RUN is high, so an untrimmed VOUT outside the window cannot lock it
+* out.
+.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB
+*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I VH1:I VH2:I RUN:I PGOOD:O REFOK:O BSTB:O TRN:O TRNB:O
 XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMC1 CO FB S2 S2 sg13_hv_pmos w=6u l=4u ng=1 m=1
 XMC2 N4 PREF S2 S2 sg13_hv_pmos w=6u l=4u ng=1 m=1
@@ -118,16 +129,38 @@ XMP2P PN PGEN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMB4N PGOOD PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMS1N BSTB REFOK X3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMS2N X3 PN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMS2N X3 GDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMS1P BSTB REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMS2P BSTB PN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMGC GD PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
-XCGD GD VSS cap_cmim w=20u l=20u m=1
+XMS2P BSTB GDB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMGC GD PG VRAW VRAW sg13_hv_pmos w=0.3u l=5u ng=1 m=1
+XCGD GD VSS cap_cmim w=26u l=26u m=1
 XMGR GD W VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMGK GD GDB VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XMGK GD GDB2 VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 XMGN1 GDB GD VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 XMGP1 GDB GD VRAW VRAW sg13_hv_pmos w=0.3u l=10u ng=1 m=1
 XCGDB VRAW GDB cap_cmim w=5u l=5u m=1
-XMGN2 PGEN GDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
-XMGP2 PGEN GDB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMGN4 GDB2 GD GS2 VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMGN5 GS2 GS2 VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMGP4 GDB2 GD VRAW VRAW sg13_hv_pmos w=0.3u l=10u ng=1 m=1
+XCGDB2 VRAW GDB2 cap_cmim w=5u l=5u m=1
+XMGN2 PGEN GDB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMGP2 PGEN GDB2 VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMRIN RUNB RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMRIP RUNB RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMSS SNB PGEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMSR SEEN RUNB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMSI1N SEEN SNB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMSI1P SEEN SNB VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XMSI2N SNB SEEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMSI2P SNB SEEN VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+XMXN1 XH SEEN X11 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMXN2 X11 W VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMXP1 XH SEEN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMXP2 XH W VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMQN1 TRNB RUN X12 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMQN2 X12 XH VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMQP1 TRNB RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMQP2 TRNB XH VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMQN3 TRN TRNB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMQP3 TRN TRNB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 .ends

@@ -23,8 +23,8 @@
 *.PININFO VRAW:B VOUT:O PGOOD:O VREF:O REFOK:O VSS:B
 xref VRAW VREF VSS PG A VRT VFT VH1 VH2 reference
 xamp VRAW VOUT G FB REFIN PG N1 N2 BSTB VSS tag_amp
-xbuf VRAW VOUT G PG N1 N2 RUN TDB HOLD HOLDB VSS tag_buffer
-xpg VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB tag_pgood
+xbuf VRAW VOUT G PG N1 N2 TRN TRNB HOLD HOLDB VSS tag_buffer
+xpg VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB tag_pgood
 XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 XRPS VRAW SPASS VSS rppd w=2e-6 l=7.4u m=1 b=0
 XCDN1 VSS VOUT VSS VSS sg13_hv_nmos w=450u l=10u ng=45 m=1
