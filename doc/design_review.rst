@@ -946,7 +946,8 @@ brownout and startup benches' decks at the worst corners: slow dips of VRAW
 (2.0 to 1.3 to 2.0 V at 1 V/ms and at 10 V/ms, 50 us at 1.3 V), 1 ms first
 ramps, and the current of each sub-block at tt. Mismatch samples, slow dips at
 3.3 V and load steps inside a dip were not run. Table 10 keeps the six cases;
-none is fixed yet. The reviewer's decks were not kept in the project.
+the fourth column says what was done for each in commits a574b54 and 69a5c4c.
+The reviewer's decks were not kept in the project.
 
 .. list-table:: Table 10. Cases of the review of the regulator with power-good's upper comparator
    :header-rows: 1
@@ -964,10 +965,16 @@ none is fixed yet. The reviewer's decks were not kept in the project.
        by 74 to 80 mV at every corner run: 1.3196 V at tt with 70 us ramps,
        1.342 V at ss_cold, 1.3145 V at sf_hot (final value 1.235 V).
      - high
-     - Open (case Y2). The trim is to stop while power-good's lower
-       comparator is low, and the OTA's pull of G toward VSS in dropout is
-       to be limited; with the supply-step change.
-     - * tag_regulator rows line_step_peak and brownout_peak (no bench yet)
+     - Trim hold: once PGOOD has been high, the trim's copies are switched
+       out while W is high (VOUT out of the window or REFOK low), so the
+       trim holds in a dip. A hold on the lower comparator alone would lock
+       an untrimmed VOUT out of the window before the first PGOOD. In the
+       slow dip at tt, 50 uA, 10 pF VOUT now peaks at 1.205 V with PGOOD
+       high (1.276 V before). The OTA's pull of G in dropout is not limited
+       (supply-step change).
+     - * the review's slow-dip decks rerun on the netlist of commit 69a5c4c
+         (Tag regulator sizing, Attempt 3, second part)
+       * tag_regulator rows line_step_peak and brownout_peak (no bench yet)
    * - Q2
      - PGOOD pulses, and is high with VOUT over 1.26 V, as VRAW comes back
        slowly from a dip: at tt, 50 uA it rose three times (853.6, 932.8 and
@@ -976,12 +983,14 @@ none is fixed yet. The reviewer's decks were not kept in the project.
        comparator answers 14.2 us (tt) and 19.5 us (sf_hot) after FB passes
        VH2, and Q1 supplies the overshoot.
      - high
-     - Open. Q1 first; a faster upper comparator within power-good's
-       current, and REFOK's delay restarted when PGOOD falls so that it
-       cannot rise straight back.
-     - * tag_regulator row pgood_brownout_high (1.625 V, 1 us ramps) in
-         `.ci/run` on a clean clone of commit 10b53e7; the slow dip has no
-         bench
+     - PGOOD's timer: PGOOD rises only after VOUT has stayed in the window
+       for some 45 us, and falls at once; the trim hold (Q1); faster
+       comparators (6/4 um pairs, 0.5/0.5 um second stages). In the slow
+       dip PGOOD rose once on the return, with VOUT at most 1.205 V (tt) and
+       1.237 V (sf_hot). With 1 us ramps the row still misses (cases Z2, Z3).
+     - * tag_regulator row pgood_brownout_high (1.576 V, 7 of 10 points) in
+         `signoff run` on the tree of commit 69a5c4c
+       * the slow dip's decks, outside CI
    * - Q3
      - pgood_start_high fails at sf_hot, where the vout row passes: at
        3.3 V, no load, 50 pF PGOOD rises at about 130.5 us, TR steps from
@@ -989,20 +998,28 @@ none is fixed yet. The reviewer's decks were not kept in the project.
        and VOUT then climbs from 1.237 to 1.2763 V with PGOOD high (over
        1.26 V from 137.8 to 175.6 us).
      - medium
-     - Open. End the boost at RUN and raise PGOOD some 40 to 50 us after
-       RUN, once the trim's start has settled.
-     - * tag_regulator row pgood_start_high (1.274 V at sf_hot, 3.3 V, no
-         load, 10 pF) in `.ci/run` on a clean clone of commit 10b53e7
+     - PGOOD's timer raises PGOOD some 45 us after VOUT enters the window.
+       The boost was not ended at RUN: the no-load start-up then overshot
+       as the trim started (tt, 3.3 V, 50 pF: 232 us to 2 % against 122 us).
+       It ends at the timer's first threshold, some 25 us before PGOOD.
+       pgood_start_high now misses only at ss_cold (VREF's spread, R2).
+     - * tag_regulator row pgood_start_high (1.266 V at ss_cold, at most
+         1.249 V at sf_hot) in `signoff run` on the tree of commit 69a5c4c
    * - Q4
      - The lower comparator is slow, and VFT is only 13 mV above 1.14 V at
        tt (1.1528 V): in the slow dip FB crossed VFT at 741.0 us but OK fell
        at 755.2 us, so PGOOD was high down to VOUT = 1.1358 V (1.1214 V with
        70 us ramps); in the 1 us brownout the delay was 1.07 us.
      - medium
-     - Open. More tail current in MCT, VRT and VFT raised, and the rate
-       detector (tried and not drawn, Tag regulator sizing, Attempt 3 on the
-       power-good rows).
-     - * tag_regulator row pgood_brownout
+     - Partly fixed. The pairs are 6/4 um and the second stages 0.5/0.5 um:
+       alone, at 5 mV of overdrive, OK flips 9.1 us after FB falls (13.9 us
+       before) with 2.35 mV of offset (2.18 mV before, 30 samples). In the
+       slow dip at tt VOUT still reached 1.133 V before PGOOD fell (FB past
+       VFT at 741.2 us, OK at 757.9 us). VRT and VFT were not raised (a load
+       step must not drop PGOOD) and the tails not doubled (iq); the rate
+       detector is not drawn.
+     - * tag_regulator row pgood_brownout (0.842 V) in `signoff run` on the tree of commit 69a5c4c
+       * the slow dip's decks, outside CI
    * - Q5
      - The headroom detector's hysteresis is 85 to 91 mV, against some
        120 mV, and it rises (headroom good) at 1.218 V at sf_hot, 1.260 V at
@@ -1010,18 +1027,125 @@ none is fixed yet. The reviewer's decks were not kept in the project.
        VRAW = 1.299 V (sf_hot, slow rise from 1.0 V), below the 1.35 V where
        the reference is held to 1 %.
      - low
-     - Open, with the detector's falling threshold (1.03 to 1.30 V, Tag
-       regulator sizing, Attempt 3 on the power-good rows): the detector's
-       threshold is VREF plus a pmos Vsg, whose spread exceeds the window.
-     - * none; no bench moves VRAW slowly through the detector
+     - Hysteresis raised: MHX is 0.3/40 um (a quarter of MHM's current). In
+       a 2 mV/us triangle HL now falls back at 1.196 to 1.464 V (under 1.5 V)
+       with 154 to 176 mV of hysteresis (128 to 166 mV before). The falling
+       threshold (1.03 to 1.30 V) is unchanged: it is VREF plus a pmos Vsg,
+       whose spread exceeds the window.
+     - * the dc bench's decks in a slow VRAW triangle at five corners, on the
+         netlist of commit a574b54, outside CI
    * - Q6
      - At tt, no load, the block draws 953.8 nA at 3.3 V and 948.1 nA at
        1.5 V, over the architecture's 950 nA (the 1 uA row is met). The
        reference draws 285 nA (280 in the budget), the amplifier 84 nA (80)
        and the buffer 345 nA (320); power-good draws 36.7 nA of its 50 nA.
      - low
-     - Open. The upper comparator added some 9 nA (0.945 uA before it in
-       the dc bench); the buffer's bias lines, 25 nA over their line, are
-       the place to take it back, against the load step's margin.
-     - * tag_regulator row iq (0.954 uA) in `.ci/run` on a clean clone of
-         commit 10b53e7
+     - The divider is 6.6 Mohm (182 nA, from 200 nA) with CFF a tenth
+       smaller. iq is 0.935 uA at 3.3 V and 0.930 uA at 1.5 V. The load step
+       paid 0.2 to 0.5 mV (case R2-6); the buffer's bias was left alone.
+     - * tag_regulator row iq (0.935 uA) in `signoff run` on the tree of commit 69a5c4c
+
+Review of power-good's timer
+----------------------------
+
+The fixes of Table 10 changed the architecture's power-good: PGOOD rises only
+after a timer that restarts whenever VOUT leaves the window. One reviewer who
+had no part in them was given the architecture's section on the tag regulator,
+the locked limits and the change (commit a574b54 with the boost ended at
+PGOOD, as a frozen copy), and ran the tree's own benches and decks of its own
+at the five corners: the startup and brownout benches at every point, a slow
+VRAW ramp (2.0 to 1.0 to 2.0 V at 1 mV/us), the 100 fF retry setting, the dc
+bench's current at tt and the load step at 1.5 V. Mismatch samples, the
+linestep bench (not built), the weak-field and cold_start benches, brownouts
+with 50 pF, and pulses of W shorter than 0.45 us were not run. The design was
+then changed as the fourth column says (commit 69a5c4c). Table 11 keeps the
+seven cases; the reviewer's decks were not kept in the project.
+
+.. list-table:: Table 11. Cases of the review of power-good's timer
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R2-1
+     - After a brownout or a dropout VOUT drifts back through the window at
+       some 1 mV/us, so the 45 us timer runs out before VOUT has settled:
+       PGOOD rose, fell 4 to 42 us later and rose again. At tt, no load,
+       10 pF it was high with VOUT at 1.131 V; in the slow ramp at ff_hot
+       it was high while VOUT fell from 1.127 to 1.085 V. The earlier design
+       pulsed the same way.
+     - high
+     - The trim hold: once PGOOD has been high the trim's copies are
+       switched out while W is high, so the trim no longer winds up in the
+       dip and VOUT does not drift back. In the slow dip PGOOD rose once on
+       the return (tt and sf_hot, 50 uA). In the brownout bench at tt, no
+       load, PGOOD is high with VOUT at least 1.146 V (a run of the bench
+       outside CI). The fall's own miss at 50 uA is R2-2.
+     - * tag_regulator rows pgood_brownout (7 of 10 points) and
+         pgood_brownout_high in `signoff run` on the tree of commit 69a5c4c
+   * - R2-2
+     - At 50 uA PGOOD stays high while VOUT falls to 0.838 to 0.947 V in the
+       brownout bench, at all five corners (0.813 to 0.931 V before). The
+       lower comparator now answers 0.85 us after VOUT drops 4 %, but VOUT is
+       under 1.14 V 0.01 to 0.56 us into the fall. There before the change.
+     - high
+     - Not fixed: the pass gate held to VRAW on a fall (case Z3) and the
+       rate detector armed near dropout (Z5) belong to the supply-step
+       change.
+     - * tag_regulator row pgood_brownout (0.842 V at ff_hot, 50 uA)
+   * - R2-3
+     - At no load PGOOD stays high as VOUT overshoots on VRAW's return:
+       1.458 V at ff_hot, 1.464 V at fs_cold, 1.576 V at sf_hot, 1.523 V at
+       tt. There before the change; at 50 uA the timer fixed the re-rise
+       (1.176 to 1.269 V, against 1.535 to 1.625 V).
+     - high
+     - Not fixed: the reference's kick fires again on the return (case Z2),
+       which belongs to the supply-step change.
+     - * tag_regulator row pgood_brownout_high (1.576 V at sf_hot)
+   * - R2-4
+     - When PGOOD rose at start-up PG stepped up by 1.35 to 1.58 mV and VREF
+       dipped by 1.15 to 1.49 % for tens of us, so VOUT sat 9 to 16 mV under
+       its final value while PGOOD was high. The code's comments claimed
+       0.5 % and 1 mV. The boost's end is the larger part; MGC's kick the
+       rest.
+     - medium
+     - The timer has two thresholds: the boost ends at the first, some 25 us
+       before PGOOD, and MGC is 0.3/5 um so its kick is a third of what it
+       was (3.1 mV of VREF 10 us after PGEN with 0.3/20 um, 1.0 mV with
+       0.3/5 um; tt, 3.3 V, no load, 50 pF). The comments give the measured
+       figures. At ff_hot, no load, VOUT still undershoots by some 10 mV
+       after the boost's end while PGOOD is high (row pgood_start).
+     - * tag_regulator row pgood_start (1.127 V, ff_hot only) in
+         `signoff run` on the tree of commit 69a5c4c
+   * - R2-5
+     - PGOOD comes 19 to 47 us later than before (141 to 205 us on a ramp to
+       2.0 V). The rectifier's cold_start row allows 100 us to PGOOD; it was
+       out of reach already (REFOK at 79 to 133 us).
+     - medium
+     - Kept: PGOOD must not rise while VOUT still moves. The delay goes into
+       the record of cold_start when its bench is built; a faster reference
+       (startup_settle) is what would bring it back.
+     - * none yet; cold_start has no bench (rectifier, not built)
+   * - R2-6
+     - The 6.6 Mohm divider costs the load step 0.4 to 0.5 mV at 1.5 V,
+       10 pF: 34.42 to 34.91 mV at sf_hot, 31.87 to 32.28 mV at ff_hot,
+       30.78 to 31.16 mV at tt. The row missed there already.
+     - low
+     - Kept: iq is under the architecture's 950 nA only with it (0.935 uA
+       against 0.954 uA); the buffer's bias sets the load step and was left
+       alone.
+     - * tag_regulator rows load_step (34.9 mV) and iq in `signoff run` on
+         the tree of commit 69a5c4c
+   * - R2-7
+     - Under the benches' last retry (100 fF on every node) PGEN rose to
+       0.22 to 1.48 V at power-up; PGOOD stayed low because W was high. At
+       tt and sf_hot, 3.3 V, 10 pF, no load, VOUT still drifted by 2.0 mV at
+       the end of the run, so those two runs gave no figure.
+     - low
+     - None: W is low only with RUN high, and RUN starts at VSS on CRUN, so
+       PGOOD is held low however PGEN starts. In the run of commit 69a5c4c
+       every startup point gave its figures.
+     - * tag_regulator rows pgood_start and startup_settle (80 values each)

@@ -6,15 +6,15 @@
 * sized for speed at the offset of the earlier 10/4 um pair: alone, with the tail and pull-up from a
 * pmos diode at 6.7 nA, 5 mV of overdrive on FB flipped OK 9.1 us after a fall (13.9 us with the
 * 10/4 um pair and a 1/2 um MC3), and 30 mismatch samples at tt gave 2.35 mV of offset (sigma, on
-* FB) against 2.18 mV (a scratch run, not kept).
+* FB) against 2.18 mV (decks outside CI, not kept in the project).
 * Upper comparator: the pmos pair MU1 (PHREF) and MU2 (FB) on the tail MUT, MU3 with the pull-up
 * MU3P (OKHX high while FB is below PHREF), two inverters to OKH. PHREF is VH2 (104.17 % of VREF,
 * VOUT 1.25 V) while OKH is high and VH1 (103.33 %, VOUT 1.24 V) while it is low, switched by
-* MSWH and MSWL. OKH enters PGOOD's NAND through MB7N and MB7P.
+* MSWH and MSWL. OKH enters W (MW3N, MW3P).
 * Headroom: MH0 feeds MH1, whose source sits a pmos Vsg above VREF like the amplifier's tail.
 * When VRAW nears that level MH0 leaves saturation and its copy in MHM (twice MH0's current)
 * falls below the pull-up MHR (a quarter of it), so HL rises; MHX with MHS adds another quarter
-* while HL is high (hysteresis; the eighth drawn until commit 27c76a4 gave 85 to 91 mV, review
+* while HL is high (hysteresis; the eighth drawn up to commit 27c76a4 gave 85 to 91 mV, review
 * case Q5).
 * Reference-ready: DL charges CD from a copy of the reference current and is reset while HL is
 * high; MDT with the pull-up MDTP ends the delay once DL passes an nmos threshold. Then the keeper

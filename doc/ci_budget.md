@@ -56,3 +56,17 @@ The configuration is still over its own budget: its spec check took 1,863 s on t
 `signoff run signoff/tag_regulator.toml` on the tree of commit f5322b6, on 8 cores of an otherwise quiet machine (outside CI): 9 min 31 s of wall time (570 s for the spec check) and 72.5 CPU-minutes, against 65 for commit d500e89 in the same setting. The runs aborted 238 times in 140 bench runs, against 208 in 122; the comparator itself adds a few devices to each run. On two cores that is some 35 minutes for this configuration and some 38 for the whole `.ci/run` (the 2-core run above scaled by the CPU time), inside CI's 60 but further over the configuration's 45 CPU-minutes.
 
 The crossings configuration (`make crossings`, outside CI), in its first form with the benches of the binding rows only, took 10 min 46 s and 81 CPU-minutes on 8 cores for the tree of commit 54d55a1 (Tag regulator sizing, section Crossings). It now includes the whole regulator configuration, stretch benches too, and its time in that form has not been measured.
+
+## With power-good's timer and the trim hold (commits a574b54 and 69a5c4c)
+
+`signoff run signoff/tag_regulator.toml` on 8 cores of an otherwise quiet machine (outside CI):
+
+| tree | wall time | CPU time (user) | aborts | note |
+|---|---|---|---|---|
+| commit 69a5c4c | 12 min 12 s | 92.3 CPU-minutes | 341 | the ref bench now runs to 300 us |
+| commit a574b54 | 11 min 28 s | 67.7 CPU-minutes | 182 | a review's ngspice runs used three other cores |
+| a574b54 with the boost ended at RUN (not committed) | 9 min 30 s | 71.3 CPU-minutes | 224 | |
+
+The rise to 92 CPU-minutes is mostly the dc bench's aborts (166 against 68), not the longer ref bench (its runs' wall times summed to 15.5 minutes against 17.4). In the dc bench's deck at fs_cold, -30 C, 1.5 V every setting but the last aborted within 0.45 us of the ramp's start on the netlist of commit 69a5c4c, so four points (dc at fs_cold, -30 C, 1.5 V with both loads, load at fs_cold, 1.5 V, and tc at fs_cold) ran under the last setting, 100 fF on every node; their figures are within 0.1 mV and 0.01 mV of those of commit a574b54, whose runs needed no last setting. On 32 of the dc bench's decks (every fifth, first setting, outside CI) 10 aborted on the netlist of commit 69a5c4c and 7 on that of commit a574b54; BSTB's gate buffered from GDB by two inverters gave 8, and a third input PN on BSTB's NAND moved the deck above's abort from 0.32 to 121 us. No change to the circuit was kept for it.
+
+By CPU time the whole `.ci/run` would take some 50 minutes on two cores (the 2-core run of commit d500e89 scaled from 64.5 to some 97 CPU-minutes), inside CI's 60 but with little room; the configuration is at twice its 45 CPU-minutes (design review, case T5).

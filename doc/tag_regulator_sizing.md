@@ -8,25 +8,27 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 
 | part | devices | what it does |
 |---|---|---|
-| reference | MP1 to MP3, M6, M7, R1, R2A, R2B, R3 (tapped), amplifier MIA, MIB, MPF, MPG, tails MT and MT2 | VREF = 0.6 V; PG and A bias the other blocks; R3's taps VRT (97.5 %) and VFT (96 %) set power-good's thresholds |
+| reference | MP1 to MP3, M6, M7, R1, R2A, R2B, R3 (tapped), R3X1, R3X2, amplifier MIA, MIB, MPF, MPG, tails MT and MT2 | VREF = 0.6 V; PG and A bias the other blocks; R3's taps VRT (97.5 %) and VFT (96 %) and the taps VH1 (103.33 %) and VH2 (104.17 %) above VREF set power-good's thresholds |
 | reference start-up | CZ, MZD, MSP, MZU, MZ, MZR | pulls PG down while VRAW rises and while I1 is short; off once started |
 | soft start | follower MF1, MF2, MFN1, MFN2 with its tail MFT (a copy of PG, 31 nA by W/L), switched at its source by MFE and held off by MFK; RSS (2.0 Mohm), CSS (18 x 18 um, 0.49 pF by area); MRS | after release the follower slews RX, and through RSS REFIN, from VSS up to VREF at some 60 mV/us; once RUN rises MRS ties RX to VREF and the follower is off |
 | error amplifier | tail MT (gate PG, 40 nA), pmos pair MI1 (FB), MI2 (REFIN), nmos diodes MN1, MN2, 1:1 mirrors onto the pass gate G | a symmetrical OTA from VRAW that sets G's DC level; the pmos pair keeps the tail in saturation with inputs at 0.6 V. No adaptive bias: its gate was 11 of G's 45 fF |
 | over-voltage sink | MP3O, MN2O, MOD, MOV | OV rises when the reference side carries twice the FB side (VOUT some 50 mV high) and MOV sinks from VOUT; off in regulation |
 | current buffer | CCN, CCP (0.50 pF each), common-gate MCN (nmos) and MCP (pmos), sink MNS, source MPS | couples VOUT's changes into G through the common-gate devices' sources SN and SP; some 300 nA through the stack |
 | buffer bias | MPB, MCNR, MND (nmos line VBN); MNBA to MNBD with MNB2C, MCPR, MPDA to MPDD (pmos line VBP) | one mirror for both sides: 26 units of MND in MNS, 30 units of MPD in MPS |
-| trim | MTL, MTR, MTD, CTR (6.35 pF), MPT, MQ1, MQ2, MPX, MPY | MTR (some 40 nA, at most some 100 nA through MTL) gives the nmos side the rest of the pmos side's current; TR integrates the OTA's imbalance |
+| trim | MTL, MTR, MTD, CTR (6.35 pF), MPT, MQ1, MQ2, MPX, MPY, switches MSQ1 and MSQ2 on TRN | MTR (some 40 nA, at most some 100 nA through MTL) gives the nmos side the rest of the pmos side's current; TR integrates the OTA's imbalance while TRN is high (trim hold, power-good) |
 | pass device | MPASS, hv pmos 10/0.45 um, and RPS (rppd, 1.0 kohm) in its source | |
 | output capacitor C_D | CDN1 to CDN6 (hv nmos gates, 450/10 um each) under CDM1 to CDM6 (cap_cmim, 70 x 70 um each) | 158 pF on VOUT: 6 x (18.9 pF of gate, from an AC run at tt, 1.2 V, plus 7.36 pF of MIM) |
-| divider | RF0A to RF0D (Rf0), RF1A to RF1D (Rf1), eight rppd units of 750 kohm | VOUT = (1 + Rf0/Rf1) VREF, eq. (5) of "Regulated Voltage Supply for Passive RFID Tag", section 5; 200 nA |
-| feed-forward | CFF, 1.02 pF across Rf0 | |
+| divider | RF0A to RF0D (Rf0), RF1A to RF1D (Rf1), eight rppd units of 825 kohm | VOUT = (1 + Rf0/Rf1) VREF, eq. (5) of "Regulated Voltage Supply for Passive RFID Tag", section 5; 182 nA (200 nA with 750 kohm units up to commit 27c76a4, review case Q6) |
+| feed-forward | CFF, 24.8 x 24.8 um (some 0.93 pF by area) across Rf0 | a tenth less area than with the 6 Mohm divider, so Rf0 CFF is unchanged |
 | start-up holds | latch MLN1, MLP1, MLN2, MLP2 with CHA (VRAW to HOLD) and CHB (HOLDB to VSS); MREL; MHOLD; MRH | the latch powers up holding: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises; REFOK releases it through MREL, and only a power-on reset sets it again |
-| trim timer | MFC (a copy of PG, 6.7 nA) into CTD (16 x 16 um, 0.38 pF by area), reset by MFR while held; MTN1 against MTP1, MTN2, MTP2, CTDB, CRUN | RUN rises some 30 us after release: the trim's copies are switched in (MSQ1, MSQ2), and PGOOD may rise |
-| start-up boost | MTB (a copy of PG, 115 nA by W/L), switched at its source by MTBS (tag_amp) | adds to the OTA's tail from REFOK until PGOOD (case U3) |
+| trim timer | MFC (a copy of PG, 6.7 nA) into CTD (16 x 16 um, 0.38 pF by area), reset by MFR while held; MTN1 against MTP1, MTN2, MTP2, CTDB, CRUN | RUN rises some 30 us after release: the trim's copies are switched in (MSQ1, MSQ2, through TRN), and PGOOD's timer may start |
+| start-up boost | MTB (a copy of PG, 115 nA by W/L), switched at its drain by MTBS (tag_amp) | adds to the OTA's tail from REFOK until the first threshold of PGOOD's timer, some 25 us before PGOOD (cases U3, Q3, R2-4) |
 | buffer start-up | MPP with MPPS, MRD with MRDS (the trim's preset); MPBB, MCNB, MNDB, MNPB, MNPA, MNPC, MCPB, MPDE, MPDF with their transmission gates (fast bias) | while held, TR is preset to the nominal trim and the bias lines VBN and VBP slew at eight times their current |
-| power-good | comparator MC1 (FB) against PREF, MSWR and MSWF switching PREF between VRT and VFT; logic | PGOOD at VOUT level = comparator, REFOK and RUN; BSTB low from REFOK until PGOOD |
-| headroom detector | MH0, MH1 (gate VREF), MHD, MHM, MHR, MHX, MHS | a replica of the amplifier's tail headroom; HL high when VRAW is too low |
-| reference-ready | MDC, CD (30 x 30 um, 1.35 pF by area), MDR, MDT, MDTP, keeper MDK1 and MDK2, CDT, logic | REFOK at VRAW level, some 80 to 125 us after the ramp, reset while HL is high; CDT and CHL start DT and HL at VRAW, so REFOK stays low while VRAW rises; the keeper takes DL to VRAW once DT falls (Late kicks) |
+| power-good | lower comparator MC1 (FB) against PREF (MSWR and MSWF switch VRT and VFT), upper comparator MU2 (FB) against PHREF (MSWH and MSWL switch VH2 and VH1); pairs 6/4 um, second stages 0.5/0.5 um; W logic | W is low only while both comparators, REFOK and RUN are high; PGOOD at VOUT level = PGEN and not W |
+| PGOOD's timer | MGC (a copy of PG, 0.3/5 um, some 27 nA) into CGD (26 x 26 um), reset by MGR while W is high; MGN1 against MGP1 (GDB, first threshold), MGN4 over the diode MGN5 against MGP4 (GDB2, second threshold), keeper MGK, CGDB, CGDB2 | GDB falls some 20 us after W falls and ends the boost; PGEN rises some 45 us after W falls; the keeper takes GD to VRAW then |
+| trim hold | latch SEEN (MSS, MSR, MSI1N, MSI1P, MSI2N, MSI2P), gates on SEEN, W and RUN | TRN = RUN and not (SEEN and W): once PGOOD has been high the trim holds while VOUT is out of the window (case Q1) |
+| headroom detector | MH0, MH1 (gate VREF), MHD, MHM, MHR, MHX (0.3/40 um), MHS | a replica of the amplifier's tail headroom; HL high when VRAW is too low; MHX adds a quarter of MHM's current while HL is high (an eighth up to commit 27c76a4, case Q5) |
+| reference-ready | MDC, CD (30 x 30 um, 1.35 pF by area), MDR, MDT, MDTP, keeper MDK1 and MDK2, CDT, logic with MA5N and MA5P on DL | REFOK at VRAW level, some 80 to 125 us after the ramp, reset while HL is high; CDT and CHL start DT and HL at VRAW, and DL, which starts at VSS on CD, holds REFOK low until the delay is over without any bias current; the keeper takes DL to VRAW once DT falls (Late kicks) |
 
 The capacitor values are the kit's cap_cmim model at 1.5 fF/um2 plus its edge term.
 
@@ -103,14 +105,14 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | current buffer | bias lines MPB and MNB2 | 16.0 nA | one mirror for both sides; MNB2 is two by two units |
 | current buffer | stack MPS, MCP, MCN, MNS with MTR | 239.9 nA | the pmos line times its mirror |
 | current buffer | trim copies MQ1, MQ2, MPY and feed MPT | 22.9 nA | three eighths of the OTA's halves |
-| divider | Rf0 + Rf1 | 200.0 nA | through the pass device |
+| divider | Rf0 + Rf1 | 181.8 nA | through the pass device |
 | power-good | comparator tail MCT | 6.7 nA | MC3P is off while OKX is high |
 | power-good | upper comparator tail MUT | 6.7 nA | MU3P is off while OKHX is high, in band |
 | power-good | headroom MH0 and pull-up MHR | 10.0 nA | MHX is cut off by MHS while the headroom is good |
 | power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
-| all | total at zero load | 870 nA | 13 % under the 1 uA limit |
+| all | total at zero load | 852 nA | 15 % under the 1 uA limit |
 
-The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted. With power-good's upper comparator (commit f5322b6) the dc bench measured 0.948 uA at 1.5 V and 0.954 uA at 3.3 V, 9 % over the count of 870 nA and, at 3.3 V, over the 950 nA target (review case Q6).
+The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted. With power-good's upper comparator (commit f5322b6) the dc bench measured 0.948 uA at 1.5 V and 0.954 uA at 3.3 V, 9 % over the count of 870 nA and, at 3.3 V, over the 950 nA target (review case Q6). The divider of 6.6 Mohm (commit a574b54) takes 18 nA less: the dc bench then measured 0.930 uA at 1.5 V and 0.935 uA at 3.3 V in `signoff run signoff/tag_regulator.toml` on the tree of commit a574b54 (outside CI), 10 % over the count of 852 nA and 15 nA under the target. The load step paid 0.2 to 0.5 mV for it (review case R2-6). The later power-good parts (the timer's second threshold and the trim hold) draw nothing in regulation; CI's figure is in Measured rows.
 
 ## Loop design
 
@@ -310,38 +312,59 @@ What was measured outside CI:
 
 So case U4's premise (VOUT under 1.14 V only at VRAW = 1.42 V) no longer holds with the current buffer: the pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
 
+#### Attempt 3, second part: PGOOD's timer and the trim hold
+
+What changed (commits a574b54 and 69a5c4c), for the review's cases Q1 to Q6 (design review, Table 10) and then for the cases of the review of the timer (Table 11):
+
+- PGOOD's timer. W is low only while both comparators, REFOK and RUN are high. MGC (a copy of PG, 0.3/5 um, some 27 nA) charges CGD (26 x 26 um) from W's fall, and MGR resets it while W is high. GD's first threshold (MGN1 against MGP1, some 20 us) ends the OTA's boost; its second (MGN4 over the diode MGN5, some 45 us) raises PGEN, and PGOOD = PGEN and not W. So PGOOD falls at once with W but rises only after VOUT has stayed in the window for some 45 us, and the kick that the boost's end gives VREF (some 1 % for some 30 us) is over before PGOOD. The keeper MGK then takes GD to VRAW.
+- Trim hold. The latch SEEN is set at PGEN's first rise and cleared only while RUN is low. The trim's copies integrate while TRN = RUN and not (SEEN and W): once PGOOD has been high, the trim holds while VOUT is out of the window or REFOK is low, so it cannot wind up in dropout (case Q1). Before the first PGOOD it runs whenever RUN is high, so an untrimmed VOUT outside the window cannot lock it out.
+- REFOK is gated by DL (MA5N, MA5P): DL starts at VSS on CD, so REFOK is low at power-up without any bias current. Under the benches' last retry (100 fF on every node) CDT and CHL no longer carried DT and HL up with the ramp, REFOK pulsed at 0.5 us and released the holds (a rerun of the dc bench's deck at fs_cold, -30 C, 3.3 V, on the netlist as it stood before commit a574b54, outside CI).
+- The comparators' pairs are 6/4 um (were 10/4) and their second-stage nmos 0.5/0.5 um (were 1/2). On the lower comparator alone (tail and pull-up from a pmos diode at 6.7 nA, a scratch deck outside CI), 5 mV of overdrive on FB flipped OK 9.1 us after a fall of FB (13.9 us before), and 30 mismatch samples at tt gave 2.35 mV of offset on FB (sigma) against 2.18 mV.
+- MHX, the headroom detector's hysteresis device, is 0.3/40 um (was 0.3/80): it adds a quarter of MHM's current while HL is high.
+- The divider is 6.6 Mohm (eight units of 825 kohm) and CFF's area a tenth smaller (case Q6, Current budget).
+- Tried and not kept: the boost ended at RUN (the no-load start-up overshot by some 30 mV as the trim started and came back on the divider's 182 nA alone: tt, 3.3 V, no load, 50 pF, 232 us to 2 % against 122 us); a transmission gate that took MGC's gate off PG at PGEN's edge (its own charge kicked PG by as much, 0.9 mV); GDB buffered by two inverters before BSTB's gate (8 of 32 dc decks, every fifth of the configuration's, aborted under the first setting, against 10 of 32 without; runs outside CI).
+
+What was measured (`signoff run signoff/tag_regulator.toml` on the tree of commit 69a5c4c, outside CI, 8 cores):
+
+- pgood_start misses only at ff_hot (8 of 40 points, 1.127 to 1.133 V), and pgood_start_high only at ss_cold (8 of 40 points, 1.264 to 1.266 V), the two corners where VREF's untrimmed process error takes VOUT itself to 1.138 V and 1.265 V (row vout). At ff_hot, no load, PGOOD also sees VOUT's undershoot after the boost's end: at 1.5 V, 50 pF VOUT peaked at 1.162 V and fell to 1.129 V while PGOOD was high, against 1.139 V settled. Before the change (commit f5322b6) pgood_start missed at 9 points down to 1.107 V, including fs_cold, and pgood_start_high at 12 points up to 1.282 V, including sf_hot (case Q3).
+- pgood_brownout misses at 7 of 10 points (0.842 to 1.114 V; 8 of 10 down to 0.813 V before) and pgood_brownout_high at 7 of 10 (1.267 to 1.576 V; 10 of 10 up to 1.625 V before). Both are the supply-step change's cases Z3 (G rises with the buffer's pmos side on a fall) and Z2 (the reference's kick fires again on the return).
+- startup_settle is 99.5 to 159.5 us (115 to 200 us before), startup_peak at most 1.268 V, refok_vref at most 1.75 %, iq 0.935 uA at 3.3 V and 0.930 uA at 1.5 V, load_step 22.7 to 34.9 mV (34.4 mV before, case R2-6). The other rows moved by less than 0.5 %, except reference_low_rail (0.68 % at sf_hot, 0.58 % before; met).
+- The slow dip of the review (VRAW 2.0 to 1.0 V in 1 ms and back, 50 uA, the review's decks rerun on the netlist of commit 69a5c4c with a 10 fF node shunt, outside CI): at tt PGOOD was high with VOUT from 1.133 to 1.205 V and rose once on the return; at sf_hot from 1.166 to 1.237 V. On commit 10b53e7 the same decks gave three rises and VOUT up to 1.276 V at tt, and 1.314 V at sf_hot (cases Q1, Q2). The lower comparator still lets VOUT reach 1.133 V at tt before PGOOD falls: FB passed VFT at 741.2 us and OK fell at 757.9 us (case Q4).
+- The headroom detector in the slow VRAW triangle (2 mV/us; the dc bench's decks at five corners on the netlist of commit a574b54, outside CI): HL rose at VRAW = 1.027 V (ff_hot) to 1.301 V (ss_cold) and fell at 1.196 to 1.464 V, with 154 to 176 mV of hysteresis in that triangle (128 to 166 mV with the eighth). Its falling threshold is unchanged, well under the architecture's 1.35 V (case Q5).
+- PGOOD now rises some 45 us after VOUT enters the window, so it comes 19 to 47 us later than before (review case R2-5); the rectifier's cold_start row (100 us to PGOOD, not built yet) was already out of reach with REFOK at 79 to 133 us.
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the tree of commit f5322b6 (outside CI, 8 cores), with the upper comparator of power-good; `.ci/run` on a clean clone of the commit that carries this note gave the same values. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the tree of commit 69a5c4c (outside CI, 8 cores), with power-good's timer and the trim hold; doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1381 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
-| vout_mismatch | 1.1605 V; 1.2472 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
-| iq | 0.954 uA | tt, 3.3 V | at most 1.0 uA | met; 870 nA counted |
-| line_regulation | 1.58 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| vout_mismatch | 1.1598 V; 1.2475 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
+| iq | 0.935 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted; under the architecture's 950 nA |
+| line_regulation | 1.59 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
 | phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing, section Crossings) |
-| phase_margin_no_load | 83.4 deg | fs_cold, 1.5 V, 50 pF | at least 45 deg | met |
-| load_step | 34.4 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.4 mV at best |
-| startup_settle | 200 us | ff_hot, 3.3 V, no load, 10 pF | at most 50 us | missed at every point (attempt 3); 115 us at best |
-| startup_peak | 1.282 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.32 V | met |
-| pgood_start | 1.107 V | ff_hot, 1.5 V, 50 uA, 10 pF | at least 1.14 V | missed at 9 of 40 points |
-| pgood_start_high | 1.282 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.26 V | missed at 12 of 40 points |
-| pgood_brownout | 0.813 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 8 of 10 points |
-| pgood_brownout_high | 1.625 V | sf_hot, 10 pF, 50 uA | at most 1.26 V | missed at every point (1.903 V before the upper comparator) |
+| phase_margin_no_load | 81.9 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
+| load_step | 34.9 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.7 mV at best |
+| startup_settle | 159.5 us | sf_hot, 1.5 V, 50 uA, 50 pF | at most 50 us | missed at every point (attempt 3); 99.5 us at best |
+| startup_peak | 1.268 V | ss_cold, 3.3 V, 50 uA, 10 pF | at most 1.32 V | met |
+| pgood_start | 1.127 V | ff_hot, 1.5 V, no load, 50 pF | at least 1.14 V | missed at the 8 points of ff_hot only (VREF's process spread) |
+| pgood_start_high | 1.266 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.26 V | missed at the 8 points of ss_cold only (VREF's process spread) |
+| pgood_brownout | 0.842 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 7 of 10 points |
+| pgood_brownout_high | 1.576 V | sf_hot, 10 pF, no load | at most 1.26 V | missed at 7 of 10 points (1.903 V before the upper comparator) |
 | line_step_peak, line_step_low, line_step_vref, line_step_pgood, brownout_peak | | | | not measured: no bench yet (supply-step change) |
-| refok_vref | 1.74 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.58 % | sf_hot | at most 1 % | met (0.31 % before the upper taps) |
-| reference_tc (stretch) | 26.9 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
+| refok_vref | 1.75 % | ff_hot, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.68 % | sf_hot | at most 1 % | met (0.31 % before the upper taps) |
+| reference_tc (stretch) | 27.1 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
 | psrr_1mhz (stretch) | 5.27 dB | sf_hot | at least 20 dB | missed at every corner |
-| ripple_920mhz (stretch) | 0.107 mV | ss_cold | at most 2 mV | met |
+| ripple_920mhz (stretch) | 0.106 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5813 V; 0.6213 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 7 of 80 values (4 of 40 samples) |
+| vref_mismatch (stretch) | 0.5829 V; 0.6221 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 3 of 40 samples (VREF read at 280 to 300 us) |
 | vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 154 us | tt | at most 40 us | missed at every corner |
+| reference_settle (stretch) | 168 us | tt | at most 40 us | missed at every corner |
 | reference_slow_start, reference_restart (stretch) | 0.569 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
 
-The startup and ref benches ran at both maximum steps, and no run ended at zero current. In `.ci/run` on a clean clone of commit a265336, before the upper comparator, pgood_brownout_high read 1.903 V, iq 0.945 uA, reference_low_rail 0.31 %, refok_vref 1.64 % and startup_settle 123 to 206 us; of the other rows line_regulation moved most, from 1.53 to 1.58 mV/V.
+The startup and ref benches ran at both maximum steps, and no run ended at zero current. On the tree of commit f5322b6, before the timer and the trim hold, pgood_start read 1.107 V, pgood_start_high 1.282 V, pgood_brownout 0.813 V, pgood_brownout_high 1.625 V, iq 0.954 uA and startup_settle 115 to 200 us. In `.ci/run` on a clean clone of commit a265336, before the upper comparator, pgood_brownout_high read 1.903 V, iq 0.945 uA, reference_low_rail 0.31 %, refok_vref 1.64 % and startup_settle 123 to 206 us; of the other rows line_regulation moved most, from 1.53 to 1.58 mV/V.
 
 ## Second methods
 
@@ -359,6 +382,8 @@ Each kind of figure that the command benches print is compared once, at tt and 2
 | startup.vpeak, startup.vref_refok | VOUT's maximum and VREF at REFOK's first high sample, read from the same second run by the test's own code | 1 mV; 0.01 percentage points or 2 % | same |
 
 The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses. REFOK's edge kicks VREF by some 3 mV within 3 ns (tt, 3.3 V), so the second reader takes VREF at the same first high sample as the bench; between the samples around the edge it read 0.74 % against the bench's 0.49 %.
+
+Since commit 69a5c4c the startup.settle check is a listed miss too: the OTA's boost now ends at the first threshold of PGOOD's timer, after VOUT is within 2 %, and its end kicks REFIN by 2.2 % (VREF by 0.9 %, VOUT by 0.5 %; tt, 3.3 V, no load, 50 pF, a run of the bench's deck outside CI), so REFIN's last time outside 2 % of VREF (149.5 us) comes after VOUT's (122.6 us) and the phases' order fails. startup.settle has no passing second method until the check reads the soft start's end apart from that kick. The PGOOD figures' second readers (startup and brownout) pass.
 
 ## Crossings
 
@@ -393,7 +418,7 @@ vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
 - About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
-- The trim winds up while VRAW dips (cases Y2, Y9, Y10). Power-good (Attempt 3 on the power-good rows): the headroom detector falls at 1.03 to 1.30 V against about 1.35 V; the rate detector is not drawn; the upper comparator cannot see a VOUT that rises with a kicked VREF. The pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before power-good's rows can be met.
+- The trim holds while VOUT is out of the window once PGOOD has been high (Attempt 3, second part), so it no longer winds up in a dip after start-up (cases Y2, Q1); a dip before the first PGOOD still lets it run. Power-good (Attempt 3 on the power-good rows): the headroom detector falls at 1.03 to 1.30 V against about 1.35 V; the rate detector is not drawn; the upper comparator cannot see a VOUT that rises with a kicked VREF. The pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before the brownout's power-good rows can be met. PGOOD rises some 45 us after VOUT enters the window, which the rectifier's cold_start row (100 us) will pay for.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
 - Crossings (section Crossings): phase_margin is 44.7 deg at ff with wcs passives, 50 C, 3.3 V, 50 uA, 10 pF, and the brownout at ff with wcs passives, no load, leaves PGOOD low at the end of its run.
