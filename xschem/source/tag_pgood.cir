@@ -43,15 +43,22 @@
 * GD is at VRAW. CGDB and CGDB2 start GDB and GDB2 at VRAW, so PGEN stays low while VRAW rises.
 * BSTB (MS1N, MS2N, MS1P, MS2P) is low while REFOK and GDB are high, and boosts the OTA's tail
 * through the soft start, the trim's start and the timer's first 20 us. Its end kicks VREF down by
-* some 1 % for some 30 us (the OTA's tail source and REFIN); PGOOD comes some 25 us later, so that
-* VOUT has come back by then (design review, case R2-4). Ended at RUN, the boost left VOUT to
+* some 1 % for some 30 us (the OTA's tail source and REFIN); PGOOD comes some 11 to 25 us later
+* (design review, case R2-4). Switched off at once, the boost's end also let VOUT overshoot by 8 to
+* 16 mV as PGOOD rose (case R3-1), so BSTB rises at the end through MS2P from MBT, a copy of the
+* reference current (some 6.7 nA), into CBST (13 x 13 um): the tail fades over some 10 us
+* (startup at ff_hot, 1.5 V, no load, 10 pF: VOUT's peak 1.146 V against 1.161 V, settling in
+* 110.5 us against 149.8 us at the 0.1 us step; runs on a copy of the netlist outside CI). MS1P
+* still ends the boost at once when REFOK falls. MBT carries nothing once BSTB is at VRAW. Ended at RUN, the boost left VOUT to
 * overshoot by some 30 mV at no load as the trim started, and to come back on the divider's current
 * alone (tt, 3.3 V, no load, 50 pF: 232 us to 2 % against 122 us with the boost held through the
 * timer, runs on a copy of the netlist outside CI).
 * PGOOD = PGEN and not W (MP1N, MP2N, MP1P, MP2P on WB), driven from VOUT by MB4P and MB4N, so it
 * falls at once with W.
 * Trim hold: SEEN latches high at PGEN's first rise (MSS against the weak MSI2P) and is cleared only
-* while RUN is low, that is from power-on (MSR on RUNB). TRN = RUN and not (SEEN and W) switches
+* while RUN is low, that is from power-on (MSR on RUNB). CSEEN (to VSS) and CSNB (to VRAW) anchor
+* the latch: without them it flipped in ngspice with nothing driving it, at GDB's fall and in
+* brownouts, depending on the time step (case R3-2). TRN = RUN and not (SEEN and W) switches
 * the trim's copies in tag_buffer: once PGOOD has been high, the trim holds while VOUT is out of
 * the window or REFOK is low, so it cannot wind up in dropout (review case Q1). Before the first
 * PGOOD the trim runs whenever RUN is high, so an untrimmed VOUT outside the window cannot lock it
@@ -131,7 +138,9 @@ XMB4P PGOOD PN VOUT VOUT sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMS1N BSTB REFOK X3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMS2N X3 GDB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMS1P BSTB REFOK VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
-XMS2P BSTB GDB VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMS2P BSTB GDB BT VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XMBT BT PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XCBST BSTB VSS cap_cmim w=13u l=13u m=1
 XMGC GD PG VRAW VRAW sg13_hv_pmos w=0.3u l=5u ng=1 m=1
 XCGD GD VSS cap_cmim w=26u l=26u m=1
 XMGR GD W VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
@@ -147,6 +156,8 @@ XMGN2 PGEN GDB2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMGP2 PGEN GDB2 VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMRIN RUNB RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMRIP RUNB RUN VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
+XCSEEN SEEN VSS cap_cmim w=5u l=5u m=1
+XCSNB VRAW SNB cap_cmim w=5u l=5u m=1
 XMSS SNB PGEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMSR SEEN RUNB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
 XMSI1N SEEN SNB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
