@@ -1112,14 +1112,16 @@ seven cases; the reviewer's decks were not kept in the project.
        0.5 % and 1 mV. The boost's end is the larger part; MGC's kick the
        rest.
      - medium
-     - The timer has two thresholds: the boost ends at the first, some 25 us
-       before PGOOD, and MGC is 0.3/5 um so its kick is a third of what it
-       was (3.1 mV of VREF 10 us after PGEN with 0.3/20 um, 1.0 mV with
-       0.3/5 um; tt, 3.3 V, no load, 50 pF). The comments give the measured
+     - The timer has two thresholds: the boost ends at the first, 11 to
+       25 us before PGOOD (fading since commit a08187c, case R3-1), and MGC
+       is 0.3/5 um, so its kick is a third of what it was (3.1 mV of VREF
+       10 us after PGEN with 0.3/20 um, 1.0 mV with 0.3/5 um; tt, 3.3 V, no
+       load, 50 pF). The comments give the measured
        figures. At ff_hot, no load, VOUT still undershoots by some 10 mV
        after the boost's end while PGOOD is high (row pgood_start).
      - * tag_regulator row pgood_start (1.127 V, ff_hot only) in
-         `signoff run` on the tree of commit 69a5c4c
+         `signoff run` on the tree of commit 69a5c4c; 1.128 V in that of
+         commit a08187c
    * - R2-5
      - PGOOD comes 19 to 47 us later than before (141 to 205 us on a ramp to
        2.0 V). The rectifier's cold_start row allows 100 us to PGOOD; it was
@@ -1149,3 +1151,85 @@ seven cases; the reviewer's decks were not kept in the project.
        PGOOD is held low however PGEN starts. In the run of commit 69a5c4c
        every startup point gave its figures.
      - * tag_regulator rows pgood_start and startup_settle (80 values each)
+
+Review of the trim hold and the timer's two thresholds
+------------------------------------------------------
+
+The fixes of Table 11 added a trim hold and a second threshold to PGOOD's
+timer. One reviewer who had no part in them (not the reviewer of Table 11)
+was given the architecture's section on the tag regulator, the locked limits
+and that change (commit 69a5c4c, as a frozen copy), and ran decks of its own
+with the benches' stimuli and internal probes: start-ups at eight corner
+points, the dc bench's 40 mismatch samples at tt with the trim held off,
+dips to 1.3, 1.1, 1.0 and 0.8 V held for 2 to 3 ms with returns of 1 us to
+4 ms, slow VRAW ramps at 1 mV/us at the five corners, load steps at sf_hot and
+ff_hot, line steps, and the 1 us ramps at seven points. Most runs used the
+0.5 us step. The loop, psrr and ripple benches, mismatch away from tt and
+temperatures other than the corners' were not run. The design was then
+changed as the fourth column says (commit a08187c). Table 12 keeps the four
+cases; the reviewer's decks were not kept in the project.
+
+.. list-table:: Table 12. Cases of the review of the trim hold and the timer's two thresholds
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R3-1
+     - The boost ended only 11 to 23 us before PGOOD in eight start-ups, and
+       its end let VOUT overshoot while PGOOD rose: VOUT was 8.0 mV over its
+       final value at PGOOD's rise at tt, 1.5 V, 10 pF, no load (1.6 mV in
+       the design before), 9.7 mV at ff_hot, 1.5 V and 16.1 mV at ff_hot,
+       3.3 V, and peaked 22.8 mV (2.0 %) over it after PGOOD at ff_hot,
+       1.5 V. startup_settle at ff_hot, 1.5 V, 10 pF, no load went from 114.4
+       to 149.4 us.
+     - medium
+     - The boost now fades: BSTB rises at its end through MS2P from MBT, a
+       copy of the reference current (some 6.7 nA), into CBST (13 x 13 um),
+       so the tail falls over some 10 us. At ff_hot, 1.5 V, 10 pF, no load
+       VOUT's peak was 1.146 V against 1.161 V and settling 110.5 us against
+       149.8 us (0.1 us step); at tt, 1.5 V the peak was 1.207 V against
+       1.214 V (runs of the startup bench on copies of the netlist, outside
+       CI).
+     - * tag_regulator rows startup_settle, startup_peak and
+         pgood_start_high in `signoff run` on the tree of commit a08187c
+   * - R3-2
+     - The latch SEEN flipped in ngspice with nothing driving it: it set at
+       GDB's fall while PGEN was low (tt, 2.0 V, 50 uA, 0.5 us step, and in
+       five more runs) and cleared while RUN was high in brownouts (three
+       runs), so the hold's state depended on the time step; a set while W
+       was high before the first PGOOD would lock the trim out.
+     - medium
+     - CSEEN (5 x 5 um, SEEN to VSS) and CSNB (5 x 5 um, VRAW to SNB) anchor
+       the latch; with 37 fF on each the reviewer saw no flip in the same
+       runs.
+     - * the reviewer's runs with the two capacitors
+       * tag_regulator rows pgood_start and pgood_brownout in
+         `signoff run` on the tree of commit a08187c
+   * - R3-3
+     - After a long deep dip (tt, no load, 10 pF, VRAW 2.0 to 0.8 V for
+       3 ms, back in 1 or 50 us) VOUT slides down from above through the
+       window at 1.1 mV/us and takes some 90 us to cross it, longer than the
+       timer: PGOOD rose 33 us after W fell, stayed high some 46 us while VOUT
+       fell to 1.138 V (1.135 V with the 50 us return), fell and rose again.
+       With the trim always on the result is the same (1.134 V). There
+       before the change.
+     - medium
+     - Not fixed. The reference's kick on VRAW's rise (case Z1) and the pass
+       gate left near VRAW are the supply-step change's; a timer reset while
+       the OTA is far from balance, or a narrower band for PGOOD's rise, is
+       left for it.
+     - * none in CI: the brownout bench dips to 1.3 V for 50 us only
+   * - R3-4
+     - On a slow fall (2.0 to 1.0 V at 1 mV/us, 50 uA, 10 pF) PGOOD stays
+       high below 1.14 V: 1.1386 V at tt (1.1387 V before the change),
+       1.0998 V at fs_cold, 1.0805 V at ff_hot. At tt the 96 % threshold is
+       at 1.1527 V and the comparator lags some 14 mV at 1 mV/us; at ff_hot
+       VREF's process error sets most of it.
+     - low
+     - Not fixed (case Q4): VFT is not raised, because a load step must not
+       drop PGOOD; the rate detector is not drawn.
+     - * none in CI; the slow dip's decks, outside CI

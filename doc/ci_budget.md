@@ -69,4 +69,6 @@ The crossings configuration (`make crossings`, outside CI), in its first form wi
 
 The rise to 92 CPU-minutes is mostly the dc bench's aborts (166 against 68), not the longer ref bench (its runs' wall times summed to 15.5 minutes against 17.4). In the dc bench's deck at fs_cold, -30 C, 1.5 V every setting but the last aborted within 0.45 us of the ramp's start on the netlist of commit 69a5c4c, so four points (dc at fs_cold, -30 C, 1.5 V with both loads, load at fs_cold, 1.5 V, and tc at fs_cold) ran under the last setting, 100 fF on every node; their figures are within 0.1 mV and 0.01 mV of those of commit a574b54, whose runs needed no last setting. On 32 of the dc bench's decks (every fifth, first setting, outside CI) 10 aborted on the netlist of commit 69a5c4c and 7 on that of commit a574b54; BSTB's gate buffered from GDB by two inverters gave 8, and a third input PN on BSTB's NAND moved the deck above's abort from 0.32 to 121 us. No change to the circuit was kept for it.
 
-By CPU time the whole `.ci/run` would take some 50 minutes on two cores (the 2-core run of commit d500e89 scaled from 64.5 to some 97 CPU-minutes), inside CI's 60 but with little room; the configuration is at twice its 45 CPU-minutes (design review, case T5).
+Measured on two cores: `.ci/run` on a clean clone of commit 35272da (the circuit and benches of commit 69a5c4c), empty HOME, pinned to two cores (`taskset -c 0,1`), took 54 min 7 s and 100.5 CPU-minutes (user), and passed: pytest 297 passed and 4 listed misses in 300 s, primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing, its spec check 2,898 s with 341 aborts. For its first 20 minutes a review's ngspice runs used two other cores, and for its last 14 minutes a `signoff run` of the next commit used the other six. That leaves some 6 minutes of CI's 60 on two cores; the configuration is at twice its 45 CPU-minutes (design review, case T5), and the aborts are what to cut first.
+
+With the boost's fading end and the latch's capacitors (commit a08187c), `signoff run signoff/tag_regulator.toml` pinned to six cores (`taskset -c 2-7`) while the 2-core `.ci/run` above used the other two took 17 min 20 s and 100.6 CPU-minutes, with 318 aborts.

@@ -324,7 +324,9 @@ What changed (commits a574b54 and 69a5c4c), for the review's cases Q1 to Q6 (des
 - The divider is 6.6 Mohm (eight units of 825 kohm) and CFF's area a tenth smaller (case Q6, Current budget).
 - Tried and not kept: the boost ended at RUN (the no-load start-up overshot by some 30 mV as the trim started and came back on the divider's 182 nA alone: tt, 3.3 V, no load, 50 pF, 232 us to 2 % against 122 us); a transmission gate that took MGC's gate off PG at PGEN's edge (its own charge kicked PG by as much, 0.9 mV); GDB buffered by two inverters before BSTB's gate (8 of 32 dc decks, every fifth of the configuration's, aborted under the first setting, against 10 of 32 without; runs outside CI).
 
-What was measured (`signoff run signoff/tag_regulator.toml` on the tree of commit 69a5c4c, outside CI, 8 cores):
+After the review of the trim hold and the two thresholds (design review, Table 12; commit a08187c): BSTB rises at the boost's end through MS2P from MBT, a copy of the reference current (some 6.7 nA), into CBST (13 x 13 um), so the tail fades over some 10 us and VOUT does not overshoot as PGOOD rises (case R3-1: at ff_hot, 1.5 V, no load, 10 pF, VOUT's peak 1.146 V against 1.161 V and settling 110.5 us against 149.8 us at the 0.1 us step, runs of the startup bench on copies of the netlist outside CI); CSEEN and CSNB anchor the latch SEEN, which flipped in ngspice with nothing driving it (case R3-2).
+
+What was measured (`signoff run signoff/tag_regulator.toml` on the tree of commit 69a5c4c, outside CI, 8 cores; the run of commit a08187c, in Measured rows, moved these figures by at most 6 mV and 2 us, except the highest missing pgood_brownout point, 1.133 V against 1.114 V, and reference_low_rail):
 
 - pgood_start misses only at ff_hot (8 of 40 points, 1.127 to 1.133 V), and pgood_start_high only at ss_cold (8 of 40 points, 1.264 to 1.266 V), the two corners where VREF's untrimmed process error takes VOUT itself to 1.138 V and 1.265 V (row vout). At ff_hot, no load, PGOOD also sees VOUT's undershoot after the boost's end: at 1.5 V, 50 pF VOUT peaked at 1.162 V and fell to 1.129 V while PGOOD was high, against 1.139 V settled. Before the change (commit f5322b6) pgood_start missed at 9 points down to 1.107 V, including fs_cold, and pgood_start_high at 12 points up to 1.282 V, including sf_hot (case Q3).
 - pgood_brownout misses at 7 of 10 points (0.842 to 1.114 V; 8 of 10 down to 0.813 V before) and pgood_brownout_high at 7 of 10 (1.267 to 1.576 V; 10 of 10 up to 1.625 V before). Both are the supply-step change's cases Z3 (G rises with the buffer's pmos side on a fall) and Z2 (the reference's kick fires again on the return).
@@ -335,33 +337,33 @@ What was measured (`signoff run signoff/tag_regulator.toml` on the tree of commi
 
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the tree of commit 69a5c4c (outside CI, 8 cores), with power-good's timer and the trim hold; doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the tree of commit a08187c (outside CI, 6 cores), with power-good's timer, the trim hold and the boost's fading end; doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1381 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
-| vout_mismatch | 1.1598 V; 1.2475 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
+| vout_mismatch | 1.1606 V; 1.2473 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
 | iq | 0.935 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted; under the architecture's 950 nA |
-| line_regulation | 1.59 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| line_regulation | 1.60 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
 | phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing, section Crossings) |
 | phase_margin_no_load | 81.9 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
 | load_step | 34.9 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.7 mV at best |
-| startup_settle | 159.5 us | sf_hot, 1.5 V, 50 uA, 50 pF | at most 50 us | missed at every point (attempt 3); 99.5 us at best |
-| startup_peak | 1.268 V | ss_cold, 3.3 V, 50 uA, 10 pF | at most 1.32 V | met |
-| pgood_start | 1.127 V | ff_hot, 1.5 V, no load, 50 pF | at least 1.14 V | missed at the 8 points of ff_hot only (VREF's process spread) |
-| pgood_start_high | 1.266 V | ss_cold, 3.3 V, no load, 50 pF | at most 1.26 V | missed at the 8 points of ss_cold only (VREF's process spread) |
-| pgood_brownout | 0.842 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 7 of 10 points |
-| pgood_brownout_high | 1.576 V | sf_hot, 10 pF, no load | at most 1.26 V | missed at 7 of 10 points (1.903 V before the upper comparator) |
+| startup_settle | 158.3 us | ss_cold, 1.5 V, 50 uA, 10 pF | at most 50 us | missed at every point (attempt 3); 99.2 us at best |
+| startup_peak | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.32 V | met |
+| pgood_start | 1.128 V | ff_hot, 3.3 V, no load, 50 pF | at least 1.14 V | missed at the 8 points of ff_hot only (VREF's process spread) |
+| pgood_start_high | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.26 V | missed at the 8 points of ss_cold only (VREF's process spread) |
+| pgood_brownout | 0.836 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 7 of 10 points |
+| pgood_brownout_high | 1.574 V | sf_hot, 10 pF, no load | at most 1.26 V | missed at 7 of 10 points (1.903 V before the upper comparator) |
 | line_step_peak, line_step_low, line_step_vref, line_step_pgood, brownout_peak | | | | not measured: no bench yet (supply-step change) |
-| refok_vref | 1.75 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.68 % | sf_hot | at most 1 % | met (0.31 % before the upper taps) |
-| reference_tc (stretch) | 27.1 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
+| refok_vref | 1.67 % | ff_hot, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.025 % | sf_hot | at most 1 % | met (0.68 % in the run of commit 69a5c4c, 0.58 % in that of f5322b6: the figure moves with the start-up's kicks) |
+| reference_tc (stretch) | 27.0 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
 | psrr_1mhz (stretch) | 5.27 dB | sf_hot | at least 20 dB | missed at every corner |
 | ripple_920mhz (stretch) | 0.106 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5829 V; 0.6221 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 3 of 40 samples (VREF read at 280 to 300 us) |
+| vref_mismatch (stretch) | 0.5828 V; 0.6221 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 3 of 40 samples (VREF read at 280 to 300 us) |
 | vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 168 us | tt | at most 40 us | missed at every corner |
+| reference_settle (stretch) | 214 us | ff_hot | at most 40 us | missed at every corner |
 | reference_slow_start, reference_restart (stretch) | 0.569 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
 
 The startup and ref benches ran at both maximum steps, and no run ended at zero current. On the tree of commit f5322b6, before the timer and the trim hold, pgood_start read 1.107 V, pgood_start_high 1.282 V, pgood_brownout 0.813 V, pgood_brownout_high 1.625 V, iq 0.954 uA and startup_settle 115 to 200 us. In `.ci/run` on a clean clone of commit a265336, before the upper comparator, pgood_brownout_high read 1.903 V, iq 0.945 uA, reference_low_rail 0.31 %, refok_vref 1.64 % and startup_settle 123 to 206 us; of the other rows line_regulation moved most, from 1.53 to 1.58 mV/V.
