@@ -59,7 +59,7 @@ The crossings configuration (`make crossings`, outside CI), in its first form wi
 
 ## With power-good's timer and the trim hold (commits a574b54 and 69a5c4c)
 
-`signoff run signoff/tag_regulator.toml` on 8 cores of an otherwise quiet machine (outside CI):
+`signoff run signoff/tag_regulator.toml` on 8 cores (outside CI; the note says where other runs shared the machine):
 
 | tree | wall time | CPU time (user) | aborts | note |
 |---|---|---|---|---|

@@ -22,7 +22,7 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 | feed-forward | CFF, 24.8 x 24.8 um (some 0.93 pF by area) across Rf0 | a tenth less area than with the 6 Mohm divider, so Rf0 CFF is unchanged |
 | start-up holds | latch MLN1, MLP1, MLN2, MLP2 with CHA (VRAW to HOLD) and CHB (HOLDB to VSS); MREL; MHOLD; MRH | the latch powers up holding: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises; REFOK releases it through MREL, and only a power-on reset sets it again |
 | trim timer | MFC (a copy of PG, 6.7 nA) into CTD (16 x 16 um, 0.38 pF by area), reset by MFR while held; MTN1 against MTP1, MTN2, MTP2, CTDB, CRUN | RUN rises some 30 us after release: the trim's copies are switched in (MSQ1, MSQ2, through TRN), and PGOOD's timer may start |
-| start-up boost | MTB (a copy of PG, 115 nA by W/L), switched at its drain by MTBS (tag_amp) | adds to the OTA's tail from REFOK until the first threshold of PGOOD's timer, some 25 us before PGOOD (cases U3, Q3, R2-4) |
+| start-up boost | MTB (a copy of PG, 115 nA by W/L), switched at its drain by MTBS (tag_amp) | adds to the OTA's tail from REFOK until the first threshold of PGOOD's timer, 11 to 25 us before PGOOD, and fades over some 10 us as BSTB rises from MBT (a copy of PG) into CBST (cases U3, Q3, R2-4, R3-1) |
 | buffer start-up | MPP with MPPS, MRD with MRDS (the trim's preset); MPBB, MCNB, MNDB, MNPB, MNPA, MNPC, MCPB, MPDE, MPDF with their transmission gates (fast bias) | while held, TR is preset to the nominal trim and the bias lines VBN and VBP slew at eight times their current |
 | power-good | lower comparator MC1 (FB) against PREF (MSWR and MSWF switch VRT and VFT), upper comparator MU2 (FB) against PHREF (MSWH and MSWL switch VH2 and VH1); pairs 6/4 um, second stages 0.5/0.5 um; W logic | W is low only while both comparators, REFOK and RUN are high; PGOOD at VOUT level = PGEN and not W |
 | PGOOD's timer | MGC (a copy of PG, 0.3/5 um, some 27 nA) into CGD (26 x 26 um), reset by MGR while W is high; MGN1 against MGP1 (GDB, first threshold), MGN4 over the diode MGN5 against MGP4 (GDB2, second threshold), keeper MGK, CGDB, CGDB2 | GDB falls some 20 us after W falls and ends the boost; PGEN rises some 45 us after W falls; the keeper takes GD to VRAW then |
@@ -356,7 +356,7 @@ Worst figure of each row measured on the schematic, from `signoff run signoff/ta
 | pgood_brownout_high | 1.574 V | sf_hot, 10 pF, no load | at most 1.26 V | missed at 7 of 10 points (1.903 V before the upper comparator) |
 | line_step_peak, line_step_low, line_step_vref, line_step_pgood, brownout_peak | | | | not measured: no bench yet (supply-step change) |
 | refok_vref | 1.67 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.025 % | sf_hot | at most 1 % | met (0.68 % in the run of commit 69a5c4c, 0.58 % in that of f5322b6: the figure moves with the start-up's kicks) |
+| reference_low_rail | 0.025 % | sf_hot | at most 1 % | met (0.68 % in the run of commit 69a5c4c, 0.58 % in that of f5322b6; why it moves so far between nearly equal circuits was not traced) |
 | reference_tc (stretch) | 27.0 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
 | psrr_1mhz (stretch) | 5.27 dB | sf_hot | at least 20 dB | missed at every corner |
 | ripple_920mhz (stretch) | 0.106 mV | ss_cold | at most 2 mV | met |
