@@ -228,11 +228,6 @@ def soft_start_by_hand(vref):
     return vref * css / tail + math.log(50) * rss * css
 
 
-@pytest.mark.xfail(reason="listed miss since commit 69a5c4c: the OTA's boost now ends at the first threshold of "
-                          "PGOOD's timer, after VOUT is within 2 %, and its end kicks REFIN by some 2.2 % (VREF 0.9 %, "
-                          "VOUT 0.5 %; tt, 3.3 V, no load, 50 pF), so REFIN's last time outside 2 % of VREF comes after "
-                          "VOUT's and the phases' order fails; see Tag regulator sizing, section Second methods",
-                   strict=False)
 def test_startup_settle_against_its_phases(start_up):
     """settle against the phases of the sequence read from the second run: REFOK's rise (the
     delay that waits for the reference), REFIN within 2 % of VREF (the soft start's ramp) and VOUT

@@ -385,7 +385,7 @@ Each kind of figure that the command benches print is compared once, at tt and 2
 
 The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses. REFOK's edge kicks VREF by some 3 mV within 3 ns (tt, 3.3 V), so the second reader takes VREF at the same first high sample as the bench; between the samples around the edge it read 0.74 % against the bench's 0.49 %.
 
-Since commit 69a5c4c the startup.settle check is a listed miss too: the OTA's boost now ends at the first threshold of PGOOD's timer, after VOUT is within 2 %, and its end kicks REFIN by 2.2 % (VREF by 0.9 %, VOUT by 0.5 %; tt, 3.3 V, no load, 50 pF, a run of the bench's deck outside CI), so REFIN's last time outside 2 % of VREF (149.5 us) comes after VOUT's (122.6 us) and the phases' order fails. startup.settle has no passing second method until the check reads the soft start's end apart from that kick. The PGOOD figures' second readers (startup and brownout) pass.
+At commit 69a5c4c the startup.settle check failed and was listed as a miss: the OTA's boost ended at once at the first threshold of PGOOD's timer, after VOUT was within 2 %, and its end kicked REFIN by 2.2 % (VREF by 0.9 %, VOUT by 0.5 %; tt, 3.3 V, no load, 50 pF, a run of the bench's deck outside CI), so REFIN's last time outside 2 % of VREF (149.5 us) came after VOUT's (122.6 us). With the boost's fading end (commit a08187c) the check passes again in `.ci/run` on a clean clone of commit 749001e, and it is no longer listed. The PGOOD figures' second readers (startup and brownout) pass.
 
 ## Crossings
 
