@@ -341,7 +341,7 @@ Worst figure of each row measured on the schematic, from `signoff run signoff/ta
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
-| vout | 1.1381 V; 1.2646 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 23 of 90 points (VREF's process spread, design review R2) |
+| vout | 1.1381 V; 1.2647 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 22 of 90 points (VREF's process spread, design review R2; 23 at f5322b6, one point at 1.14001 V now) |
 | vout_mismatch | 1.1606 V; 1.2473 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
 | iq | 0.935 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted; under the architecture's 950 nA |
 | line_regulation | 1.60 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
