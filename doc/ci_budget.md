@@ -72,3 +72,13 @@ The rise to 92 CPU-minutes is mostly the dc bench's aborts (166 against 68), not
 Measured on two cores: `.ci/run` on a clean clone of commit 35272da (the circuit and benches of commit 69a5c4c), empty HOME, pinned to two cores (`taskset -c 0,1`), took 54 min 7 s and 100.5 CPU-minutes (user), and passed: pytest 297 passed and 4 listed misses in 300 s, primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing, its spec check 2,898 s with 341 aborts. For its first 20 minutes a review's ngspice runs used two other cores, and for its last 14 minutes a `signoff run` of the next commit used the other six. That leaves some 6 minutes of CI's 60 on two cores; the configuration is at twice its 45 CPU-minutes (design review, case T5), and the aborts are what to cut first.
 
 With the boost's fading end and the latch's capacitors (commit a08187c), `signoff run signoff/tag_regulator.toml` pinned to six cores (`taskset -c 2-7`) while the 2-core `.ci/run` above used the other two took 17 min 20 s and 100.6 CPU-minutes, with 318 aborts.
+
+`.ci/run` on clean clones with an empty HOME, on the circuit of commit a08187c:
+
+| clone | cores | wall time | CPU time (user) | what ran beside it | result |
+|---|---|---|---|---|---|
+| commit 9a5bd2d | two (`taskset -c 0,1`) | 58 min 55 s | 110.4 CPU-minutes | for some 47 of its minutes, the two 6-core runs of this table on the other six cores | green; tag_regulator spec check 3,193 s |
+| commit 9a5bd2d | six (`taskset -c 2-7`) | 23 min 45 s | 113.6 CPU-minutes | the 2-core run | green; pytest 298 passed, 3 listed misses; tag_regulator spec check 1,106 s, 318 aborts |
+| commit fc5069a | six (`taskset -c 2-7`) | 23 min 29 s | 110.5 CPU-minutes | the 2-core run, for its first 34 minutes | green; values.csv the same as that of the run of a08187c |
+
+So on two cores CI now ends just inside its 60 minutes on a loaded machine (54 min 7 s for commit 35272da with less beside it). This is open: the next change that adds runs or aborts takes the 2-core CI past 60 minutes, and the aborts (some 320 per run, each costing nearly a whole run) are the first thing to cut, before the supply-step benches and the layout's extraction come in.
