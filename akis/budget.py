@@ -9,7 +9,8 @@ The divider draws VOUT / (Rf0 + Rf1) from the pass device. The start-up's holds,
 bias draw current only until the soft start is over (the latch and its inverters are CMOS, the
 timer's capacitor stops its charging copy once charged, and the fast bias and the trim's preset
 are switched out), so none of them has a row. Power-good's own timer (MGC into CGD) draws only
-while PGOOD is low: its keeper holds CGD at VRAW once the delay is over.
+while PGOOD is low: its keeper holds CGD at VRAW once the delay is over. MBT, which lets the
+OTA's boost fade, draws only until BSTB reaches VRAW.
 
     python3 -m akis.budget      prints the table with its sum and the margin under 1 uA
 """

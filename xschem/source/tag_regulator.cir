@@ -17,8 +17,9 @@
 * FS followed VREF's flood down to a forward-biased well at -0.57 V.
 * The trim's timer: TD charges from a copy of the reference current (MFC into CTD) once the latch
 * is released; RUN, two inverters on (MTN1 strong against MTP1, so it switches near an nmos
-* threshold at any VRAW), lets the trim integrate and PGOOD rise. Until then TR keeps its preset
-* while REFIN rises.
+* threshold at any VRAW), lets the trim integrate (through TRN from tag_pgood, which holds it while
+* VOUT is out of the window once PGOOD has been high) and starts PGOOD's own timer. Until then TR
+* keeps its preset while REFIN rises.
 .subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
 *.PININFO VRAW:B VOUT:O PGOOD:O VREF:O REFOK:O VSS:B
 xref VRAW VREF VSS PG A VRT VFT VH1 VH2 reference
