@@ -76,6 +76,15 @@ def at_rises(value, mask):
     return value[rises]
 
 
+def falls(mask):
+    """How many times a flag goes from true to false; a flag that ends low after being high has
+    fallen once. The flag must be a 1-D array of truth values with at least one sample."""
+    mask = np.asarray(mask)
+    if mask.ndim != 1 or mask.size == 0 or mask.dtype != bool:
+        raise WaveError("falls needs a non-empty 1-D array of truth values")
+    return int(np.count_nonzero(mask[:-1] & ~mask[1:]))
+
+
 def departure(time, value, before, start):
     """Largest |value - before| from start to the end of the run."""
     after = time >= start

@@ -17,7 +17,10 @@
     python3 benches/regulator.py lowrail   vref_shift (%): VREF at VRAW = 1.35 V against 2.0 V
     python3 benches/regulator.py slowramp  vref (V) 1 ms after a 1 ms VRAW ramp
     python3 benches/regulator.py dip       vref (V) 500 us after a 10 us dip of VRAW to 0.7 V
-    python3 benches/regulator.py brownout  vout_pgood, vout_pgood_high (V), VRAW 2.0 to 1.3 V and back
+    python3 benches/regulator.py brownout  vout_pgood, vout_pgood_high, vpeak (V), VRAW 2.0 to 1.3 V and
+                                           back, once without and once with a dwell at 1.3 V
+    python3 benches/regulator.py linestep  vpeak, vlow (V), vref_shift (%), pgood_falls: VRAW 1.5 to
+                                           3.0 V and back in 1 us edges from the settled block
     python3 benches/regulator.py load      dv (mV), for 0 to 50 uA and back in 1 us edges
     python3 benches/regulator.py psrr      psrr_1mhz (dB), small-signal, about the operating point
     python3 benches/regulator.py ripple    ripple (mV) for 100 mV at 920 MHz, the same way
@@ -138,7 +141,7 @@ class BenchError(RuntimeError):
 
 # the parameters that each bench takes from the header; vdd comes with every corner
 NEEDS = {"tc": [], "lowrail": [], "slowramp": [], "dip": [], "ref": ["cload"], "dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
-         "brownout": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
+         "brownout": ["iload", "cload"], "linestep": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
          "ripple": ["iload", "cload"]}
 
 
@@ -320,6 +323,8 @@ START_END = 450          # us, end of the start-up run; VOUT is within 1 mV of i
 FINAL = (430, 450)       # us, the window of the final values
 BROWNOUT = (60, 111)     # us into the brownout's run from the settled state: VRAW leaves 2.0 V and comes back
 BROWNOUT_END = 460       # us, PGOOD must be back well before
+LINESTEP_LEAD = 60       # us of the line step's run before its rise, from the settled state (.ic)
+LINESTEP_HOLD = 400      # us at each level of the line step
 LOAD_LEAD = 60           # us of the load's run before its step, from the settled state (.ic)
 LOAD_END = 260           # us, end of the load's run
 BAND = 0.02              # startup_settle: within 2 % of the final value
@@ -329,7 +334,7 @@ VREF_DEAD = 0.3          # V: a VREF under it at the end of a run is the state w
 REF_END = 300            # us, end of the ref run; its final value is the average of the last 20 us,
                          # after PGOOD's edge (some 180 to 230 us), where the boost's end kicks VREF
 REF_BAND = 0.01          # reference_settle: within 1 % of the final value (waveform.settle_time)
-REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr vh1r vh2r reference"
+REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr vh1r vh2r 0 reference"   # KOFF low: no hold latch, kick armed
 
 
 def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u", initial=()):
@@ -421,29 +426,69 @@ def settled_start(header, cells, extra, workdir, load, source=RAMP):
     return [line.replace(".nodeset", ".ic", 1) for line in nodes]
 
 
-def brownout_run(header, cells, extra, workdir, vectors):
-    """The brownout's run from the settled block at 2.0 V with the logic load: VRAW dips to 1.3 V
-    at BROWNOUT[0] us and comes back at BROWNOUT[1] us, with 1 us ramps."""
-    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, source="vraw vraw 0 pwl 0 0 1u 2.0")
-    start, back = BROWNOUT
-    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {start + 1}u 1.3 {back}u 1.3 {back + 1}u 2.0"
-    return wave(header, cells, extra, workdir, "brownout", [source, LOGIC_LOAD], BROWNOUT_END, vectors,
+def brownout_run(header, cells, extra, workdir, vectors, initial, back, stem):
+    """The brownout's run from the settled block at 2.0 V (initial, .ic lines) with the logic load:
+    VRAW dips to 1.3 V at BROWNOUT[0] us and comes back at back us, with 1 us ramps."""
+    start = BROWNOUT[0]
+    low = f"{start + 1}u 1.3 " + (f"{back}u 1.3 " if back > start + 1 else "")
+    source = f"vraw vraw 0 pwl 0 2.0 {start}u 2.0 {low}{back + 1}u 2.0"
+    return wave(header, cells, extra, workdir, stem, [source, LOGIC_LOAD], BROWNOUT_END, vectors,
                 initial=initial)
 
 
-def brownout(header, cells, extra, workdir):
-    """VRAW 2.0 V, then 1.3 V for 50 us with 1 us ramps, with the logic load and {cload}. The block
-    settles for DC_END us after a 1 us ramp to 2.0 V; the dip's run starts from the node voltages at
-    its end (.ic) and dips BROWNOUT[0] us later."""
-    time, (vout, pgood) = brownout_run(header, cells, extra, workdir, ["v(vout)", "v(pgood)"])
+def brownout_once(header, cells, extra, workdir, initial, back, stem):
+    time, (vout, pgood) = brownout_run(header, cells, extra, workdir, ["v(vout)", "v(pgood)"], initial,
+                                       back, stem)
     start = BROWNOUT[0]
     pgood_high = waveform.high(pgood, vout)
     for where, end in (("before the dip", start), ("at the end of the run", BROWNOUT_END)):
         if not pgood_high[(time >= (end - 20) * 1e-6) & (time <= end * 1e-6)].all():
-            raise BenchError(f"PGOOD is not high {where}")
+            raise BenchError(f"PGOOD is not high {where} ({stem})")
     mask = pgood_high & (time >= start * 1e-6)
     low, high = waveform.extremes_while(vout, mask)
-    return {"vout_pgood": low, "vout_pgood_high": high}
+    after = time >= start * 1e-6
+    return {"vout_pgood": low, "vout_pgood_high": high, "vpeak": float(vout[after].max())}
+
+
+def brownout(header, cells, extra, workdir):
+    """VRAW 2.0 V, then 1.3 V with 1 us ramps, with the logic load and {cload}: once coming back as
+    soon as it is down (no dwell) and once after 50 us at 1.3 V. The block settles for DC_END us
+    after a 1 us ramp to 2.0 V; both dips' runs start from the node voltages at its end (.ic) and
+    dip BROWNOUT[0] us later. Each figure is printed once for each run, no dwell first."""
+    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, source="vraw vraw 0 pwl 0 0 1u 2.0")
+    figures = {}
+    for back, stem in ((BROWNOUT[0] + 1, "brownout_nodwell"), (BROWNOUT[1], "brownout")):
+        for name, value in brownout_once(header, cells, extra, workdir, initial, back, stem).items():
+            figures.setdefault(name, []).append(value)
+    return figures
+
+
+def linestep(header, cells, extra, workdir):
+    """VRAW 1.5 V to 3.0 V in 1 us and back in 1 us, each level held LINESTEP_HOLD us, with the
+    logic load and {cload}. The block settles for DC_END us after a 1 us ramp to 1.5 V; the step's
+    run starts from the node voltages at its end (.ic) and rises LINESTEP_LEAD us later. VOUT must
+    be steady before each edge and at the end, and PGOOD high before the rise. vpeak and vlow are
+    VOUT's extremes from the rise to the end, vref_shift VREF's largest departure from its average
+    over the LINESTEP_LEAD us before the rise, pgood_falls the number of times PGOOD goes low."""
+    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, source=f"vraw vraw 0 pwl 0 0 1u {LINE_START}")
+    rise = LINESTEP_LEAD
+    fall = rise + 1 + LINESTEP_HOLD
+    end = fall + 1 + LINESTEP_HOLD
+    source = (f"vraw vraw 0 pwl 0 {LINE_START} {rise}u {LINE_START} {rise + 1}u {LINE_END} "
+              f"{fall}u {LINE_END} {fall + 1}u {LINE_START}")
+    time, (vout, vref, pgood) = wave(header, cells, extra, workdir, "linestep", [source, LOGIC_LOAD], end,
+                                     ["v(vout)", "v(vref)", "v(pgood)"], initial=initial)
+    for where, at in (("before the rise", rise), ("before the fall", fall), ("at the end of the run", end)):
+        steady(time, vout, at, FINAL_DRIFT, f"VOUT {where}")
+    pgood_high = waveform.high(pgood, vout)
+    lead = (time >= 0) & (time <= rise * 1e-6)
+    if not pgood_high[lead].all():
+        raise BenchError("PGOOD is not high before the rise")
+    vref_before = started(waveform.average(time, vref, 0, rise * 1e-6), "linestep")
+    after = time >= rise * 1e-6
+    return {"vpeak": float(vout[after].max()), "vlow": float(vout[after].min()),
+            "vref_shift": waveform.departure(time, vref, vref_before, rise * 1e-6) / vref_before * 100,
+            "pgood_falls": waveform.falls(pgood_high[after])}
 
 
 def load(header, cells, extra, workdir):
@@ -551,7 +596,8 @@ def dip(header, cells, extra, workdir):
 
 
 MODES = {"tc": tc, "lowrail": lowrail, "slowramp": slowramp, "dip": dip, "ref": ref, "dc": dc, "line": line,
-         "loop": loop, "startup": startup, "brownout": brownout, "load": load, "psrr": psrr, "ripple": ripple}
+         "loop": loop, "startup": startup, "brownout": brownout, "linestep": linestep, "load": load,
+         "psrr": psrr, "ripple": ripple}
 
 
 def main(argv=None):

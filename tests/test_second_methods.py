@@ -290,16 +290,140 @@ def test_startup_pgood_figures_against_a_second_reader(start_up):
 BROWNOUT_POINT = {"vdd": 2.0, "iload": "50u", "cload": "10p"}
 
 
+def columns(path, count):
+    """Time and count vectors of a wrdata file, read with numpy alone (the benches use
+    akis.waveform): every vector is a (time, value) pair of columns."""
+    data = np.loadtxt(path)
+    assert data.ndim == 2 and data.shape[1] == 2 * count, f"{path.name} holds {data.shape} columns"
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def source_points(deck, name):
+    """The (time in us, volts) pairs of the pwl source name in a deck."""
+    line = next(line for line in deck.read_text().splitlines() if line.split()[:1] == [name])
+    words = line.split()[line.split().index("pwl") + 1:]
+    times = [float(w[:-1]) if w.endswith("u") else float(w) * 1e6 for w in words[0::2]]
+    return list(zip(times, map(float, words[1::2])))
+
+
 def test_brownout_figures_against_a_second_reader(tmp_path):
-    """The brownout bench at tt, 50 uA, 10 pF against a second run of its settling and dip decks
-    that also writes VRAW, read here from the dip's start: within 1 mV. The dip takes VOUT some
-    0.3 V below its settled value, so a figure read while PGOOD is low, or before the dip, is off
-    by far more; VRAW is checked to dip as the bench says."""
+    """The brownout bench at tt, 50 uA, 10 pF against its own two waveform files, read here from
+    the dip's start: within 1 mV. The dip takes VOUT some 0.1 V below its settled value, so a
+    figure read while PGOOD is low, or before the dip, is off by far more; each deck's VRAW is
+    checked to dip to 1.3 V, once without a dwell and once for 50 us, in the bench's order."""
     assert NETLIST.exists(), "run make netlists first"
-    figures = run_bench(tmp_path / "bench", "brownout", **BROWNOUT_POINT)
-    time, (vout, pgood, vraw) = bench.brownout_run(header_text(**BROWNOUT_POINT), NETLIST.read_text(), [],
-                                                   tmp_path / "second", ["v(vout)", "v(pgood)", "v(vraw)"])
-    assert float(vraw.min()) == pytest.approx(1.3, abs=0.01)
-    low, high = pgood_extremes(time, vout, pgood, start=bench.BROWNOUT[0] * 1e-6)
-    assert figures["vout_pgood"] == pytest.approx(low, abs=1e-3)
-    assert figures["vout_pgood_high"] == pytest.approx(high, abs=1e-3)
+    figures = run_bench(tmp_path, "brownout", **BROWNOUT_POINT)
+    start = bench.BROWNOUT[0]
+    for index, (stem, dwell) in enumerate((("brownout_nodwell", 0), ("brownout", 50))):
+        points = source_points(tmp_path / f"{stem}.sp", "vraw")
+        low = [t for t, v in points if v == 1.3]
+        assert low[0] == start + 1 and low[-1] - low[0] == dwell, points
+        time, (vout, pgood) = columns(tmp_path / f"{stem}.txt", 2)
+        low_v, high_v = pgood_extremes(time, vout, pgood, start=start * 1e-6)
+        assert figures["vout_pgood"][index] == pytest.approx(low_v, abs=1e-3)
+        assert figures["vout_pgood_high"][index] == pytest.approx(high_v, abs=1e-3)
+        assert figures["vpeak"][index] == pytest.approx(float(vout[time >= start * 1e-6].max()), abs=1e-3)
+
+
+# THE LINE STEP
+
+LINESTEP_POINT = {"vdd": 1.5, "iload": "50u", "cload": "10p"}
+
+
+def test_linestep_figures_against_a_second_reader(tmp_path):
+    """The linestep bench at tt, 50 uA, 10 pF against its own waveform file, read here: vpeak and
+    vlow within 1 mV, vref_shift against the plain mean of VREF's samples before the rise (the
+    bench takes the time average) within 0.05 points of percent, and pgood_falls against PGOOD's
+    high stretches counted from their edges. The deck's VRAW is checked to step from 1.5 V to 3.0 V
+    and back in 1 us edges."""
+    assert NETLIST.exists(), "run make netlists first"
+    figures = run_bench(tmp_path, "linestep", **LINESTEP_POINT)
+    points = source_points(tmp_path / "linestep.sp", "vraw")
+    levels = [v for _, v in points]
+    assert levels == [1.5, 1.5, 3.0, 3.0, 1.5], points
+    assert points[2][0] - points[1][0] == 1 and points[4][0] - points[3][0] == 1, points
+    rise = points[1][0] * 1e-6
+    time, (vout, vref, pgood) = columns(tmp_path / "linestep.txt", 3)
+    after = time >= rise
+    assert figures["vpeak"] == pytest.approx(float(vout[after].max()), abs=1e-3)
+    assert figures["vlow"] == pytest.approx(float(vout[after].min()), abs=1e-3)
+    before = float(vref[time <= rise].mean())
+    assert figures["vref_shift"] == pytest.approx(float(np.abs(vref[after] - before).max()) / before * 100, abs=0.05)
+    level = ((pgood > 0.5 * vout) & (pgood > 0.5)).astype(int)[after]
+    assert figures["pgood_falls"] == int(np.sum(np.diff(level) == -1))
+
+
+STEP_PATH = ("XCQ ", "XMSC ", "XMQF ", "XMQD ", "XMQM ", "XMQP ", "XMQS ")
+
+
+def without_step_path(text):
+    """The netlist without the supply-step path of tag_buffer (the injector and MSC), and with a
+    0 V source VPM in the pass device's drain so that its current can be read."""
+    lines = [line for line in text.splitlines() if not line.startswith(STEP_PATH)]
+    assert len(text.splitlines()) - len(lines) == len(STEP_PATH), "the injector is not drawn as expected"
+    out = []
+    for line in lines:
+        if line.startswith("XMPASS VOUT "):
+            line = line.replace("XMPASS VOUT ", "XMPASS VPASS ", 1) + "\nVPM VPASS VOUT 0"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def output_capacitance(cload):
+    """C_D by hand (six cap_cmim of 70 x 70 um and six hv nmos gates of 450 x 10 um) and the load."""
+    return 6 * (CMIM[0] * 70 ** 2 + CMIM[1] * 280) + 6 * COX * 450 * 10 + cload
+
+
+@pytest.fixture(scope="module")
+def bare_step(tmp_path_factory):
+    """The linestep event at tt, 50 uA, 10 pF on the netlist without the injector, with VOUT and the
+    pass device's drain current."""
+    workdir = tmp_path_factory.mktemp("bare")
+    assert NETLIST.exists(), "run make netlists first"
+    cells = without_step_path(NETLIST.read_text())
+    head = header_text(**LINESTEP_POINT)
+    initial = bench.settled_start(head, cells, [], workdir, bench.LOGIC_LOAD,
+                                  source=f"vraw vraw 0 pwl 0 0 1u {bench.LINE_START}")
+    rise = bench.LINESTEP_LEAD
+    fall = rise + 1 + bench.LINESTEP_HOLD
+    source = (f"vraw vraw 0 pwl 0 1.5 {rise}u 1.5 {rise + 1}u 3.0 {fall}u 3.0 {fall + 1}u 1.5")
+    time, (vout, current) = bench.wave(head, cells, [], workdir, "bare", [source, bench.LOGIC_LOAD],
+                                       fall + 60, ["v(vout)", "i(v.xdut.vpm)"], initial=initial)
+    settled = float(current[time < rise * 1e-6].mean())
+    assert abs(abs(settled) - 50.2e-6) < 10e-6, f"the pass device carries {settled * 1e6:.1f} uA before the step"
+    return time, vout, current * np.sign(settled), rise * 1e-6, fall * 1e-6
+
+
+def charge_swing(time, vout, current, start, end, extreme):
+    """VOUT's swing from its value at start to its extreme (max or min) before end, against the
+    charge that the pass device gives beyond (or short of) the logic load over the same time, over
+    C_D and the load capacitance."""
+    window = (time >= start) & (time <= end)
+    index = np.nonzero(window)[0][extreme(vout[window]) == vout[window]][0]
+    before = float(np.interp(start, time, vout))
+    load = 50e-6 * np.clip(vout, 0, 1)
+    span = slice(np.searchsorted(time, start), index + 1)
+    charge = float(np.trapezoid(current[span] - load[span], time[span]))
+    return vout[index] - before, charge / output_capacitance(10e-12)
+
+
+def test_linestep_peak_against_the_pass_charge_by_hand(bare_step):
+    """Without the injector a rise of VRAW leaves G behind and the pass device overdrives VOUT. The
+    rise of VOUT to its peak against the charge the pass device gave beyond the load until then,
+    over C_D and the load by hand: within 0.67 to 1.5 times, which a factor of 2 leaves. The
+    hand C_D holds the gate capacitance at its inversion value, which C_D only nears above some
+    1 V, so the hand swing is expected a little under the measured."""
+    time, vout, current, rise, fall = bare_step
+    swing, hand = charge_swing(time, vout, current, rise, fall, np.max)
+    assert swing > 0.1, f"VOUT rises only {swing * 1e3:.0f} mV without the injector"
+    assert 0.67 <= hand / swing <= 1.5, f"{swing * 1e3:.0f} mV measured against {hand * 1e3:.0f} mV by hand"
+
+
+def test_linestep_low_against_the_load_charge_by_hand(bare_step):
+    """Without the injector a fall of VRAW turns the pass device off, and the load takes its charge
+    from C_D and the load capacitance. The fall of VOUT to its lowest against the charge the load
+    took beyond what the pass device gave until then, by hand as above: within 0.67 to 1.5 times."""
+    time, vout, current, rise, fall = bare_step
+    swing, hand = charge_swing(time, vout, current, fall, time[-1], np.min)
+    assert swing < -0.1, f"VOUT falls only {-swing * 1e3:.0f} mV without the injector"
+    assert 0.67 <= hand / swing <= 1.5, f"{swing * 1e3:.0f} mV measured against {hand * 1e3:.0f} mV by hand"

@@ -73,6 +73,23 @@ def test_values_at_each_rise():
     assert list(waveform.at_rises(value, mask))[0] == 0.0
 
 
+@pytest.mark.parametrize("flag, count", [
+    ([True, True, True], 0),
+    ([False, False], 0),
+    ([True, False, True, False], 2),
+    ([False, True, False, True], 1),
+    ([True], 0),
+])
+def test_falls_counted_at_each_high_to_low_edge(flag, count):
+    assert waveform.falls(np.array(flag)) == count
+
+
+@pytest.mark.parametrize("flag", [np.array([], dtype=bool), np.array([[True, False]]), np.array([1.0, 0.0]), None])
+def test_falls_refuses_a_flag_it_cannot_read(flag):
+    with pytest.raises(waveform.WaveError):
+        waveform.falls(flag)
+
+
 def test_departure_and_average():
     value = np.full(TIME.shape, 1.2)
     value[700] = 1.17

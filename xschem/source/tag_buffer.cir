@@ -33,6 +33,14 @@
 * Each of these switches is a transmission gate (MPBS with MPBT, MNBS with MNBT, MPSS with MNSS,
 * MPDS with MNDS): the lines sit some 0.7 V from VSS at VRAW = 1.5 V, where a pmos switch alone
 * was off at fs_cold, VBP stayed 0.15 V high with MPS at 3 nA, and VOUT rose to VRAW at release.
+* Supply steps: VBP follows VRAW through its gates while CCP holds SP to VOUT, so a step of VRAW
+* turns MCP off (rise) or makes it dump into G (fall). CQ, the size of CCP, carries CQ dVRAW/dt
+* into QI; on a fall MQF passes it out of SP, on a rise MQD takes it and MQM, MQP and MQS push
+* some 0.6 times it into SP, so SP follows VRAW. QI rests between MQF and MQD with about 1 nA in
+* each, and no capacitor couples VRAW into SP or SN, so the loop does not see the path. QI must
+* move some 0.15 V before either side conducts fully, and that part of each edge still reaches G.
+* MSC keeps SP within a threshold of VRAW: in dropout SP fell to near VSS, and on VRAW's return
+* MCP stayed off until MPS had recharged CCP, so G stayed low and VOUT overshot.
 .subckt tag_buffer VRAW VOUT G PG N1 N2 TRN TRNB HOLD HOLDB VSS
 *.PININFO VRAW:B VOUT:B G:O PG:I N1:I N2:I TRN:I TRNB:I HOLD:I HOLDB:I VSS:B
 XMPB VBN PG VRAW VRAW sg13_hv_pmos w=0.36u l=20u ng=1 m=1
@@ -84,6 +92,13 @@ XMNDS VBP HOLD PBD VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMCPB PBD VBP YPB VRAW sg13_hv_pmos w=4u l=1u ng=8 m=1
 XMPDE YPB VBP YPE VRAW sg13_hv_pmos w=8u l=20u ng=16 m=1
 XMPDF YPE VBP VRAW VRAW sg13_hv_pmos w=8u l=20u ng=16 m=1
+XCQ VRAW QI cap_cmim w=20u l=20u m=1
+XMSC SP SP VRAW VRAW sg13_hv_pmos w=8u l=1u ng=1 m=1
+XMQF SP VBN QI VSS sg13_hv_nmos w=20u l=0.5u ng=1 m=1
+XMQD QI QI VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XMQM PI QI VSS VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1
+XMQP PI PI VRAW VRAW sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMQS SP PI VRAW VRAW sg13_hv_pmos w=2u l=1u ng=1 m=1
 XCCN VOUT SN cap_cmim w=18.2u l=18.2u m=1
 XCCP VOUT SP cap_cmim w=18.2u l=18.2u m=1
 .ends

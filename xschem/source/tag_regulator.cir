@@ -22,7 +22,7 @@
 * keeps its preset while REFIN rises.
 .subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
 *.PININFO VRAW:B VOUT:O PGOOD:O VREF:O REFOK:O VSS:B
-xref VRAW VREF VSS PG A VRT VFT VH1 VH2 reference
+xref VRAW VREF VSS PG A VRT VFT VH1 VH2 HOLDB reference
 xamp VRAW VOUT G FB REFIN PG N1 N2 BSTB VSS tag_amp
 xbuf VRAW VOUT G PG N1 N2 TRN TRNB HOLD HOLDB VSS tag_buffer
 xpg VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB tag_pgood
