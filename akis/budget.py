@@ -11,6 +11,9 @@ timer's capacitor stops its charging copy once charged, and the fast bias and th
 are switched out), so none of them has a row. Power-good's own timer (MGC into CGD) draws only
 while PGOOD is low: its keeper holds CGD at VRAW once the delay is over. MBT, which lets the
 OTA's boost fade, draws only until BSTB reaches VRAW.
+The supply-step injector in tag_buffer (CQ, MQF, MQD, MQM, MQP, MQS) is class B: it has no
+branch of its own, and the rest current where its node QI sits between MQF and MQD, some 5 nA
+at tt, is not counted.
 
     python3 -m akis.budget      prints the table with its sum and the margin under 1 uA
 """

@@ -1218,7 +1218,7 @@ cases; the reviewer's decks were not kept in the project.
        With the trim always on the result is the same (1.134 V). There
        before the change.
      - medium
-     - Not fixed. The reference's kick on VRAW's rise (case Z1) and the pass
+     - Not fixed. The reference's kick on VRAW's rise (case Z2) and the pass
        gate left near VRAW are the supply-step change's; a timer reset while
        the OTA is far from balance, or a narrower band for PGOOD's rise, is
        left for it.
@@ -1233,3 +1233,154 @@ cases; the reviewer's decks were not kept in the project.
      - Not fixed (case Q4): VFT is not raised, because a load step must not
        drop PGOOD; the rate detector is not drawn.
      - * none in CI; the slow dip's decks, outside CI
+
+Review of the supply-step change
+--------------------------------
+
+The review of the supply-step plan (cases Z1 to Z5, with U1 and U4 before them)
+ran short transients of the netlist of commit 8bc130d and found that the plan
+failed in both senses. Table 13 gives each case's fix as drawn now and the row
+that covers it, then the cases of one reviewer who had no part in the change.
+That reviewer was given the specification's supply-step rows, the rows that
+must not get worse and the changed netlist, before CPG was cut from 30 to
+20 um, MQG left out and MSC drawn (Tag regulator sizing, section Attempt 1 on
+the supply-step rows). It ran the benches' linestep, brownout, startup, dc, load, loop, dip and ref decks at the named points on its own copies of the netlist, with and without the changed devices, supply events at other rates, sizes and sequences, dips to 0.6 to 1.0 V, a 920 MHz ripple transient and a DC run of the kick's clamp. vout_mismatch, line_regulation, phase_margin_no_load, psrr, tc, lowrail and slowramp were not run; its decks were not kept in the project.
+
+.. list-table:: Table 13. Cases of the supply-step change
+   :header-rows: 1
+   :widths: 6 32 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Z1
+     - A capacitor into a diode is a one-way charge pump and is blind on the
+       return from a dip.
+     - high
+     - No such detector is drawn. The injector's node QI rests between MQF
+       and MQD, and each edge's charge passes through one of them, so QI is
+       ready for the next edge in either sense at once. The brownout bench
+       runs with and without a dwell at 1.3 V.
+     - * row brownout_peak: 1.222 to 1.505 V, 14 of 20 values over 1.32 V in `signoff run` on the circuit of commit 9efa22e; with the dwell at most 1.465 V (pending row, attempt 1)
+   * - Z2
+     - A rise of 1.5 V in 1 us fires the reference's kick again: VREF to
+       2.8 V, VOUT to the rail.
+     - high
+     - The kick is disarmed by state: MZK1 (gate HOLDB) and MZK2 (gate A)
+       hold Z at VSS once the hold latch is released and while the core
+       carries current; a power-on reset or a core without current arms it
+       again. CPG (20 x 20 um) keeps the mirrors' Vsg through the step.
+     - * row line_step_vref: 5.09 to 5.48 %, every point over 2 % in `signoff run` on the circuit of commit 9efa22e; VREF rose to 2.8 V as drawn before (pending row)
+       * rows refok_vref and startup_peak and the reference's benches, at
+         both maximum steps at every corner, in the same run: refok_vref at most 1.05 %, startup_peak at most 1.271 V, and every startup and ref run started (both steps, every corner); the kick is not held at ss_cold at 3 V/us, case R4-2
+   * - Z3
+     - A fall of 1.5 V in 1 us at 50 uA: MCP dumps into G, the pass device
+       turns off, VOUT falls to 0.795 V.
+     - high
+     - MQF passes CQ dVRAW/dt out of SP, so SP follows VRAW down and MCP
+       stops dumping once QI has moved some 0.15 V.
+     - * row line_step_low: 1.044 to 1.222 V, 12 of 20 points under 1.14 V in `signoff run` on the circuit of commit 9efa22e (pending row)
+   * - Z4
+     - A pull-up of G proportional to VRAW's rate has no size that holds both
+       the peak and the droop, because SP lags for up to 5 us after the ramp.
+     - high
+     - The rate's current goes into SP, not G: SP's need is exactly
+       CCP dVRAW/dt, so SP does not fall behind and nothing is left to
+       catch up after the ramp. The first 0.15 V of each edge still reaches
+       G through MCP (section Attempt 1 on the supply-step rows).
+     - * rows line_step_peak and line_step_low: 1.263 to 1.462 V and 1.044 V in `signoff run` on the circuit of commit 9efa22e (pending rows)
+   * - Z5
+     - PGOOD's rate detector would drop PGOOD in a fall inside VRAW's range.
+     - medium
+     - PGOOD's rate detector is not drawn, so it cannot fire in the range. It
+       is left for the brownout's power-good rows, armed only below some
+       1.7 V.
+     - * row line_step_pgood: 0 to 3 falls, 14 of 20 points over 0 in `signoff run` on the circuit of commit 9efa22e (pending row)
+   * - R4-1
+     - The linestep bench gives no point within its rows (tt, 50 uA,
+       10 pF: 1.366 V peak, 1.121 V low, VREF 4.05 %). At the start of each
+       rise SP lags, MCP turns off and G sags from 0.424 to 0.180 V in 0.11 us
+       until QI has climbed some 0.15 V. Other edges at 50 uA, 10 pF: 0.5 V/us
+       gives 1.321 V (tt) and 1.436 V (ss_cold), 2.0 to 3.3 V gives a low of
+       1.002 V (ff_hot).
+     - high
+     - Not fixed (attempt 1). A rest bias of QI shrinks the dead band only as
+       the logarithm of its current, which iq cannot pay; the directions left
+       for attempt 2 are in the sizing note, Open points.
+     - * rows line_step_peak, line_step_low and line_step_vref (pending)
+   * - R4-2
+     - The kick is clamped, not disarmed, at ss_cold: MZK1 and MZK2 sink
+       156 nA at Z = 0.1 V against CZ's 0.49 uA at 1.5 V/us and 0.98 uA at
+       3 V/us. On a 3 V/us rise (1.5 to 3.0 V, 50 uA, 10 pF) Z reached
+       0.87 V, VREF 0.96 V (+52 %) and VOUT 1.92 V for some 40 us; a fall
+       followed at once by a rise gave 1.75 V. The same with a 0.01 us step.
+     - high
+     - Not fixed. A switch in MSP's source opened by the hold latch was tried
+       on a copy of the netlist: the dip bench's 10 us dip to 0.7 V does not
+       reset the latch, and the reference stayed without current at four
+       corners (VREF 0.06 to 0.15 V). A detector of lost core current with a
+       logic output must come first.
+     - * row line_step_vref (pending); the 3 V/us edge is not a bench
+   * - R4-3
+     - MQG let SP drain into G through QI in a dwell in dropout (SP from
+       1.14 to 0.115 V); on the return MCP stayed off and VOUT peaked at
+       1.771 V (tt, 50 uA, 10 pF, with the dwell; 1.498 V before the change).
+     - high
+     - MQG is left out, and MSC, a pmos diode from VRAW, keeps SP within a
+       threshold of VRAW in dropout. The same point reads 1.340 V.
+     - * row brownout_peak in `signoff run` on the circuit of commit 9efa22e
+   * - R4-4
+     - brownout_peak misses without the dwell too: 1.395 V (tt, no load),
+       1.504 V (ss_cold, no load). On the return QI starts at 0.176 V and the
+       mirror PI 0.2 V under VRAW, so MQS is off while G falls from 1.12 to
+       0.22 V.
+     - high
+     - Not fixed (attempt 1), as R4-1.
+     - * row brownout_peak (pending): 1.505 V at ss_cold
+   * - R4-5
+     - CPG of 30 x 30 um slowed the reference: refok_vref 3.37 % at ff_hot,
+       3.3 V, no load, 10 pF (1.67 % before); VREF entered 1 % at 92.6 us
+       against 34.5 us.
+     - medium
+     - CPG is 20 x 20 um: 0.45 % at that point.
+     - * row refok_vref, at most 1.05 % in `signoff run` on the circuit of commit 9efa22e
+   * - R4-6
+     - After a 3.0 to 1.5 V fall PI is left 35 mV above VRAW and QI at
+       0.152 V, and PI takes some 10 us to return. A rise back to 3.0 V at
+       once peaks at 1.458 V, after 5 us at 1.358 V (tt, 50 uA, 10 pF).
+     - medium
+     - Not fixed; a small pull-down on PI and a clamp of QI near its rest are
+       left for attempt 2.
+     - * row brownout_peak, no dwell (pending)
+   * - R4-7
+     - load_step worse with the change, mostly through MQG's drain on G:
+       ff_hot, 3.3 V, 50 pF 30.89 against 29.30 mV.
+     - medium
+     - MQG is left out. At sf_hot, 1.5 V, 10 pF the bench read 34.94 mV with
+       the path and 34.91 mV without it.
+     - * row load_step, 22.7 to 34.9 mV in `signoff run` on the circuit of commit 9efa22e, as at
+         a08187c
+   * - R4-8
+     - The reference gained a port KOFF, but the reference-alone instance of
+       the ref bench and the deck of ``tests/test_sizing.py`` still had nine
+       nodes: ngspice stopped, and reference_current, vref_mismatch and
+       reference_settle gave no figure.
+     - medium
+     - Both instances tie KOFF to VSS (the kick armed, as on a supply of its
+       own).
+     - * stretch rows reference_current, vref_mismatch, reference_settle in `signoff run` on the circuit of commit 9efa22e
+       * ``tests/test_sizing.py``, eq. (9) against ngspice
+   * - R4-9
+     - The injector's rest current is far above its note's 1 nA: iq at
+       ff_hot, 3.3 V 1.002 against 0.967 uA, of which MQS some 16 nA, and
+       VOUT there 2.2 mV lower (1.1383 V); at tt, 3.3 V 0.9413 against
+       0.9355 uA.
+     - low
+     - Not fixed. Longer devices in the injector cut the rest to some 2 nA at
+       tt but slowed it (line_step_peak 1.46 to 1.48 V at tt, 50 uA), and a
+       sink on QI cost the rise 0.09 V. The iq row is met at 0.941 uA, 10.4 %
+       over the 852 nA counted.
+     - * row iq and row vout in `signoff run` on the circuit of commit 9efa22e
+

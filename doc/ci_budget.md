@@ -82,3 +82,14 @@ With the boost's fading end and the latch's capacitors (commit a08187c), `signof
 | commit fc5069a | six (`taskset -c 2-7`) | 23 min 29 s | 110.5 CPU-minutes | the 2-core run, for its first 34 minutes | green; values.csv the same as that of the run of a08187c |
 
 So on two cores CI now ends just inside its 60 minutes on a loaded machine (54 min 7 s for commit 35272da with less beside it). This is open: the next change that adds runs or aborts takes the 2-core CI past 60 minutes, and the aborts (some 320 per run, each costing nearly a whole run) are the first thing to cut, before the supply-step benches and the layout's extraction come in.
+
+## With the supply-step path and the linestep bench (commit 9efa22e)
+
+The linestep bench adds 20 runs (a 600 us settle and an 862 us event at the 0.1 us step) and the brownout bench a second dip from the same settled state at its 10 points; pytest adds the linestep's second reader and two charge checks on a copy of the netlist without the supply-step path (some 2 minutes).
+
+| run | cores | wall time | CPU time (user) | what ran beside it | result |
+|---|---|---|---|---|---|
+| `signoff run signoff/tag_regulator.toml` on the tree of 9efa22e (before the commit, outside CI) | eight | 18 min 57 s | 109.4 CPU-minutes | a few scratch runs and a review's runs on two cores | the figures of Tag regulator sizing, section Measured rows |
+| `.ci/run` on a clean clone of commit 9efa22e, empty HOME | six (`taskset -c 2-7`) | 26 min 0 s | | the 2-core run below | failed: pytest 310 passed and 3 listed misses, primitives SIGNOFF PASS, tag_regulator spec check 1,168 s with 343 aborts (13 in the linestep and brownout benches), but the commit's `signoff/pending` did not yet carry the supply-step rows' schematic misses, so the configuration ended in FAIL; its values.csv is the same as that of the run above |
+
+The configuration's CPU time rose from some 101 to 109 CPU-minutes, over twice its 45 CPU-minutes (design review, case T5). On two cores the 2-core CI was already at 54 to 59 minutes, so the supply-step benches take it to the edge of its 60; the next section gives the 2-core run.

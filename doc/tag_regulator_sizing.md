@@ -335,35 +335,87 @@ What was measured (`signoff run signoff/tag_regulator.toml` on the tree of commi
 - The headroom detector in the slow VRAW triangle (2 mV/us; the dc bench's decks at five corners on the netlist of commit a574b54, outside CI): HL rose at VRAW = 1.027 V (ff_hot) to 1.301 V (ss_cold) and fell at 1.196 to 1.464 V, with 154 to 176 mV of hysteresis in that triangle (128 to 166 mV with the eighth). Its falling threshold is unchanged, well under the architecture's 1.35 V (case Q5).
 - PGOOD now rises some 45 us after VOUT enters the window, so it comes 19 to 47 us later than before (review case R2-5); the rectifier's cold_start row (100 us to PGOOD, not built yet) was already out of reach with REFOK at 79 to 133 us.
 
+### Attempt 1 on the supply-step rows
+
+The five supply-step rows (line_step_peak, line_step_low, line_step_vref, line_step_pgood and brownout_peak) have two benches. The linestep bench settles the block at VRAW = 1.5 V (600 us after a 1 us ramp), then steps VRAW to 3.0 V in 1 us, holds it 400 us, steps back to 1.5 V in 1 us and holds it 400 us again, with the logic load. It refuses a run in which VOUT still moves by more than 2 mV between two 20 us windows 40 us apart before either edge or at the end, or in which PGOOD is not high before the rise. At no load VOUT needed some 300 us after the rise to settle at sf_hot and fs_cold, so the hold is 400 us (200 us voided 11 of 20 points). The brownout bench now runs its dip twice from one settled state, once coming back as soon as it is down and once after 50 us at 1.3 V, and prints each figure for both runs.
+
+#### Line-step budget
+
+A step of 1.5 V in 1 us, at tt, against the buffer as it stood at commit a08187c:
+
+- SP must follow VRAW, because MCP's gate VBP does (VBP's gates couple it to VRAW). CCP (0.5 pF) needs 0.75 uA for that, MPS gives 0.3 uA, so SP falls behind at 0.9 V/us, and MCP's current falls by e for every 36 mV or so that SP lags. On a fall SP is left above, and MCP passes CCP's charge into G.
+- G then loses MCP's 300 nA while MCN still pulls 300 nA from some 45 fF, so on a rise G moves down at some 7 V/us while VRAW moves up at 1.5 V/us, and on a fall MCP's surplus takes G up to SP, above VRAW, and turns the pass device off.
+- What gets through: on the rise VOUT went to 1.85 V at 50 uA (the pass device's overdrive charges C_D at some 100 uA for 0.5 us) and to the rail with the reference's kick; on the fall to 0.79 V at 50 uA (the load takes C_D down at 0.3 V/us while the pass device is off).
+- The over-voltage sink MOV takes at most some 1.3 uA, 8 mV/us on 168 pF. The peak comes within 0.5 us of the edge, so no sink that the OTA drives can limit it. MOV four times as wide barely shortened the tail at no load (VOUT 1.318 against 1.337 V 20 us after the rise and 1.299 against 1.298 V 40 us after, sf_hot, no load, 50 pF), so MOV is not resized.
+
+#### What changed
+
+- The reference's kick is disarmed by state (review of the supply-step change, case Z2). MZK1, on the hold latch's HOLDB, and MZK2, on the core node A, hold Z at VSS once REFOK has released the latch and while the core carries current. Only a power-on reset, which sets the latch, or a core that has lost its current (A at VSS) arms the kick and MZU again. As drawn before, the rise took Z to 0.79 V, VREF to 2.7 V and VOUT to the rail (tt, 50 uA, 10 pF).
+- CPG (20 x 20 um) from VRAW to PG. PG has some 20 fF to nodes that do not follow VRAW against some 0.8 pF of gate that does (AC runs of the reference alone at 1 MHz, with the benches' 10 fF retry shunt on every node: PG followed VRAW to within 2.8 %, and to within 1.3 % with 1 pF more to VRAW), so the mirrors' Vsg came out of a 1.5 V step some 40 mV off and the core took tens of us to recover. 30 x 30 um took REFOK's VREF error at ff_hot, 3.3 V to 3.4 % (row refok_vref), because the reference settles more slowly; 20 x 20 um gave 0.45 % there.
+- The supply-step injector in tag_buffer (cases Z1, Z3, Z4). CQ, the size of CCP, carries CQ dVRAW/dt into the node QI. On a fall MQF passes it out of SP; on a rise the diode MQD takes it and MQM, MQP and MQS push some 0.6 times it into SP (the mirror's gain is above 1 at 0.5 um, so MQM is 0.6 of MQD). SP then follows VRAW and MCP keeps its current through the step. QI rests between MQF and MQD with about 1 nA in each, so the path draws no static current and needs no restoring: after either edge it is ready for the next one. No capacitor couples VRAW into SP or SN (case U1). The path conducts nothing about the operating point: load_step at sf_hot, 1.5 V, 10 pF read 34.94 mV with it and 34.91 mV without (runs of the load bench's deck on copies of the netlist, with CPG at 30 x 30 um). MQG, a share of the fall's current out of G, was drawn at first and took that figure to 36.4 mV through its drain on G, so it is left out.
+- MSC, a pmos diode from VRAW to SP. In a dwell in dropout SP fell to 0.12 V, near G, and on VRAW's return MCP stayed off until MPS and the injector had recharged CCP, so G stayed near VSS and VOUT rose to 1.77 V at 50 uA (brownout with the dwell, tt). MSC keeps SP within a threshold of VRAW; it is off in regulation, where SP sits 0.14 V under VRAW.
+
+#### What limits it
+
+QI must move some 0.15 V before MQF or MQD conducts the edge's current, so the first 0.1 us of a 1.5 V/us edge still reaches G, and through the whole ramp SP lags VRAW by that much. On a rise MCP is then nearly off for the ramp, G falls and the pass device overdrives VOUT; on a fall MCP dumps into G for the first 0.1 us. A class-AB bias of QI would shrink that voltage only as the logarithm of its quiescent current (0.18 V at 5 nA, 0.08 V at 100 nA), and iq has some 15 nA left (Current budget). VREF's departure is the core's own: the mirrors' Vsg still moves a few mV through a step, and the core's common-mode current recovers over tens of us. PGOOD falls wherever VOUT leaves the window or VREF moves the window's taps.
+
+Tried on copies of the netlist and not kept (runs of the linestep event outside CI, tt unless named):
+
+- A pull-up and a pull-down of G from VRAW against an RC low-pass of it (1.5 us), current-limited from PG and VBN: the detector fires only once VRAW is a threshold (some 0.5 V) away from its low-passed copy, 0.35 us into the rise, and the fixed current then overdrives. VOUT 1.53 to 1.035 V at 50 uA.
+- A capacitor from VBP to VSS, so that MPS and MCP open on a rise: the boost is exponential and lasts the VBP line's settling, some 5 us; VOUT fell to 0 V at 50 uA after the rise.
+- Replicas of MCP that hold SP within a floor and a ceiling of MCP's current: the floor's node moved too slowly, and on a fall any ceiling above MCP's bias still lets G rise. VOUT 1.66 to 0.87 V.
+- The injector's current also into G, into the OTA's mirror node N3 (a capacitor there), or from two nodes with their own rest currents: each lowered one extreme and raised the other; the injector's tail after a rise (QI's charge returning through MQD) then turns the pass device off.
+- A larger injector gain or longer mirrors: the peak rose or the undershoot after the rise grew.
+
+#### What was measured
+
+`signoff run signoff/tag_regulator.toml` on the circuit and benches of commit 9efa22e (outside CI, 8 cores), against the schematic of commit 8bc130d in the review of the plan:
+
+| row | limit | attempt 1, worst | points outside | at 8bc130d |
+|---|---|---|---|---|
+| line_step_peak | at most 1.32 V | 1.462 V (ss_cold, no load, 10 pF); 1.366 V at tt, 50 uA | 13 of 20 | VOUT to the rail |
+| line_step_low | at least 1.14 V | 1.044 V (ff_hot, 50 uA, 10 pF); 1.121 V at tt, 50 uA | 12 of 20 | 0.795 V (tt, 50 uA) |
+| line_step_vref | at most 2 % | 5.48 % (ff_hot, no load) | 10 of 10 | VREF to 2.8 V |
+| line_step_pgood | 0 falls | 3 falls (ss_cold, no load, 10 pF) | 14 of 20 | |
+| brownout_peak | at most 1.32 V | 1.505 V (ss_cold, no load, no dwell); with the dwell 1.465 V | 14 of 20 | 1.27 to 1.90 V |
+
+Every edge still gives VOUT its largest excursion in the first 0.1 to 0.5 us, the part that QI's dead band lets through; ss_cold and ff_hot start from VOUT's own 1.265 and 1.138 V (row vout). The rows that must not get worse, from the same run against that of commit a08187c: load_step 22.7 to 34.9 mV (the same), phase_margin at least 49.3 deg (49.6), phase_margin_no_load 81.7 deg (81.9), line_regulation 1.39 mV/V (1.60), vout_mismatch 1.1615 to 1.2416 V (1.1606 to 1.2473), startup_peak 1.271 V (the same), refok_vref 1.05 % (1.67 %), iq 0.941 uA at 3.3 V and 0.931 uA at 1.5 V (0.935 and 0.930). The injector's rest current, some 5.5 nA at tt, 3.3 V, is not a branch of the budget, so the 3.3 V figure is 10.4 % over the 852 nA counted (review case R4-9). startup_settle is 95.8 to 170.3 us (99.2 to 158.3 us): CPG slows the reference. The stretch rows psrr_1mhz (5.03 to 5.62 dB) and ripple_920mhz (0.111 to 0.125 mV) were measured with the path in.
+
+The reviewer of the change (design review, Table 13) found that on a rise of 3 V/us at ss_cold MZK1 and MZK2 do not hold Z (it reached 0.87 V, VREF +52 %), because the stack sinks only some 0.2 uA there against CZ's 1 uA (case R4-2). A switch in MSP's source opened by the hold latch disarms the kick fully, but tried on a copy of the netlist it left the reference without current after the dip bench's 10 us dip to 0.7 V at four corners (VREF 0.06 to 0.15 V, the hold latch is not reset by that dip), so the clamp on A stays until a detector of lost core current with a logic output is drawn.
+
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the tree of commit a08187c (outside CI, 6 cores), with power-good's timer, the trim hold and the boost's fading end; doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the circuit and benches of commit 9efa22e (outside CI, 8 cores), with the supply-step path; doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
-| vout | 1.1381 V; 1.2647 V | ff_hot, -30 C, 1.5 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 22 of 90 points (VREF's process spread, design review R2; 23 at f5322b6, one point at 1.14001 V now) |
-| vout_mismatch | 1.1606 V; 1.2473 V | tt, 1.5 V, 50 uA, sample 38; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
-| iq | 0.935 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted; under the architecture's 950 nA |
-| line_regulation | 1.60 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
-| phase_margin | 49.6 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing, section Crossings) |
-| phase_margin_no_load | 81.9 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
+| vout | 1.1379 V; 1.2647 V | ff_hot, 50 C, 3.3 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 29 of 90 points (VREF's process spread, design review R2; 22 at a08187c, where five ff_hot points read 1.1400 to 1.1401 V) |
+| vout_mismatch | 1.1615 V; 1.2416 V | tt, 1.5 V, 50 uA, sample 6; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
+| iq | 0.941 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted, 10.4 % under the measured figure (the injector's rest, case R4-9) |
+| line_regulation | 1.39 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| phase_margin | 49.3 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing before the change, section Crossings) |
+| phase_margin_no_load | 81.7 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
 | load_step | 34.9 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.7 mV at best |
-| startup_settle | 158.3 us | ss_cold, 1.5 V, 50 uA, 10 pF | at most 50 us | missed at every point (attempt 3); 99.2 us at best |
+| startup_settle | 170.3 us | ss_cold, 1.5 V, 50 uA, 10 pF | at most 50 us | missed at every point (attempt 3); 95.8 us at best |
 | startup_peak | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.32 V | met |
 | pgood_start | 1.128 V | ff_hot, 3.3 V, no load, 50 pF | at least 1.14 V | missed at the 8 points of ff_hot only (VREF's process spread) |
-| pgood_start_high | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.26 V | missed at the 8 points of ss_cold only (VREF's process spread) |
-| pgood_brownout | 0.836 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 7 of 10 points |
-| pgood_brownout_high | 1.574 V | sf_hot, 10 pF, no load | at most 1.26 V | missed at 7 of 10 points (1.903 V before the upper comparator) |
-| line_step_peak, line_step_low, line_step_vref, line_step_pgood, brownout_peak | | | | not measured: no bench yet (supply-step change) |
-| refok_vref | 1.67 % | ff_hot, 3.3 V | at most 2 % | met |
-| reference_low_rail | 0.025 % | sf_hot | at most 1 % | met (0.68 % in the run of commit 69a5c4c, 0.58 % in that of f5322b6; why it moves so far between nearly equal circuits was not traced) |
-| reference_tc (stretch) | 27.0 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
-| psrr_1mhz (stretch) | 5.27 dB | sf_hot | at least 20 dB | missed at every corner |
-| ripple_920mhz (stretch) | 0.106 mV | ss_cold | at most 2 mV | met |
+| pgood_start_high | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.26 V | missed at ss_cold only (VREF's process spread) |
+| pgood_brownout | 1.072 V | fs_cold, 10 pF, 50 uA | at least 1.14 V | missed at 12 of 20 values (0.836 V at a08187c) |
+| pgood_brownout_high | 1.504 V | ss_cold, 10 pF, no load | at most 1.26 V | missed at 16 of 20 values (1.574 V at a08187c) |
+| line_step_peak | 1.462 V | ss_cold, no load, 10 pF | at most 1.32 V | missed at 13 of 20 points (attempt 1) |
+| line_step_low | 1.044 V | ff_hot, 50 uA, 10 pF | at least 1.14 V | missed at 12 of 20 points (attempt 1) |
+| line_step_vref | 5.48 % | ff_hot, no load | at most 2 % | missed at every point (attempt 1) |
+| line_step_pgood | 3 falls | ss_cold, no load, 10 pF | 0 | missed at 14 of 20 points (attempt 1) |
+| brownout_peak | 1.505 V | ss_cold, no load, 10 pF, no dwell | at most 1.32 V | missed at 14 of 20 values (attempt 1) |
+| refok_vref | 1.05 % | fs_cold, 3.3 V | at most 2 % | met |
+| reference_low_rail | 0.024 % | ff_hot | at most 1 % | met |
+| reference_tc (stretch) | 27.1 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
+| psrr_1mhz (stretch) | 5.03 dB | sf_hot | at least 20 dB | missed at every corner |
+| ripple_920mhz (stretch) | 0.125 mV | ss_cold | at most 2 mV | met |
 | reference_current (stretch) | 0.299 uA | ff_hot | at most 0.33 uA | met |
-| vref_mismatch (stretch) | 0.5828 V; 0.6221 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 3 of 40 samples (VREF read at 280 to 300 us) |
-| vref_cold, vref_room, vref_hot (stretch) | 0.5682 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
-| reference_settle (stretch) | 214 us | ff_hot | at most 40 us | missed at every corner |
+| vref_mismatch (stretch) | 0.5829 V; 0.6221 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 4 of 67 values (VREF read at 280 to 300 us) |
+| vref_cold, vref_room, vref_hot (stretch) | 0.5683 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
+| reference_settle (stretch) | 162 us | ss_cold | at most 40 us | missed at every corner (214 us at a08187c) |
 | reference_slow_start, reference_restart (stretch) | 0.569 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
 
 The startup and ref benches ran at both maximum steps, and no run ended at zero current. On the tree of commit f5322b6, before the timer and the trim hold, pgood_start read 1.107 V, pgood_start_high 1.282 V, pgood_brownout 0.813 V, pgood_brownout_high 1.625 V, iq 0.954 uA and startup_settle 115 to 200 us. In `.ci/run` on a clean clone of commit a265336, before the upper comparator, pgood_brownout_high read 1.903 V, iq 0.945 uA, reference_low_rail 0.31 %, refok_vref 1.64 % and startup_settle 123 to 206 us; of the other rows line_regulation moved most, from 1.53 to 1.58 mV/V.
@@ -382,6 +434,10 @@ Each kind of figure that the command benches print is compared once, at tt and 2
 | ripple.ripple | a transient with 100 mV peak to peak of 920 MHz on VRAW, fitted the same way | 25 % | 1.5 V, 50 uA, 10 pF |
 | startup.settle | the phases of a second run of the same deck that also writes REFIN and REFOK, read by the test's own code: REFOK's rise, REFIN within 2 % of VREF, VOUT within 2 %; REFIN's ramp against the hand figure VREF CSS / I(MFT) + ln(50) RSS CSS (13.2 us at tt with MFT's 31 nA by W/L) | settle within 1 us of the last phase; the ramp within 1.6 times the hand figure | 3.3 V, no load, 50 pF, 0.1 us step |
 | startup.vpeak, startup.vref_refok | VOUT's maximum and VREF at REFOK's first high sample, read from the same second run by the test's own code | 1 mV; 0.01 percentage points or 2 % | same |
+| brownout.vout_pgood, vout_pgood_high, vpeak | the bench's own two waveform files (no dwell, dwell) read with numpy alone, and each deck's VRAW source checked to dip to 1.3 V for 0 and 50 us | 1 mV | 50 uA, 10 pF |
+| linestep.vpeak, vlow, vref_shift, pgood_falls | the bench's own waveform file read with numpy alone: VOUT's extremes, VREF against the plain mean of its samples before the rise, PGOOD's falls from its edges; the deck's VRAW checked to step 1.5 to 3.0 V and back in 1 us | 1 mV; 0.05 points of percent; exact count | 1.5 V start, 50 uA, 10 pF |
+| linestep.vpeak, on a copy without the supply-step path | VOUT's rise to its peak against the charge that the pass device gave beyond the load until then (read through a 0 V source in its drain) over C_D and the load by hand | 0.67 to 1.5 times | 50 uA, 10 pF |
+| linestep.vlow, on the same copy | VOUT's fall to its lowest against the charge the load took beyond what the pass device gave, over C_D and the load by hand | 0.67 to 1.5 times | same |
 
 The issue asked for hand figures of the gate's coupling at 1 MHz and of the capacitive divider at 920 MHz. Neither hand figure came within a factor of 2 of the bench. At 920 MHz the ripple of 0.08 to 0.10 mV needs some 170 fF from VRAW to VOUT into 168 pF, far more than the pass device's drain junction (some 2 um2 by the model's area formula); CCP, from SP, which follows VRAW in part, may carry the rest, which was not measured apart. At 1 MHz a first hand figure from the pass device's transconductance, C_D and the loop gain gave some 20 dB against the bench's 5.3 dB, and the coupling it leaves out was not found. Both hand checks stay open; the transients above are second simulations of the same figures. The checks of the Miller design (the load droop against the gate swing, the crossover against 5 kHz, the start-up against the soft start's time constant) fail on the current buffer and stay in as listed misses. REFOK's edge kicks VREF by some 3 mV within 3 ns (tt, 3.3 V), so the second reader takes VREF at the same first high sample as the bench; between the samples around the edge it read 0.74 % against the bench's 0.49 %.
 
@@ -420,6 +476,7 @@ vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
 - About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
+- The supply-step rows miss in attempt 1 (section Attempt 1 on the supply-step rows): the injector's dead band of some 0.15 V lets the first part of each edge reach G, VREF moves some 5 % through a 1.5 V step, the kick is only clamped on A and not held at ss_cold at 3 V/us (case R4-2), the injector's node QI and the mirror PI are left away from rest for some 10 us after a fall (case R4-6), and its rest current is 5.5 nA at tt and some 35 nA at ff_hot, 3.3 V (case R4-9). Two directions for attempt 2: MCP's gate held to VSS rather than VRAW through the step (a capacitor to VSS and a slow path to VBP), so that a rise leaves MCP's Vsg alone, and a detector of lost core current with a logic output, so that the kick can be switched off rather than clamped.
 - The trim holds while VOUT is out of the window once PGOOD has been high (Attempt 3, second part), so it no longer winds up in a dip after start-up (cases Y2, Q1); a dip before the first PGOOD still lets it run. Power-good (Attempt 3 on the power-good rows): the headroom detector falls at 1.03 to 1.30 V against about 1.35 V; the rate detector is not drawn; the upper comparator cannot see a VOUT that rises with a kicked VREF. The pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before the brownout's power-good rows can be met. PGOOD rises some 45 us after VOUT enters the window, which the rectifier's cold_start row (100 us) will pay for.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
