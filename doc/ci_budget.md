@@ -92,4 +92,7 @@ The linestep bench adds 20 runs (a 600 us settle and an 862 us event at the 0.1 
 | `signoff run signoff/tag_regulator.toml` on the tree of 9efa22e (before the commit, outside CI) | eight | 18 min 57 s | 109.4 CPU-minutes | a few scratch runs and a review's runs on two cores | the figures of Tag regulator sizing, section Measured rows |
 | `.ci/run` on a clean clone of commit 9efa22e, empty HOME | six (`taskset -c 2-7`) | 26 min 0 s | | the 2-core run below | failed: pytest 310 passed and 3 listed misses, primitives SIGNOFF PASS, tag_regulator spec check 1,168 s with 343 aborts (13 in the linestep and brownout benches), but the commit's `signoff/pending` did not yet carry the supply-step rows' schematic misses, so the configuration ended in FAIL; its values.csv is the same as that of the run above |
 
-The configuration's CPU time rose from some 101 to 109 CPU-minutes, over twice its 45 CPU-minutes (design review, case T5). On two cores the 2-core CI was already at 54 to 59 minutes, so the supply-step benches take it to the edge of its 60; the next section gives the 2-core run.
+| `.ci/run` on a clean clone of commit 9efa22e, empty HOME | two (`taskset -c 0,1`) | 69 min 45 s | | the 6-core runs of this table on the other six cores for all of its time | failed as the 6-core run of 9efa22e, for the same reason; pytest 310 passed in 367 s, tag_regulator spec check 3,753 s; values.csv the same as the 6-core runs' |
+| `.ci/run` on a clean clone of commit 456739b (9efa22e with the pending rows and the notes), empty HOME | six (`taskset -c 2-7`) | 30 min 16 s | | the 2-core run above | green: pytest 310 passed and 3 listed misses, primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing, spec check 1,379 s; values.csv the same as that of the tree run above |
+
+The configuration's CPU time rose from some 101 to 109 CPU-minutes, over twice its 45 CPU-minutes (design review, case T5). On two cores the whole CI took 69 min 45 s with the other six cores busy for all of it, over CI's 60 minutes; the same CI took 54 to 59 minutes before this change in similar company. This is open and is the first thing for the next change: the aborts (343 in this run, each costing nearly a whole run) and the linestep bench's 400 us holds (20 runs of some 25 s each) are where the time is. A quiet 2-core run of this commit was not made.
