@@ -36,7 +36,7 @@
 * Supply steps: VBP follows VRAW through its gates while CCP holds SP to VOUT, so a step of VRAW
 * turns MCP off (rise) or makes it dump into G (fall). CQ, the size of CCP, carries CQ dVRAW/dt
 * into QI; on a fall MQF passes it out of SP, on a rise MQD takes it and MQM, MQP and MQS push
-* some 0.6 times it into SP, so SP follows VRAW. QI rests between MQF and MQD with about 1 nA in
+* some 0.6 times it into SP, so SP follows VRAW. QI rests between MQF and MQD with a few nA in
 * each, and no capacitor couples VRAW into SP or SN, so the loop does not see the path. QI must
 * move some 0.15 V before either side conducts fully, and that part of each edge still reaches G.
 * MSC keeps SP within a threshold of VRAW: in dropout SP fell to near VSS, and on VRAW's return

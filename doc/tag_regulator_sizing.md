@@ -352,7 +352,7 @@ A step of 1.5 V in 1 us, at tt, against the buffer as it stood at commit a08187c
 
 - The reference's kick is disarmed by state (review of the supply-step change, case Z2). MZK1, on the hold latch's HOLDB, and MZK2, on the core node A, hold Z at VSS once REFOK has released the latch and while the core carries current. Only a power-on reset, which sets the latch, or a core that has lost its current (A at VSS) arms the kick and MZU again. As drawn before, the rise took Z to 0.79 V, VREF to 2.7 V and VOUT to the rail (tt, 50 uA, 10 pF).
 - CPG (20 x 20 um) from VRAW to PG. PG has some 20 fF to nodes that do not follow VRAW against some 0.8 pF of gate that does (AC runs of the reference alone at 1 MHz, with the benches' 10 fF retry shunt on every node: PG followed VRAW to within 2.8 %, and to within 1.3 % with 1 pF more to VRAW), so the mirrors' Vsg came out of a 1.5 V step some 40 mV off and the core took tens of us to recover. 30 x 30 um took REFOK's VREF error at ff_hot, 3.3 V to 3.4 % (row refok_vref), because the reference settles more slowly; 20 x 20 um gave 0.45 % there.
-- The supply-step injector in tag_buffer (cases Z1, Z3, Z4). CQ, the size of CCP, carries CQ dVRAW/dt into the node QI. On a fall MQF passes it out of SP; on a rise the diode MQD takes it and MQM, MQP and MQS push some 0.6 times it into SP (the mirror's gain is above 1 at 0.5 um, so MQM is 0.6 of MQD). SP then follows VRAW and MCP keeps its current through the step. QI rests between MQF and MQD with about 1 nA in each, so the path draws no static current and needs no restoring: after either edge it is ready for the next one. No capacitor couples VRAW into SP or SN (case U1). The path conducts nothing about the operating point: load_step at sf_hot, 1.5 V, 10 pF read 34.94 mV with it and 34.91 mV without (runs of the load bench's deck on copies of the netlist, with CPG at 30 x 30 um). MQG, a share of the fall's current out of G, was drawn at first and took that figure to 36.4 mV through its drain on G, so it is left out.
+- The supply-step injector in tag_buffer (cases Z1, Z3, Z4). CQ, the size of CCP, carries CQ dVRAW/dt into the node QI. On a fall MQF passes it out of SP; on a rise the diode MQD takes it and MQM, MQP and MQS push some 0.6 times it into SP (the mirror's gain is above 1 at 0.5 um, so MQM is 0.6 of MQD). SP then follows VRAW and MCP keeps its current through the step. QI rests between MQF and MQD with a few nA in each (the path's rest current from VRAW is some 5.5 nA at tt, 3.3 V, case R4-9), and the next edge in either sense drives it through one of them, so it needs no restoring circuit; after a fall QI and PI still take some 10 us to come back to rest (case R4-6). No capacitor couples VRAW into SP or SN (case U1). The path conducts nothing about the operating point: load_step at sf_hot, 1.5 V, 10 pF read 34.94 mV with it and 34.91 mV without (runs of the load bench's deck on copies of the netlist, with CPG at 30 x 30 um). MQG, a share of the fall's current out of G, was drawn at first and took that figure to 36.4 mV through its drain on G, so it is left out.
 - MSC, a pmos diode from VRAW to SP. In a dwell in dropout SP fell to 0.12 V, near G, and on VRAW's return MCP stayed off until MPS and the injector had recharged CCP, so G stayed near VSS and VOUT rose to 1.77 V at 50 uA (brownout with the dwell, tt). MSC keeps SP within a threshold of VRAW; it is off in regulation, where SP sits 0.14 V under VRAW.
 
 #### What limits it
