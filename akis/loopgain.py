@@ -28,21 +28,31 @@ class LoopError(ValueError):
 # OPERATING POINT
 
 
-def final_values(raw_text):
-    """Values at the last point of an ngspice ASCII raw file, by vector name."""
-    lines = raw_text.splitlines()
+def header_names(lines, kind):
+    """The vector count and names of a raw file's header lines."""
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         start = lines.index("Variables:")
-        values_at = lines.index("Values:")
     except (StopIteration, ValueError, IndexError):
-        raise LoopError("not an ngspice ASCII raw file") from None
+        raise LoopError(f"not an ngspice {kind} raw file") from None
     names = []
     for line in lines[start + 1:start + 1 + count]:
         words = line.split()
         if len(words) < 3:
             raise LoopError(f"cannot read variable line: {line!r}")
         names.append(words[1])
+    if len(names) != count:
+        raise LoopError(f"the header names {len(names)} of {count} vectors")
+    return count, names
+
+
+def final_values(raw_text):
+    """Values at the last point of an ngspice ASCII raw file, by vector name."""
+    lines = raw_text.splitlines()
+    if "Values:" not in lines:
+        raise LoopError("not an ngspice ASCII raw file")
+    count, names = header_names(lines, "ASCII")
+    values_at = lines.index("Values:")
     numbers = []
     for line in lines[values_at + 1:]:
         words = line.split()
@@ -56,6 +66,29 @@ def final_values(raw_text):
         raise LoopError(f"{len(numbers)} values do not make whole points of {count} vectors")
     last = numbers[-count:]
     return dict(zip(names, last))
+
+
+BINARY = b"Binary:\n"
+
+
+def final_values_binary(data):
+    """Values at the last point of an ngspice binary raw file of real vectors (set filetype=binary;
+    each point is one little-endian double per vector), by vector name."""
+    at = data.find(BINARY)
+    if at < 0:
+        raise LoopError("not an ngspice binary raw file")
+    try:
+        lines = data[:at].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise LoopError("the binary raw file's header is not text") from None
+    if "Flags: real" not in [line.strip() for line in lines]:
+        raise LoopError("the binary raw file does not hold real vectors")
+    count, names = header_names(lines, "binary")
+    body = data[at + len(BINARY):]
+    if not body or len(body) % (8 * count):
+        raise LoopError(f"{len(body)} bytes do not make whole points of {count} vectors")
+    last = np.frombuffer(body[-8 * count:], dtype="<f8")
+    return dict(zip(names, (float(value) for value in last)))
 
 
 NODE = re.compile(r"v\(([^()#]+)\)")

@@ -12,8 +12,8 @@
                                            each maximum time step, and iref (uA) of the reference
                                            alone on its own supply
     python3 benches/regulator.py tc        vref_cold, vref_room, vref_hot (V), vref_tc (ppm/C) and
-                                           vref_drift_mv: VREF 480 to 500 us after a 1 us ramp at
-                                           -30, -10, 10, 27, 40 and 50 C
+                                           vref_drift_mv: VREF of the settled block at -30, -10,
+                                           10, 27, 40 and 50 C
     python3 benches/regulator.py lowrail   vref_shift (%): VREF at VRAW = 1.35 V against 2.0 V
     python3 benches/regulator.py slowramp  vref (V) 1 ms after a 1 ms VRAW ramp
     python3 benches/regulator.py dip       vref (V) 500 us after a 10 us dip of VRAW to 0.7 V
@@ -28,16 +28,20 @@
 signoff sets SIGNOFF_HEADER (models, temperature, seed, parameters vdd, iload, cload),
 SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR. The reference has a state without current, which a
 plain operating point can find, and an operating point started from node sets failed at some
-corners, so the dc and line figures come from transients: VRAW ramps in 1 us, the load steps to
-{iload} after 150 us, and VOUT and the VRAW current are averaged over 20 us windows once
-settled (dc: 580 to 600 us; line: at 1.5 V, then 500 us after a 300 us ramp to 3.0 V). A
-window pair 40 us apart that differs by more than 0.5 mV voids the run. The loop
-bench needs an operating point for its AC runs: it starts it from the node voltages at the end
-of a 600 us transient (.nodeset), breaks the loop at the pass device's drain (where the divider's
-and the current buffer's paths both end) and refuses an operating point whose VOUT is not within
-0.15 V of 1.2 V. The load and brownout benches start their event's run from the node voltages at
-the end of such a transient (.ic), so that only the event and the 60 us before it run at the 0.1 us
-step.
+corners. So the benches that need the settled block (dc, line, loop, psrr, ripple, load, brownout,
+linestep, tc) reach it by a warm start (section WARM START): an operating point with the start-up's and
+power-good's logic held at the levels it has in regulation, then a transient of WARM_END us in
+which nothing is held; VOUT and the VRAW current are averaged over 20 us windows at its end. A
+window pair 40 us apart that differs by more than 0.5 mV, a VOUT more than 0.15 V from 1.2 V or a
+held node that has left its level voids the warm start, and the bench then runs the start-up
+itself: VRAW ramps in 1 us, the load steps to {iload} after 150 us, and the windows are at 580 to
+600 us. The line bench reads VOUT at 1.5 V, then 500 us after a 300 us ramp to 3.0 V. The loop
+bench needs an operating point for its AC runs: it starts it from the node voltages at the end of
+the settled run (.nodeset), breaks the loop at the pass device's drain (where the divider's and
+the current buffer's paths both end) and refuses an operating point whose VOUT is not within 0.15 V
+of 1.2 V. The line, load, brownout and linestep benches start their event's run from the node
+voltages at the end of the settled run (.ic), so that only the event and the 60 us before it run
+at the event's step.
 
 The load capacitance has no bearing on the dc and line figures; where a row does not give
 cload, those two benches run with 10 pF.
@@ -49,8 +53,9 @@ whose VREF ends under 0.3 V has not started, and it voids the bench.
 
 The reference's own rows (tc, lowrail, slowramp, dip) were plain decks; they power the whole block,
 whose release aborts many runs with a time step too small, so they run here, where an aborted run
-is run again under the other settings (RETRIES). Each keeps its deck's stimulus, its 10 pF on VOUT,
-no load, and its time steps.
+is run again under the other settings (RETRIES). Each keeps its 10 pF on VOUT and no load; lowrail,
+slowramp and dip keep their deck's stimulus and time steps, and tc reads the settled block's VREF
+from the warm start.
 """
 
 import math
@@ -135,8 +140,49 @@ RETRIES = (".option method=gear rshunt=1e13 cshunt=1e-14",
            ".option method=gear rshunt=1e13 cshunt=1e-13")
 
 
+# WARM START
+# The start-up's release aborts many runs with a time step too small, and each abort costs nearly a
+# whole run (doc/ci_budget.md); a run through the start-up also spends most of its time steps on it.
+# The benches that need only the settled block therefore start from an operating point in which
+# the nodes below are held at the level they have in regulation (.ic: held while ngspice solves the
+# operating point, free from t = 0). These are the nodes within 2 mV of VRAW or of VSS at the end of
+# the dc bench's 600 us start-up run at tt, 27 C, 1.5 and 3.3 V, no load and 50 uA (runs outside CI
+# on the netlist of commit 963364c), less their devices' and capacitors' inner nodes: the start-up
+# latch and its holds, power-good's logic and timers, the trim's hold and the bias switches. The
+# reference's node A gets a node set near its value in regulation, so that the operating point is
+# the state with current. A warm start counts only if every held node ends within HELD_BAND of its
+# level (VRAW or VSS), VOUT ends within VOUT_WINDOW of 1.2 V and is settled within SETTLED; if not,
+# or if it does not run, the bench runs the start-up as before.
+HELD_HIGH = ("refok", "xdut.bstb", "xdut.enb", "xdut.ft", "xdut.holdb", "xdut.run", "xdut.td", "xdut.trn",
+             "xdut.xamp.sb", "xdut.xbuf.nbb", "xdut.xbuf.pbd", "xdut.xbuf.tpp", "xdut.xbuf.tq2", "xdut.xbuf.ypb",
+             "xdut.xbuf.ype", "xdut.xpg.bt", "xdut.xpg.dk", "xdut.xpg.dl", "xdut.xpg.gd", "xdut.xpg.hok",
+             "xdut.xpg.hx", "xdut.xpg.ok", "xdut.xpg.okh", "xdut.xpg.okhx", "xdut.xpg.okx", "xdut.xpg.pgen",
+             "xdut.xpg.rb", "xdut.xpg.seen", "xdut.xpg.wb", "xdut.xpg.xh")
+HELD_LOW = ("xdut.fs", "xdut.hold", "xdut.tdb", "xdut.trnb", "xdut.xbuf.nbd", "xdut.xbuf.pbs", "xdut.xbuf.tq1",
+            "xdut.xbuf.trd", "xdut.xbuf.xnb", "xdut.xbuf.xpb", "xdut.xbuf.xpc", "xdut.xpg.gdb", "xdut.xpg.okb",
+            "xdut.xpg.okhb", "xdut.xpg.pn", "xdut.xpg.rn", "xdut.xpg.runb", "xdut.xpg.snb", "xdut.xpg.w",
+            "xdut.xpg.x1", "xdut.xpg.x10", "xdut.xpg.x12", "xdut.xpg.x2", "xdut.xpg.x4", "xdut.xpg.x8",
+            "xdut.xpg.x9")
+REF_GUESS = ".nodeset v(xdut.a)=0.54"   # V at node A in regulation (0.539 V at tt)
+WARM_END = 100        # us of the warm start's transient; in runs of the dc bench's deck at 8 points
+                      # (no load and 50 uA, every corner, two mismatch samples; outside CI) VOUT was
+                      # within 0.06 mV of the start-up run's figure from 40 us on
+HELD_BAND = 0.1       # V
+LINE_LEAD = 60        # us of the line bench's run at 1.5 V before its ramp, from the settled block
+
+
+def held(level):
+    """The warm start's .ic lines for VRAW at level, and the reference's node set."""
+    return ([f".ic v({name})={level}" for name in HELD_HIGH] + [f".ic v({name})=0" for name in HELD_LOW]
+            + [REF_GUESS])
+
+
 class BenchError(RuntimeError):
     pass
+
+
+class WarmMiss(RuntimeError):
+    """A warm start that ran but may not count, or did not run."""
 
 
 # the parameters that each bench takes from the header; vdd comes with every corner
@@ -221,8 +267,77 @@ def broken_loop(netlist_text):
     return netlist_text + "\n" + "\n".join(block) + "\n"
 
 
-def settle(header, cells, extra, workdir, dut, probe="", load=LOAD_LINE, source=RAMP, stop=DC_END):
-    """Transient of stop us to the regulating state; returns the .nodeset lines of its last point."""
+def steady_load(load):
+    """The load of a warm start: LOAD_LINE's final {iload} from t = 0, any other load as it is."""
+    return "iload vout 0 {iload}" if load == LOAD_LINE else load
+
+
+def warm(header, cells, extra, workdir, dut, elements, level, stem):
+    """The warm start: the final node voltages and the windows' figures (vo0, ir0 and vr0, the
+    averages of VOUT, VRAW's current and VREF over the last 20 us; vo1, ir1 over the 20 us 40 us
+    earlier; vrtop and vrbottom, VREF's extremes over the last 50 us), or WarmMiss if the run may
+    not count."""
+    start = WARM_END - 61
+    windows = {"vo0": ("avg v(vout)", WARM_END - 20, WARM_END), "ir0": ("avg i(vraw)", WARM_END - 20, WARM_END),
+               "vo1": ("avg v(vout)", WARM_END - 60, WARM_END - 40), "ir1": ("avg i(vraw)", WARM_END - 60, WARM_END - 40),
+               "vr0": ("avg v(vref)", WARM_END - 20, WARM_END), "vrtop": ("max v(vref)", WARM_END - 50, WARM_END),
+               "vrbottom": ("min v(vref)", WARM_END - 50, WARM_END)}
+    lines = [f"* tag regulator {stem}, warm start", header, *extra, cells, dut, f"vraw vraw 0 {level}", *elements,
+             *held(level), GEAR, ".control", f"tran 1u {WARM_END}u {start}u 1u"]
+    lines += [f"meas tran {name} {what} from={begin}u to={end}u" for name, (what, begin, end) in windows.items()]
+    lines += [f"print {name}" for name in windows] + ["set filetype=binary", f"write {stem}.raw", ".endc", ".end"]
+    try:
+        output = simulate("\n".join(lines), workdir, stem, first=SETTLING)
+    except benchsim.SimError as error:
+        raise WarmMiss(str(error)) from None
+    found = printed_values(output, list(windows))
+    raw = workdir / f"{stem}.raw"
+    if not raw.is_file():
+        raise BenchError(f"the {stem} run wrote no {stem}.raw")
+    values = loopgain.final_values_binary(raw.read_bytes())
+    # the raw file holds 61 points of every vector (some 1 MB; writing it as text took 1.5 s of a
+    # 5 s run); its last point's node voltages are kept as node sets, and the file goes
+    (workdir / f"{stem}.nodes").write_text("\n".join(loopgain.nodesets(values)) + "\n")
+    raw.unlink()
+    judge_warm(values, found)
+    return values, found
+
+
+def judge_warm(values, found):
+    """Raise WarmMiss unless every held node ends within HELD_BAND of its level (VRAW's final value
+    or VSS), VOUT's last window is within VOUT_WINDOW of VOUT_TARGET and the two windows agree
+    within SETTLED; BenchError if a held node or VRAW is not among the values at all."""
+    vraw = values.get("v(vraw)")
+    if vraw is None:
+        raise BenchError("the warm start's values have no v(vraw)")
+    for names, target in ((HELD_HIGH, vraw), (HELD_LOW, 0.0)):
+        for name in names:
+            if f"v({name})" not in values:
+                raise BenchError(f"the held node {name} is not in the netlist")
+            value = values[f"v({name})"]
+            if abs(value - target) > HELD_BAND:
+                raise WarmMiss(f"the held node {name} ends at {value:.3f} V, not {target:.3f} V")
+    if abs(found["vo0"] - VOUT_TARGET) > VOUT_WINDOW:
+        raise WarmMiss(f"VOUT ends at {found['vo0']:.3f} V")
+    drift = abs(found["vo0"] - found["vo1"])
+    if drift > SETTLED:
+        raise WarmMiss(f"VOUT still moves by {drift * 1e3:.2f} mV")
+
+
+def missed(stem, error):
+    print(f"regulator: {stem}: the warm start does not count ({error}); the start-up runs", file=sys.stderr)
+
+
+def settle(header, cells, extra, workdir, dut, probe="", load=LOAD_LINE, level="{vdd}", stop=DC_END):
+    """The settled block (a warm start, or a transient of stop us through the start-up if the warm
+    start does not count); returns the .nodeset lines of its last point."""
+    try:
+        values, _ = warm(header, cells, extra, workdir, dut, [steady_load(load), "cload vout 0 {cload}", probe],
+                         level, "settle")
+        return loopgain.nodesets(values)
+    except WarmMiss as error:
+        missed("settle", error)
+    source = f"vraw vraw 0 pwl 0 0 1u {level}"
     text = "\n".join([f"* tag regulator settle for {workdir.name}", header, *extra, cells, dut,
                       SETTLE.format(probe=probe, gear=GEAR, load=load, source=source, stop=stop, start=stop - 1)])
     simulate(text, workdir, "settle", first=SETTLING)
@@ -264,20 +379,34 @@ def settled(found, late, early, what):
 
 
 def dc(header, cells, extra, workdir):
-    """VOUT and the current from VRAW over the last 20 us of a DC_END run after a 1 us VRAW ramp
-    (load from 160 us)."""
-    found = transient(header, cells, extra, workdir, "dc", RAMP, DC_END,
-                      [(DC_END - 20, DC_END), (DC_END - 60, DC_END - 40)])
-    settled(found, 0, 1, "at the end of the run")
+    """VOUT and the current from VRAW over the last 20 us of the warm start, or of a DC_END run
+    after a 1 us VRAW ramp (load from 160 us)."""
+    try:
+        _, found = warm(header, cells, extra, workdir, DUT, ["iload vout 0 {iload}", "cload vout 0 {cload}"],
+                        "{vdd}", "dc")
+    except WarmMiss as error:
+        missed("dc", error)
+        found = transient(header, cells, extra, workdir, "dc", RAMP, DC_END,
+                          [(DC_END - 20, DC_END), (DC_END - 60, DC_END - 40)])
+        settled(found, 0, 1, "at the end of the run")
     return {"vout": found["vo0"], "iq": -found["ir0"] * 1e6}
 
 
 def line(header, cells, extra, workdir):
-    """VOUT settled at 1.5 V, then 500 us after a slow ramp (300 us) to 3.0 V."""
-    ramp, end = DC_END + 300, DC_END + 800
-    source = f"vraw vraw 0 pwl 0 0 1u {LINE_START} {DC_END}u {LINE_START} {ramp}u {LINE_END}"
-    found = transient(header, cells, extra, workdir, "line", source, end,
-                      [(DC_END - 20, DC_END), (DC_END - 60, DC_END - 40), (end - 20, end), (end - 60, end - 40)])
+    """VOUT settled at 1.5 V (the LINE_LEAD us before the ramp), then 500 us after a slow ramp
+    (300 us) to 3.0 V, in a run from the settled block (.ic)."""
+    initial = settled_start(header, cells, extra, workdir, LOAD_LINE, level=LINE_START)
+    ramp, end = LINE_LEAD + 300, LINE_LEAD + 800
+    source = f"vraw vraw 0 pwl 0 {LINE_START} {LINE_LEAD}u {LINE_START} {ramp}u {LINE_END}"
+    lines = ["* tag regulator line", header, *extra, cells, DUT, source, "iload vout 0 {iload}",
+             "cload vout 0 {cload}", *initial, GEAR, ".control", f"tran 1u {end}u 0 1u"]
+    windows = [(LINE_LEAD - 20, LINE_LEAD), (LINE_LEAD - 60, LINE_LEAD - 40), (end - 20, end), (end - 60, end - 40)]
+    names = []
+    for index, (begin, finish) in enumerate(windows):
+        lines.append(f"meas tran vo{index} avg v(vout) from={begin}u to={finish}u")
+        names.append(f"vo{index}")
+    lines += [f"print {name}" for name in names] + [".endc", ".end"]
+    found = printed_values(simulate("\n".join(lines), workdir, "line"), names)
     settled(found, 0, 1, "at 1.5 V")
     settled(found, 2, 3, "at 3.0 V")
     return {"line_reg": abs(found["vo2"] - found["vo0"]) / (LINE_END - LINE_START) * 1e3}
@@ -420,9 +549,9 @@ def ref(header, cells, extra, workdir):
     return both_steps(lambda step: ref_once(header, cells, extra, workdir, step))
 
 
-def settled_start(header, cells, extra, workdir, load, source=RAMP):
+def settled_start(header, cells, extra, workdir, load, level="{vdd}"):
     """.ic lines of the node voltages at the end of a settling run, for a run that starts there."""
-    nodes = settle(header, cells, extra, workdir, DUT, load=load, source=source)
+    nodes = settle(header, cells, extra, workdir, DUT, load=load, level=level)
     return [line.replace(".nodeset", ".ic", 1) for line in nodes]
 
 
@@ -452,10 +581,10 @@ def brownout_once(header, cells, extra, workdir, initial, back, stem):
 
 def brownout(header, cells, extra, workdir):
     """VRAW 2.0 V, then 1.3 V with 1 us ramps, with the logic load and {cload}: once coming back as
-    soon as it is down (no dwell) and once after 50 us at 1.3 V. The block settles for DC_END us
-    after a 1 us ramp to 2.0 V; both dips' runs start from the node voltages at its end (.ic) and
-    dip BROWNOUT[0] us later. Each figure is printed once for each run, no dwell first."""
-    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, source="vraw vraw 0 pwl 0 0 1u 2.0")
+    soon as it is down (no dwell) and once after 50 us at 1.3 V. The block is settled at 2.0 V
+    (settle: the warm start, or DC_END us after a 1 us ramp); both dips' runs start from the node
+    voltages at its end (.ic) and dip BROWNOUT[0] us later. Each figure is printed once for each run, no dwell first."""
+    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, level=2.0)
     figures = {}
     for back, stem in ((BROWNOUT[0] + 1, "brownout_nodwell"), (BROWNOUT[1], "brownout")):
         for name, value in brownout_once(header, cells, extra, workdir, initial, back, stem).items():
@@ -465,12 +594,13 @@ def brownout(header, cells, extra, workdir):
 
 def linestep(header, cells, extra, workdir):
     """VRAW 1.5 V to 3.0 V in 1 us and back in 1 us, each level held LINESTEP_HOLD us, with the
-    logic load and {cload}. The block settles for DC_END us after a 1 us ramp to 1.5 V; the step's
-    run starts from the node voltages at its end (.ic) and rises LINESTEP_LEAD us later. VOUT must
+    logic load and {cload}. The block is settled at 1.5 V (settle: the warm start, or DC_END us
+    after a 1 us ramp); the step's run starts from the node voltages at its end (.ic) and rises
+    LINESTEP_LEAD us later. VOUT must
     be steady before each edge and at the end, and PGOOD high before the rise. vpeak and vlow are
     VOUT's extremes from the rise to the end, vref_shift VREF's largest departure from its average
     over the LINESTEP_LEAD us before the rise, pgood_falls the number of times PGOOD goes low."""
-    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, source=f"vraw vraw 0 pwl 0 0 1u {LINE_START}")
+    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD, level=LINE_START)
     rise = LINESTEP_LEAD
     fall = rise + 1 + LINESTEP_HOLD
     end = fall + 1 + LINESTEP_HOLD
@@ -481,7 +611,7 @@ def linestep(header, cells, extra, workdir):
     for where, at in (("before the rise", rise), ("before the fall", fall), ("at the end of the run", end)):
         steady(time, vout, at, FINAL_DRIFT, f"VOUT {where}")
     pgood_high = waveform.high(pgood, vout)
-    lead = (time >= 0) & (time <= rise * 1e-6)
+    lead = time <= rise * 1e-6
     if not pgood_high[lead].all():
         raise BenchError("PGOOD is not high before the rise")
     vref_before = started(waveform.average(time, vref, 0, rise * 1e-6), "linestep")
@@ -492,8 +622,8 @@ def linestep(header, cells, extra, workdir):
 
 
 def load(header, cells, extra, workdir):
-    """0 to 50 uA and back with 1 us edges. The block settles for DC_END us after a 1 us ramp to
-    {vdd} with no load; the step's run starts from the node voltages at its end (.ic, solved as an
+    """0 to 50 uA and back with 1 us edges. The block is settled at {vdd} with no load (settle: the
+    warm start, or DC_END us after a 1 us ramp); the step's run starts from the node voltages at its end (.ic, solved as an
     operating point with every node held there) and steps LOAD_LEAD us later."""
     initial = settled_start(header, cells, extra, workdir, "iload vout 0 0")
     at = LOAD_LEAD
@@ -554,15 +684,22 @@ def at_temperature(header, temp):
 
 
 def tc(header, cells, extra, workdir):
-    """VREF over 480 to 500 us after a 1 us ramp at each of REF_TEMPS; vref_tc is the box figure
-    over 80 C, vref_drift_mv the largest swing of VREF over 450 to 500 us. The plain deck read VREF
-    at 180 to 200 us, where the start-up's release and RUN edges (up to some 160 us at ss_cold)
-    still moved it by up to 9 mV and took the box figure at ss_cold from 29 to 87 ppm/C."""
+    """VREF of the settled block at each of REF_TEMPS, with 10 pF on VOUT and no load: the last 20 us
+    of the warm start, or 480 to 500 us after a 1 us ramp where the warm start does not count.
+    vref_tc is the box figure over 80 C, vref_drift_mv the largest swing of VREF over the last 50 us
+    of the run. The plain deck read VREF at 180 to 200 us, where the start-up's release and RUN edges
+    (up to some 160 us at ss_cold) still moved it by up to 9 mV and took the box figure at ss_cold
+    from 29 to 87 ppm/C."""
     vrefs, spans = [], []
     for temp in REF_TEMPS:
-        found = vref_run(at_temperature(header, temp), cells, extra, workdir, f"tc_{temp}",
-                         RAMP, 500,
-                         {"vnow": ("avg", 480, 500), "vtop": ("max", 450, 500), "vbottom": ("min", 450, 500)})
+        stem, at_temp = f"tc_{temp}", at_temperature(header, temp)
+        try:
+            _, found = warm(at_temp, cells, extra, workdir, DUT, [REF_LOAD], "{vdd}", stem)
+            found = {"vnow": found["vr0"], "vtop": found["vrtop"], "vbottom": found["vrbottom"]}
+        except WarmMiss as error:
+            missed(stem, error)
+            found = vref_run(at_temp, cells, extra, workdir, stem, RAMP, 500,
+                             {"vnow": ("avg", 480, 500), "vtop": ("max", 450, 500), "vbottom": ("min", 450, 500)})
         vrefs.append(started(found["vnow"], f"tc at {temp} C"))
         spans.append(found["vtop"] - found["vbottom"])
     room = vrefs[REF_TEMPS.index(27)]

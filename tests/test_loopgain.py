@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import struct
 import subprocess
 from pathlib import Path
 
@@ -161,6 +162,34 @@ def test_operating_point_from_the_last_point():
 def test_garbled_raw_fails(text, message):
     with pytest.raises(LoopError, match=message):
         loopgain.final_values(text)
+
+
+def binary_raw(points, count=4, flags="real"):
+    """RAW's header as a binary raw file with the given points (lists of count numbers)."""
+    head = RAW.split("Values:")[0].replace("Flags: real", f"Flags: {flags}")
+    body = b"".join(struct.pack("<" + "d" * count, *point) for point in points)
+    return head.encode() + b"Binary:\n" + body
+
+
+def test_binary_operating_point_from_the_last_point():
+    values = loopgain.final_values_binary(binary_raw([(0, 0.1, 0.2, 0.3), (1e-6, 1.2, 0.5, -1e-6)]))
+    assert values == {"time": 1e-6, "v(vout)": 1.2, "v(n.xdut.xm1.nsg13_hv_pmos#bi)": 0.5, "i(vraw)": -1e-6}
+    # the same file as text gives the same values
+    assert values == loopgain.final_values(RAW)
+
+
+@pytest.mark.parametrize("data, message", [
+    (b"garbage", "not an ngspice binary"),
+    (binary_raw([(0, 0.1, 0.2, 0.3), (1e-6, 1.2, 0.5, -1e-6)])[:-8], "do not make whole points"),
+    (binary_raw([]), "do not make whole points"),
+    (binary_raw([(0, 0.1, 0.2, 0.3)], flags="complex"), "real vectors"),
+    (RAW.split("Values:")[0].replace("No. Variables: 4", "No. Variables: 5").encode() + b"Binary:\n" + b"\0" * 40,
+     "names 4 of 5 vectors"),
+    (b"\xff\xfe" + binary_raw([(0, 0.1, 0.2, 0.3)]), "not text"),
+])
+def test_garbled_binary_raw_fails(data, message):
+    with pytest.raises(LoopError, match=message):
+        loopgain.final_values_binary(data)
 
 
 def test_no_node_voltages_fail():

@@ -157,3 +157,75 @@ def test_garbled_sizes_fail(change, message):
 def test_missing_sources_fail(tmp_path):
     with pytest.raises(BudgetError, match="no sources"):
         budget.devices(tmp_path)
+
+
+# THE WARM START
+
+def warm_values(level=1.5, **changes):
+    """Final values of a warm start in which every held node is at its level."""
+    values = {"v(vraw)": level}
+    values.update({f"v({name})": level for name in bench.HELD_HIGH})
+    values.update({f"v({name})": 0.0 for name in bench.HELD_LOW})
+    values.update(changes)
+    return values
+
+
+STILL = {"vo0": 1.2, "vo1": 1.2}
+
+
+def test_warm_start_counts_inside_its_bands():
+    values = warm_values(3.3, **{"v(xdut.run)": 3.3 - 0.09, "v(xdut.hold)": 0.09, "v(xdut.xpg.w)": -0.09})
+    bench.judge_warm(values, {"vo0": 1.2 + 0.149, "vo1": 1.2 + 0.149 - 0.00049})
+    bench.judge_warm(values, {"vo0": 1.2 - 0.149, "vo1": 1.2 - 0.149 + 0.00049})
+
+
+@pytest.mark.parametrize("values, found, message", [
+    (warm_values(**{"v(xdut.run)": 1.5 - 0.11}), STILL, "xdut.run ends at 1.390 V, not 1.500 V"),
+    (warm_values(**{"v(xdut.run)": 1.5 + 0.11}), STILL, "xdut.run ends"),
+    (warm_values(**{"v(xdut.hold)": 0.11}), STILL, "xdut.hold ends at 0.110 V"),
+    (warm_values(**{"v(xdut.hold)": -0.11}), STILL, "xdut.hold ends"),
+    (warm_values(), {"vo0": 1.2 + 0.151, "vo1": 1.2 + 0.151}, "VOUT ends at 1.351 V"),
+    (warm_values(), {"vo0": 1.2 - 0.151, "vo1": 1.2 - 0.151}, "VOUT ends at 1.049 V"),
+    (warm_values(), {"vo0": 1.2, "vo1": 1.2 + 0.00051}, "VOUT still moves by 0.51 mV"),
+    (warm_values(), {"vo0": 1.2 + 0.00051, "vo1": 1.2}, "VOUT still moves by 0.51 mV"),
+])
+def test_warm_start_misses_just_past_its_bands(values, found, message):
+    with pytest.raises(bench.WarmMiss, match=message):
+        bench.judge_warm(values, found)
+
+
+@pytest.mark.parametrize("missing, message", [("v(xdut.run)", "held node xdut.run is not in the netlist"),
+                                              ("v(xdut.hold)", "held node xdut.hold is not in the netlist"),
+                                              ("v(vraw)", "no v\\(vraw\\)")])
+def test_warm_start_refuses_values_without_a_held_node(missing, message):
+    values = warm_values()
+    del values[missing]
+    with pytest.raises(bench.BenchError, match=message):
+        bench.judge_warm(values, STILL)
+
+
+def test_warm_start_against_the_start_up(tmp_path):
+    """The dc bench's figures at tt, 1.5 V, 50 uA from the warm start and from the start-up run that
+    it replaces (windows at 580 to 600 us after the ramp). Both are the settled block's DC state;
+    the start-up run is still settling by some 0.01 mV in 40 us (its window pair), so within
+    0.3 mV for VOUT, and 0.5 % for the VRAW current. A held node left at the wrong level, a wrong
+    node set of the reference or a load not on from t = 0 moves them by more."""
+    assert NETLIST.exists(), "run make netlists first"
+    head, cells = header_text(1.5, "50u", "10p"), NETLIST.read_text()
+    _, warm = bench.warm(head, cells, [], tmp_path / "warm", bench.DUT,
+                         ["iload vout 0 {iload}", "cload vout 0 {cload}"], "{vdd}", "dc")
+    full = bench.transient(head, cells, [], tmp_path / "full", "dc", bench.RAMP, bench.DC_END,
+                           [(bench.DC_END - 20, bench.DC_END), (bench.DC_END - 60, bench.DC_END - 40)])
+    assert abs(warm["vo0"] - full["vo0"]) < 0.3e-3
+    assert warm["ir0"] == pytest.approx(full["ir0"], rel=0.005)
+
+
+def test_a_warm_start_that_does_not_count_runs_the_start_up(tmp_path, monkeypatch, capsys):
+    """VOUT held at VSS in the operating point is a state that the block is not in when it
+    regulates: once free, VOUT comes back to 1.2 V and the logic leaves its held levels (in this
+    run BSTB fell first). The warm start does not count, and the dc bench runs the start-up."""
+    assert NETLIST.exists(), "run make netlists first"
+    monkeypatch.setattr(bench, "HELD_LOW", bench.HELD_LOW + ("vout",))
+    figures = run_bench(tmp_path, "dc", vdd=1.5, cload="10p")
+    assert "the warm start does not count (the held node" in capsys.readouterr().err
+    assert figures["vout"] == pytest.approx(1.2, abs=0.01)

@@ -382,8 +382,7 @@ def bare_step(tmp_path_factory):
     assert NETLIST.exists(), "run make netlists first"
     cells = without_step_path(NETLIST.read_text())
     head = header_text(**LINESTEP_POINT)
-    initial = bench.settled_start(head, cells, [], workdir, bench.LOGIC_LOAD,
-                                  source=f"vraw vraw 0 pwl 0 0 1u {bench.LINE_START}")
+    initial = bench.settled_start(head, cells, [], workdir, bench.LOGIC_LOAD, level=bench.LINE_START)
     rise = bench.LINESTEP_LEAD
     fall = rise + 1 + bench.LINESTEP_HOLD
     source = (f"vraw vraw 0 pwl 0 1.5 {rise}u 1.5 {rise + 1}u 3.0 {fall}u 3.0 {fall + 1}u 1.5")
