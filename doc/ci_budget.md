@@ -96,3 +96,17 @@ The linestep bench adds 20 runs (a 600 us settle and an 862 us event at the 0.1 
 | `.ci/run` on a clean clone of commit 456739b (9efa22e with the pending rows and the notes), empty HOME | six (`taskset -c 2-7`) | 30 min 16 s | | the 2-core run above | green: pytest 310 passed and 3 listed misses, primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing, spec check 1,379 s; values.csv the same as that of the tree run above |
 
 The configuration's CPU time rose from some 101 to 109 CPU-minutes, over twice its 45 CPU-minutes (design review, case T5). On two cores the whole CI took 69 min 45 s with the other six cores busy for all of it, over CI's 60 minutes; the same CI took 54 to 59 minutes before this change in similar company. This is open and is the first thing for the next change: the aborts (343 in this run, each costing nearly a whole run) and the linestep bench's 400 us holds (20 runs of some 25 s each) are where the time is. A quiet 2-core run of this commit was not made.
+
+## The warm start of the settled benches (commit 2ea23e7)
+
+The benches that need only the settled block (dc, line, loop, psrr, ripple, load, brownout, linestep and tc; 412 of the configuration's settling runs) now start from an operating point with the logic held at its levels in regulation and run 100 us from there, in place of a 600 us run through the start-up (Tag regulator sizing, section The warm start). It is a cheaper bench for the same rows at the same points, as the design review asks of a configuration over its budget (case T5). None of those runs aborted; the start-up's release aborts now only in the benches that run the start-up (startup, ref, lowrail, slowramp, dip) and in 4 event runs.
+
+| run | cores | wall time | CPU time (user) | aborts | what ran beside it | result |
+|---|---|---|---|---|---|---|
+| `signoff run signoff/tag_regulator.toml` on the tree of commit 963364c (outside CI) | eight | 17 min 30 s | 129.4 CPU-minutes | 343 | scratch runs of the change, one to four at a time | the figures before the warm start |
+| `signoff run signoff/tag_regulator.toml` on the tree of commit 2ea23e7 with the warm start's raw file written as text (outside CI) | eight | 14 min 30 s | 110.3 CPU-minutes | 99 | nothing heavy | values.csv the same, value for value, as that of the clean clone below |
+| `.ci/run` on a clean clone of commit 2ea23e7, empty HOME, pinned to two cores (`taskset -c 0,1`) | two | 55 min 28 s | 102.9 CPU-minutes for all of CI | 99 | nothing heavy on the other six cores | green: pytest 331 passed and 3 listed misses in 325 s, primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing, its spec check 2,947 s |
+
+Summed over the points of the 8-core run on the tree of commit 2ea23e7, the benches' wall times were dc 32.4 minutes, startup 19.5, ref 17.2, linestep 10.8, loop 10.0, load 6.5, brownout 6.2 and tc 2.6 (the rest under 2 each), against dc 43.7, startup 20.1, ref 17.5, loop 14.8, linestep 12.8, load 7.6, brownout 6.3 and tc 6.2 before (times from each point's files; the runs before and after the change shared the machine differently, so the two sums, 112 and 137 minutes, compare only roughly). The warm start's operating point takes most of its run: some 800 Newton iterations under gmin stepping, against some 100 for the 100 us that follow. Writing its raw file as binary in place of text took 1.5 s off a 5 s run.
+
+So CI ends in 55 min 28 s on two cores, inside its 60 but with little to spare, against 69 min 45 s for commit 9efa22e beside the 6-core runs and 54 to 59 minutes before the supply-step change in similar company. The configuration still takes some 94 CPU-minutes (CI's user time less pytest's and the primitives' runs), twice its 45 (design review, case T5). pytest ran on one core while the other stood idle for its 5.4 minutes, so `make test` now runs the tests and the structure check beside the signoff runs (two jobs, each job's output printed whole when it ends); its 2-core time is measured on the commit that follows this note.

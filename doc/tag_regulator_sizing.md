@@ -209,7 +209,19 @@ In the 40 mismatch samples at tt (row vout_mismatch, same run), VOUT had a mean 
 
 ## Transient rows
 
-The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. Every retry setting but two adds 10 to 100 fF to the pass gate's 45 fF, which lowers the current buffer's gain, so a load step measured under one reads high (by 4.2 mV with 10 fF at sf_hot, 1.5 V, 50 pF, below). A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block reads it 600 us after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the settling runs of the load and brownout benches). Before the keeper of DL (Late kicks, below) the trim needed up to 1.5 ms: in the 252 runs of the dc bench's deck, run to 1.5 ms outside CI on the netlist before them, VOUT came within 0.1 mV of its value at 1.5 ms only by 771 us at worst (ss_cold, 50 C, 3.3 V), because a late kick at 3.3 V restarted it. With the keeper, the 8 runs that were slowest came within 0.1 mV by 498 us at worst and within 0.5 mV by 424 us (same deck, netlist of this change), and a window pair 40 us apart that differs by more than 0.5 mV still voids a run. The startup bench runs for 450 us (VOUT within 1 mV of its value at 1.5 ms by 342 us at worst in those runs). The load and brownout benches run their step or dip from the node voltages at the end of a 600 us settling run (.ic, which ngspice solves as an operating point with every node held there), so the 0.1 us step covers only the 60 us before the event and the response. At tt, 1.5 V, 10 pF the load step read 30.634 mV both ways, at ff_hot, 3.3 V, 10 pF 28.774 and 28.775 mV, and the brownout at tt, 2.0 V, 10 pF gave the same lowest and highest VOUT while PGOOD is high to 0.01 mV (1.1368 and 1.5515 V) as a run from the ramp; at sf_hot, 1.5 V, 50 pF it read 34.207 mV against 38.359 mV from the ramp, where the ramp's run had aborted and run again with 10 fF on every node (runs outside CI, `benches/regulator.py` functions on the netlist of this change). A load step read under a retry setting thus reads high. In `.ci/run` on a clean clone of commit a265336 (outside the project's CI) none of the 20 load steps' runs and none of the 10 brownout dips aborted; the 6 aborts of those benches were all in settling runs. The runs whose only product is a DC state (the dc and line transients, and every settling run) start with 30 fF on every node (SETTLING in `benches/regulator.py`), which cut the dc bench's aborts from 260 in 252 runs (a run outside CI with 1 fF first) to 96 in the same clone's run. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+The startup, brownout and load benches are transients of the whole block (`benches/regulator.py`, gear integration with a shunt of 1e13 ohm and 1 fF on every node). With the start-up sequence about half the runs with a 1 us step abort with a time step too small, nearly all between 80 and 160 us, where REFOK releases the holds and RUN starts the trim: in 127 runs of the dc bench's deck stopped at 200 us (outside CI, on the netlist of this change), 62 to 67 aborted under gear on three versions of the release's switches, 67 with itl4=100, 73 with the KLU solver, 53 with 100 fF on the logic nodes alone, 13 with 100 fF on the nodes of tag_buffer alone, and 3 with 100 fF on every node. A release throws some twenty switches, each of which joins or parts nodes of a few fF, within one step. The benches therefore run an aborted run again under five other settings in turn (10 fF on every node, looser abstol and vntol, trapezoidal integration, reltol=1e-4, and last 100 fF on every node) and fail only if every one aborts; the log names the setting that ran. Every retry setting but two adds 10 to 100 fF to the pass gate's 45 fF, which lowers the current buffer's gain, so a load step measured under one reads high (by 4.2 mV with 10 fF at sf_hot, 1.5 V, 50 pF, below). A drawn node carries a few fF of wiring; the layout's extraction will show how far it steadies the runs. Every bench that needs the settled block read it 600 us after the 1 us VRAW ramp (the dc and line windows, the loop's and the supply gain's operating points, the settling runs of the load and brownout benches) until the warm start (below) took that run's place; it is still what a bench runs where the warm start does not count. Before the keeper of DL (Late kicks, below) the trim needed up to 1.5 ms: in the 252 runs of the dc bench's deck, run to 1.5 ms outside CI on the netlist before them, VOUT came within 0.1 mV of its value at 1.5 ms only by 771 us at worst (ss_cold, 50 C, 3.3 V), because a late kick at 3.3 V restarted it. With the keeper, the 8 runs that were slowest came within 0.1 mV by 498 us at worst and within 0.5 mV by 424 us (same deck, netlist of this change), and a window pair 40 us apart that differs by more than 0.5 mV still voids a run. The startup bench runs for 450 us (VOUT within 1 mV of its value at 1.5 ms by 342 us at worst in those runs). The load and brownout benches run their step or dip from the node voltages at the end of a 600 us settling run (.ic, which ngspice solves as an operating point with every node held there), so the 0.1 us step covers only the 60 us before the event and the response. At tt, 1.5 V, 10 pF the load step read 30.634 mV both ways, at ff_hot, 3.3 V, 10 pF 28.774 and 28.775 mV, and the brownout at tt, 2.0 V, 10 pF gave the same lowest and highest VOUT while PGOOD is high to 0.01 mV (1.1368 and 1.5515 V) as a run from the ramp; at sf_hot, 1.5 V, 50 pF it read 34.207 mV against 38.359 mV from the ramp, where the ramp's run had aborted and run again with 10 fF on every node (runs outside CI, `benches/regulator.py` functions on the netlist of this change). A load step read under a retry setting thus reads high. In `.ci/run` on a clean clone of commit a265336 (outside the project's CI) none of the 20 load steps' runs and none of the 10 brownout dips aborted; the 6 aborts of those benches were all in settling runs. The runs whose only product is a DC state (the dc and line transients, and every settling run) start with 30 fF on every node (SETTLING in `benches/regulator.py`), which cut the dc bench's aborts from 260 in 252 runs (a run outside CI with 1 fF first) to 96 in the same clone's run. The start-up and brownout benches load VOUT with the logic it feeds: a current that rises with VOUT up to 1 V and is the row's full current above, so that a load does not pull an unpowered VOUT below VSS. The psrr and ripple benches take the small-signal gain from VRAW to VOUT about the block's operating point; the ripple row's 100 mV peak-to-peak at 920 MHz is small against VRAW, so the gain gives the ripple. A figure that cannot be taken (PGOOD or REFOK never rising, VOUT still moving at the end) voids the run.
+
+### The warm start
+
+The benches that need only the settled block (dc, line, loop, psrr, ripple, load, brownout, linestep and tc) no longer run the start-up to reach it. Their settling run is an operating point in which 56 nodes are held at the level they have in regulation, then 100 us of transient in which nothing is held (`benches/regulator.py`, section WARM START). The held nodes are those within 2 mV of VRAW or VSS at the end of the dc bench's 600 us start-up run at tt, 27 C, 1.5 and 3.3 V, with no load and with 50 uA (the start-up latch and its holds, power-good's logic and timers, the trim's hold and the bias switches; SPASS, at VRAW with no load but 50 mV under it at 50 uA, is left free). The reference's node A gets a node set near its value in regulation, so that the operating point is the state with current. A warm start counts only if every held node ends within 0.1 V of its level, VOUT ends within 0.15 V of 1.2 V and its two 20 us windows 40 us apart agree within 0.5 mV; otherwise the bench runs the start-up as before and says so in its log. `tests/test_regulator.py` holds the judgement's bands with a case just past each and a held node missing, compares the warm start with the start-up run at tt, 1.5 V, 50 uA (VOUT within 0.3 mV, VRAW's current within 0.5 %), and runs a deck with VOUT held at VSS, which the judgement refuses (BSTB falls once VOUT is free) and the bench then settles through the start-up.
+
+The operating point costs some 800 Newton iterations under gmin stepping, against some 100 for the 100 us transient; node sets for every node from the tt state did not avoid the stepping at other corners, and `noopiter` saved only 100 iterations (runs of the dc bench's deck outside CI). The warm start's own run aborted in none of the 412 settling runs of the configuration (252 of the dc bench, 30 of tc, 130 for the others), so the start-up's release now aborts only in the benches that run it (startup, ref, lowrail, slowramp, dip) and in event runs.
+
+Against the start-up run that it replaces, in `.ci/run` on a clean clone of commit 2ea23e7 against `signoff run signoff/tag_regulator.toml` on the tree of commit 963364c (outside CI, 8 cores): vout and vout_mismatch moved by at most 0.1 mV at any of their 252 points, iq by 0.04 nA, load_step by 0.005 mV, line_regulation by 0.03 mV/V (its worst figure from 1.39 to 1.36 mV/V), the loop's and the supply gain's figures not at all, and the tc bench's VREF by 0.02 mV (reference_tc's worst 27.13 to 27.11 ppm/C). The event benches start from a state closer to DC, and three of their runs changed setting:
+
+- The start-up's ramp couples into the injector's node QI through CQ, and 600 us later QI still sat 17 mV over its DC value (0.408 against 0.390 V at ss_cold, no load, 10 pF). From DC, QI needs more of the rise before MQD conducts, so line_step_peak at that point reads 1.470 V against 1.462 V.
+- At fs_cold, no load, 10 pF the linestep's event run aborted under its first setting from the warm state and ran under the retry with 10 fF on every node: line_step_vref read 7.50 % against 5.21 % and line_step_low 1.099 V against 1.139 V. The deck of commit 963364c's state, run under the same retry setting, read 7.497 % and 1.099 V (a run outside CI), so the retry setting moves the figure, not the state. At sf_hot, no load, 10 pF the brownout's dwell run went the other way (from a retry to the first setting): its vpeak read 1.368 V against 1.324 V.
+- A shunt of 10 fF on every node thus moves VREF's departure in a 1.5 V step by half: PG follows VRAW through CPG against PG's capacitance to nodes that do not follow it, some 20 fF, and 10 fF more on PG is half as much again. The layout's wiring on PG counts against CPG in the same way (Open points).
 
 ### Late kicks: the keeper of DL
 
@@ -379,20 +391,22 @@ Tried on copies of the netlist and not kept (runs of the linestep event outside 
 | line_step_pgood | 0 falls | 3 falls (ss_cold, no load, 10 pF) | 14 of 20 | |
 | brownout_peak | at most 1.32 V | 1.505 V (ss_cold, no load, no dwell); with the dwell 1.465 V | 14 of 20 | 1.27 to 1.90 V |
 
+With the warm start of the settled benches (commit 2ea23e7, section The warm start), `.ci/run` on a clean clone of that commit read: line_step_peak 1.263 to 1.470 V (13 of 20 points over), line_step_low 1.044 to 1.237 V (12 of 20 under), line_step_vref 5.09 to 7.50 % (every point; 7.50 % at fs_cold, no load, under the retry setting with 10 fF on every node), line_step_pgood 0 to 3 falls (14 of 20) and brownout_peak 1.222 to 1.507 V (13 of 20 values over).
+
 Every edge still gives VOUT its largest excursion in the first 0.1 to 0.5 us, the part that QI's dead band lets through; ss_cold and ff_hot start from VOUT's own 1.265 and 1.138 V (row vout). The rows that must not get worse, from the same run against that of commit a08187c: load_step 22.7 to 34.9 mV (the same), phase_margin at least 49.3 deg (49.6), phase_margin_no_load 81.7 deg (81.9), line_regulation 1.39 mV/V (1.60), vout_mismatch 1.1615 to 1.2416 V (1.1606 to 1.2473), startup_peak 1.271 V (the same), refok_vref 1.05 % (1.67 %), iq 0.941 uA at 3.3 V and 0.931 uA at 1.5 V (0.935 and 0.930). The injector's rest current, some 5.5 nA at tt, 3.3 V, is not a branch of the budget, so the 3.3 V figure is 10.4 % over the 852 nA counted (review case R4-9). startup_settle is 95.8 to 170.3 us (99.2 to 158.3 us): CPG slows the reference. The stretch rows psrr_1mhz (5.03 to 5.62 dB) and ripple_920mhz (0.111 to 0.125 mV) were measured with the path in.
 
 The reviewer of the change (design review, Table 13) found that on a rise of 3 V/us at ss_cold MZK1 and MZK2 do not hold Z (it reached 0.87 V, VREF +52 %), because the stack sinks only some 0.2 uA there against CZ's 1 uA (case R4-2). A switch in MSP's source opened by the hold latch disarms the kick fully, but tried on a copy of the netlist it left the reference without current after the dip bench's 10 us dip to 0.7 V at four corners (VREF 0.06 to 0.15 V, the hold latch is not reset by that dip), so the clamp on A stays until a detector of lost core current with a logic output is drawn.
 
 ## Measured rows
 
-Worst figure of each row measured on the schematic, from `signoff run signoff/tag_regulator.toml` on the circuit and benches of commit 9efa22e (outside CI, 8 cores), with the supply-step path; doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
+Worst figure of each row measured on the schematic, from `.ci/run` on a clean clone of commit 2ea23e7 (the circuit of commit 9efa22e with the supply-step path, and the warm start of the settled benches, section The warm start; pinned to two cores); doc/ci_budget.md names the clean-clone `.ci/run` of the commit that carries this note. The layout is not drawn, so every binding row also stands in `signoff/pending` for its extracted run.
 
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1379 V; 1.2647 V | ff_hot, 50 C, 3.3 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 29 of 90 points (VREF's process spread, design review R2; 22 at a08187c, where five ff_hot points read 1.1400 to 1.1401 V) |
 | vout_mismatch | 1.1615 V; 1.2416 V | tt, 1.5 V, 50 uA, sample 6; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
 | iq | 0.941 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted, 10.4 % under the measured figure (the injector's rest, case R4-9) |
-| line_regulation | 1.39 mV/V | sf_hot, 50 uA | at most 10 mV/V | met |
+| line_regulation | 1.36 mV/V | sf_hot, 50 uA | at most 10 mV/V | met (1.39 mV/V from the start-up run before the warm start) |
 | phase_margin | 49.3 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing before the change, section Crossings) |
 | phase_margin_no_load | 81.7 deg | ff_hot, 1.5 V, 50 pF | at least 45 deg | met |
 | load_step | 34.9 mV | sf_hot, 1.5 V, 10 pF | at most 30 mV | missed at 6 of 20 points (attempt 3); 22.7 mV at best |
@@ -400,13 +414,13 @@ Worst figure of each row measured on the schematic, from `signoff run signoff/ta
 | startup_peak | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.32 V | met |
 | pgood_start | 1.128 V | ff_hot, 3.3 V, no load, 50 pF | at least 1.14 V | missed at the 8 points of ff_hot only (VREF's process spread) |
 | pgood_start_high | 1.271 V | ss_cold, 3.3 V, 50 uA, 50 pF | at most 1.26 V | missed at ss_cold only (VREF's process spread) |
-| pgood_brownout | 1.072 V | fs_cold, 10 pF, 50 uA | at least 1.14 V | missed at 12 of 20 values (0.836 V at a08187c) |
-| pgood_brownout_high | 1.504 V | ss_cold, 10 pF, no load | at most 1.26 V | missed at 16 of 20 values (1.574 V at a08187c) |
-| line_step_peak | 1.462 V | ss_cold, no load, 10 pF | at most 1.32 V | missed at 13 of 20 points (attempt 1) |
+| pgood_brownout | 1.073 V | ff_hot, 10 pF, 50 uA | at least 1.14 V | missed at 12 of 20 values (0.836 V at a08187c) |
+| pgood_brownout_high | 1.506 V | ss_cold, 10 pF, no load | at most 1.26 V | missed at 16 of 20 values (1.574 V at a08187c) |
+| line_step_peak | 1.470 V | ss_cold, no load, 10 pF | at most 1.32 V | missed at 13 of 20 points (attempt 1; 1.462 V from the start-up run's state, section The warm start) |
 | line_step_low | 1.044 V | ff_hot, 50 uA, 10 pF | at least 1.14 V | missed at 12 of 20 points (attempt 1) |
-| line_step_vref | 5.48 % | ff_hot, no load | at most 2 % | missed at every point (attempt 1) |
+| line_step_vref | 7.50 % | fs_cold, no load | at most 2 % | missed at every point (attempt 1); that run ran under the retry setting with 10 fF on every node, and the other nine read 5.09 to 5.48 % |
 | line_step_pgood | 3 falls | ss_cold, no load, 10 pF | 0 | missed at 14 of 20 points (attempt 1) |
-| brownout_peak | 1.505 V | ss_cold, no load, 10 pF, no dwell | at most 1.32 V | missed at 14 of 20 values (attempt 1) |
+| brownout_peak | 1.507 V | ss_cold, no load, 10 pF, no dwell | at most 1.32 V | missed at 13 of 20 values (attempt 1); 1.464 V with the dwell |
 | refok_vref | 1.05 % | fs_cold, 3.3 V | at most 2 % | met |
 | reference_low_rail | 0.024 % | ff_hot | at most 1 % | met |
 | reference_tc (stretch) | 27.1 ppm/C | ff_hot | at most 50 ppm/C | met (VREF read at 480 to 500 us) |
@@ -427,6 +441,7 @@ Each kind of figure that the command benches print is compared once, at tt and 2
 | figure | second method | tolerance | at |
 |---|---|---|---|
 | dc.vout | twice VREF of the tc bench at 27 C | 1 % | 2.0 V, no load |
+| dc.vout, dc.iq from the warm start | the start-up run that the warm start replaces, windows 580 to 600 us after the ramp | 0.3 mV; 0.5 % | 1.5 V, 50 uA, 10 pF |
 | line.line_reg | two operating points, at 1.5 and 3.0 V, each from its own settled transient | 30 % | 50 uA |
 | loop.pm | the single current injection | 3 deg | 1.5 V, 50 uA, 10 pF |
 | load.dv | the hand model of the buffer's local loop (Load-step budget) | 0.75 to 1.6 times | 1.5 V, 10 pF |
@@ -475,8 +490,9 @@ vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the
 - load_step misses by up to 43 %: the buffer's gain must rise by some 40 % without losing the margin at 50 uA (Load-step budget). More stack current at load, with the two sides kept equal, would lift the common-gate pole; the layout must keep G, SN and SP small (design review, case Y6).
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
-- About half the transient runs abort with a time step too small at the release (Transient rows); the benches run them again under other settings. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
+- The start-up's release still aborts runs with a time step too small (Transient rows): in `.ci/run` on a clean clone of commit 2ea23e7 95 times at 52 of the 100 points of the startup, ref, lowrail, slowramp and dip benches, and 4 times in event runs; the benches run them again under other settings. The settled benches no longer run the start-up (The warm start); before, about half of all transient runs aborted. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
 - The supply-step rows miss in attempt 1 (section Attempt 1 on the supply-step rows): the injector's dead band of some 0.15 V lets the first part of each edge reach G, VREF moves some 5 % through a 1.5 V step, the kick is only clamped on A and not held at ss_cold at 3 V/us (case R4-2), the injector's node QI and the mirror PI are left away from rest for some 10 us after a fall (case R4-6), and its rest current is 5.5 nA at tt and some 35 nA at ff_hot, 3.3 V (case R4-9). Two directions for attempt 2: MCP's gate held to VSS rather than VRAW through the step (a capacitor to VSS and a slow path to VBP), so that a rise leaves MCP's Vsg alone, and a detector of lost core current with a logic output, so that the kick can be switched off rather than clamped.
+- 10 fF more on every node moves line_step_vref from 5.2 to 7.5 % and line_step_low from 1.139 to 1.099 V at fs_cold, no load, 10 pF (The warm start). PG follows VRAW through CPG against its capacitance to nodes that do not follow VRAW, so the layout's wiring on PG counts against CPG, and CPG is sized again on the extracted netlist.
 - The trim holds while VOUT is out of the window once PGOOD has been high (Attempt 3, second part), so it no longer winds up in a dip after start-up (cases Y2, Q1); a dip before the first PGOOD still lets it run. Power-good (Attempt 3 on the power-good rows): the headroom detector falls at 1.03 to 1.30 V against about 1.35 V; the rate detector is not drawn; the upper comparator cannot see a VOUT that rises with a kicked VREF. The pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before the brownout's power-good rows can be met. PGOOD rises some 45 us after VOUT enters the window, which the rectifier's cold_start row (100 us) will pay for.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
 - The supply rejection at 1 MHz is 5.3 dB (stretch row psrr_1mhz).
