@@ -1,5 +1,6 @@
-"""Tests of the regulator's benches and current budget: the loop break, the second loop method, and
-the measured quiescent current against the budget counted from the drawing."""
+"""Tests of the regulator's benches and current budget: the loop break, the second loop method, the
+measured quiescent current against the budget counted from the drawing, and the warm start of the
+settled benches (its judgement, and its figures against the start-up run it replaces)."""
 
 import importlib.util
 import os

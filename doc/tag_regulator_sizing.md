@@ -215,7 +215,7 @@ The startup, brownout and load benches are transients of the whole block (`bench
 
 The benches that need only the settled block (dc, line, loop, psrr, ripple, load, brownout, linestep and tc) no longer run the start-up to reach it. Their settling run is an operating point in which 56 nodes are held at the level they have in regulation, then 100 us of transient in which nothing is held (`benches/regulator.py`, section WARM START). The held nodes are those within 2 mV of VRAW or VSS at the end of the dc bench's 600 us start-up run at tt, 27 C, 1.5 and 3.3 V, with no load and with 50 uA (the start-up latch and its holds, power-good's logic and timers, the trim's hold and the bias switches; SPASS, at VRAW with no load but 50 mV under it at 50 uA, is left free). The reference's node A gets a node set near its value in regulation, so that the operating point is the state with current. A warm start counts only if every held node ends within 0.1 V of its level, VOUT ends within 0.15 V of 1.2 V and its two 20 us windows 40 us apart agree within 0.5 mV; otherwise the bench runs the start-up as before and says so in its log. `tests/test_regulator.py` holds the judgement's bands with a case just past each and a held node missing, compares the warm start with the start-up run at tt, 1.5 V, 50 uA (VOUT within 0.3 mV, VRAW's current within 0.5 %), and runs a deck with VOUT held at VSS, which the judgement refuses (BSTB falls once VOUT is free) and the bench then settles through the start-up.
 
-The operating point costs some 800 Newton iterations under gmin stepping, against some 100 for the 100 us transient; node sets for every node from the tt state did not avoid the stepping at other corners, and `noopiter` saved only 100 iterations (runs of the dc bench's deck outside CI). The warm start's own run aborted in none of the 412 settling runs of the configuration (252 of the dc bench, 30 of tc, 130 for the others), so the start-up's release now aborts only in the benches that run it (startup, ref, lowrail, slowramp, dip) and in event runs.
+The operating point costs some 700 to 1,700 Newton iterations under gmin stepping (decks at tt, ss_cold and ff_hot), against some 200 for the 100 us transient; node sets for every node from the tt state did not avoid the stepping at other corners, and `noopiter` saved 100 iterations at tt, 1.5 V but cost 300 more at ss_cold, 1.5 V, 50 uA (runs of the dc bench's deck outside CI). The warm start's own run aborted in none of the 412 settling runs of the configuration (252 of the dc bench, 30 of tc, 130 for the others), so the start-up's release now aborts only in the benches that run it (startup, ref, lowrail, slowramp, dip) and in event runs.
 
 Against the start-up run that it replaces, in `.ci/run` on a clean clone of commit 2ea23e7 against `signoff run signoff/tag_regulator.toml` on the tree of commit 963364c (outside CI, 8 cores): vout and vout_mismatch moved by at most 0.1 mV at any of their 252 points, iq by 0.04 nA, load_step by 0.005 mV, line_regulation by 0.03 mV/V (its worst figure from 1.39 to 1.36 mV/V), the loop's and the supply gain's figures not at all, and the tc bench's VREF by 0.02 mV (reference_tc's worst 27.13 to 27.11 ppm/C). The event benches start from a state closer to DC, and three of their runs changed setting:
 
