@@ -8,7 +8,7 @@ SCHEMATICS := tag_regulator
 # a netlist that failed its check must not stand as built
 .DELETE_ON_ERROR:
 
-.PHONY: all gds netlists install pytest structure checks signoff crossings test clean
+.PHONY: all gds netlists install pytest structure signoff crossings test clean
 
 all: gds netlists
 
@@ -52,16 +52,12 @@ crossings: gds netlists
 	signoff run signoff/crossings/primitives.toml --only spec -v
 	signoff run signoff/crossings/tag_regulator.toml --only spec -v
 
-# pytest runs on one core: beside the signoff runs it uses a core that they would leave idle on a
-# 2-core machine; each target's output is printed whole once it ends
 test: install
 	$(MAKE) gds
 	$(MAKE) netlists
-	$(MAKE) -j2 --output-sync=target checks signoff
-
-checks:
 	$(MAKE) pytest
 	$(MAKE) structure
+	$(MAKE) signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -357,10 +357,11 @@ def printed_values(output, names):
     return found
 
 
-def transient(header, cells, extra, workdir, stem, source, stop, windows):
-    """One transient; the average of v(vout) and -i(vraw) over each (start, end) window in us."""
+def transient(header, cells, extra, workdir, stem, source, stop, windows, load=LOAD_LINE, initial=()):
+    """One transient (from the .ic lines initial, if any); the average of v(vout) and -i(vraw) over
+    each (start, end) window in us. Its only product is a DC state, so it starts under SETTLING."""
     lines = ["* tag regulator " + stem, header, *extra, cells, DUT, source,
-             LOAD_LINE, "cload vout 0 {cload}", GEAR,
+             load, "cload vout 0 {cload}", *initial, GEAR,
              ".control", f"tran 1u {stop}u 0 1u"]
     names = []
     for index, (start, end) in enumerate(windows):
@@ -398,15 +399,9 @@ def line(header, cells, extra, workdir):
     initial = settled_start(header, cells, extra, workdir, LOAD_LINE, level=LINE_START)
     ramp, end = LINE_LEAD + 300, LINE_LEAD + 800
     source = f"vraw vraw 0 pwl 0 {LINE_START} {LINE_LEAD}u {LINE_START} {ramp}u {LINE_END}"
-    lines = ["* tag regulator line", header, *extra, cells, DUT, source, "iload vout 0 {iload}",
-             "cload vout 0 {cload}", *initial, GEAR, ".control", f"tran 1u {end}u 0 1u"]
     windows = [(LINE_LEAD - 20, LINE_LEAD), (LINE_LEAD - 60, LINE_LEAD - 40), (end - 20, end), (end - 60, end - 40)]
-    names = []
-    for index, (begin, finish) in enumerate(windows):
-        lines.append(f"meas tran vo{index} avg v(vout) from={begin}u to={finish}u")
-        names.append(f"vo{index}")
-    lines += [f"print {name}" for name in names] + [".endc", ".end"]
-    found = printed_values(simulate("\n".join(lines), workdir, "line"), names)
+    found = transient(header, cells, extra, workdir, "line", source, end, windows, load="iload vout 0 {iload}",
+                      initial=initial)
     settled(found, 0, 1, "at 1.5 V")
     settled(found, 2, 3, "at 3.0 V")
     return {"line_reg": abs(found["vo2"] - found["vo0"]) / (LINE_END - LINE_START) * 1e3}

@@ -11,7 +11,7 @@ Two commands do everything, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | builds every layout (build/gds) and netlist (build/spice) from source, the xschem schematics included |
-| `make test` | installs the Python packages, builds, then runs the tests and the layout structure check beside every `signoff run` (two jobs; each job's output is printed whole when it ends) |
+| `make test` | installs the Python packages, builds, runs the tests and the layout structure check, then every `signoff run` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 

@@ -109,10 +109,12 @@ The benches that need only the settled block (dc, line, loop, psrr, ripple, load
 
 Summed over the points of the 8-core run on the tree of commit 2ea23e7, the benches' wall times were dc 32.4 minutes, startup 19.5, ref 17.2, linestep 10.8, loop 10.0, load 6.5, brownout 6.2 and tc 2.6 (the rest under 2 each), against dc 43.7, startup 20.1, ref 17.5, loop 14.8, linestep 12.8, load 7.6, brownout 6.3 and tc 6.2 before (times from each point's files; the runs before and after the change shared the machine differently, so the two sums, 112 and 137 minutes, compare only roughly). The warm start's operating point takes most of its run: some 700 to 1,700 Newton iterations under gmin stepping, against some 200 for the 100 us that follow. Writing its raw file took 1.5 s of a 5.2 s run as text and 0.7 s as binary, which the bench now writes (a dc deck at tt, 1.5 V, run alone).
 
-So CI ends in 55 min 28 s on two cores, inside its 60 but with little to spare, against 69 min 45 s for commit 9efa22e beside the 6-core runs and 54 to 59 minutes before the supply-step change in similar company. The configuration still takes some 94 CPU-minutes (CI's user time less pytest's and the primitives' runs), twice its 45 (design review, case T5). pytest ran on one core while the other stood idle for its 5.4 minutes, so `make test` now runs the tests and the structure check beside the signoff runs (two jobs, each job's output printed whole when it ends); its 2-core time is in the table below.
+So CI ends in 55 min 28 s on two cores, inside its 60 but with little to spare, against 69 min 45 s for commit 9efa22e beside the 6-core runs and 54 to 59 minutes before the supply-step change in similar company. The configuration still takes some 94 CPU-minutes (CI's user time less pytest's and the primitives' runs), twice its 45 (design review, case T5). pytest ran on one core while the other stood idle for its 5.4 minutes, so commit 19175a1 ran the tests and the structure check beside the signoff runs (`make -j2`); its 2-core time is in the table below.
 
 | run | cores | wall time | CPU time (user) | what ran beside it | result |
 |---|---|---|---|---|---|
 | `.ci/run` on a clean clone of commit 19175a1 (the benches of commit 2ea23e7, `make test` with the tests beside the signoff runs), empty HOME, pinned to two cores (`taskset -c 0,1`) | two | 56 min 20 s | 110.1 CPU-minutes for all of CI | nothing heavy on the other six cores | green: pytest 331 passed and 3 listed misses in 425 s, beside the signoff runs; primitives SIGNOFF PASS; tag_regulator SIGNOFF OPEN with only pending rows failing, its spec check 3,299 s, 99 aborts; values.csv the same, value for value, as that of commit 2ea23e7's run |
 
-The tests beside the signoff runs did not shorten this run: it took 52 s longer than the run of commit 2ea23e7 and 7 CPU-minutes more, within the spread between runs here: the dc bench's runs, the same code in two 8-core runs of the change outside CI, summed to 26.9 minutes in one and 32.4 in the other. On two cores CI thus ends in 55 to 57 minutes, inside its 60 with 3 to 5 minutes to spare. That spare is too little for the layout's extraction, so issue 18 must cut the configuration's time further (section above: the start-up benches' aborts, the warm start's operating point, the linestep's holds at the 0.1 us step).
+The tests beside the signoff runs did not shorten this run: it took 52 s longer than the run of commit 2ea23e7 and 7 CPU-minutes more, within the spread between runs here: the dc bench's runs, the same code in two 8-core runs of the change outside CI, summed to 26.9 minutes in one and 32.4 in the other. The change gave no time that could be told from that spread, and it printed each job's output only at its end, so `make test` runs its steps one after another again (commit following 50431eb). On two cores CI thus ends in 55 to 57 minutes, inside its 60 with 3 to 5 minutes to spare. That spare is too little for the layout's extraction, so issue 18 must cut the configuration's time further (section above: the start-up benches' aborts, the warm start's operating point, the linestep's holds at the 0.1 us step).
+
+The same commit has the line bench take its run from `transient`, the function the dc bench's start-up run uses, as it did before the warm start: that run starts under SETTLING again (30 fF on every node, the setting of every run whose only product is a DC state), where the warm start's first form had started it under GEAR (1 fF).

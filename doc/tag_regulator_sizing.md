@@ -404,7 +404,7 @@ Worst figure of each row measured on the schematic, from `.ci/run` on a clean cl
 | row | worst figure | where | limit | on the schematic |
 |---|---|---|---|---|
 | vout | 1.1379 V; 1.2647 V | ff_hot, 50 C, 3.3 V, 50 uA; ss_cold, -30 C, 3.3 V, no load | 1.14 to 1.26 V | missed at ss_cold and ff_hot, 29 of 90 points (VREF's process spread, design review R2; 22 at a08187c, where five ff_hot points read 1.1400 to 1.1401 V) |
-| vout_mismatch | 1.1615 V; 1.2416 V | tt, 1.5 V, 50 uA, sample 6; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs |
+| vout_mismatch | 1.1615 V; 1.2417 V | tt, 1.5 V, 50 uA, sample 6; tt, 3.3 V, no load, sample 4 | 1.14 to 1.26 V | met over 160 runs (1.2416 V from the start-up run before the warm start) |
 | iq | 0.941 uA | tt, 3.3 V | at most 1.0 uA | met; 852 nA counted, 10.4 % under the measured figure (the injector's rest, case R4-9) |
 | line_regulation | 1.36 mV/V | sf_hot, 50 uA | at most 10 mV/V | met (1.39 mV/V from the start-up run before the warm start) |
 | phase_margin | 49.3 deg | sf_hot, 3.3 V, 50 uA, 10 pF | at least 45 deg | met (44.7 deg at a crossing before the change, section Crossings) |
