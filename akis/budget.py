@@ -8,7 +8,8 @@ xschem/source, so the budget follows the drawing; the currents I1 and I2 come fr
 The divider draws VOUT / (Rf0 + Rf1) from the pass device. The start-up's holds, timer and fast
 bias draw current only until the soft start is over (the latch and its inverters are CMOS, the
 timer's capacitor stops its charging copy once charged, and the fast bias and the trim's preset
-are switched out), so none of them has a row. Power-good's own timer (MGC into CGD) draws only
+are switched out), so none of them has a row; the latch's loss-of-current sense MLD, which draws
+its copy into MAD all the time, has one. Power-good's own timer (MGC into CGD) draws only
 while PGOOD is low: its keeper holds CGD at VRAW once the delay is over. MBT, which lets the
 OTA's boost fade, draws only until BSTB reaches VRAW.
 The supply-step injector in tag_buffer (CQ, MQF, MQD, MQM, MQP, MQS) is class B: it has no
@@ -126,6 +127,7 @@ def branches(found=None, result=None):
         ("power-good", "headroom MH0 and pull-up MHR", pg("tag_pgood.MH0") + pg("tag_pgood.MHR"),
          "MHX is cut off by MHS while the headroom is good"),
         ("power-good", "delay threshold pull-up MDTP", pg("tag_pgood.MDTP"), "MDC stops once CD is charged"),
+        ("start-up", "loss-of-current sense MLD", pg("tag_regulator.MLD"), "into MAD (gate A), which holds LD near VSS"),
     ]
     return rows
 

@@ -16,11 +16,12 @@
                                            10, 27, 40 and 50 C
     python3 benches/regulator.py lowrail   vref_shift (%): VREF at VRAW = 1.35 V against 2.0 V
     python3 benches/regulator.py slowramp  vref (V) 1 ms after a 1 ms VRAW ramp
-    python3 benches/regulator.py dip       vref (V) 500 us after a 10 us dip of VRAW to 0.7 V
     python3 benches/regulator.py brownout  vout_pgood, vout_pgood_high, vpeak (V), VRAW 2.0 to 1.3 V and
                                            back, once without and once with a dwell at 1.3 V
     python3 benches/regulator.py linestep  vpeak, vlow (V), vref_shift (%), pgood_falls: VRAW 1.5 to
                                            3.0 V and back in 1 us edges from the settled block
+    python3 benches/regulator.py dipreturn vpeak (V) after VRAW comes back from a dip to 0.7 V, and
+                                           vref (V) at the end of the run, from the settled block
     python3 benches/regulator.py load      dv (mV), for 0 to 50 uA and back in 1 us edges
     python3 benches/regulator.py psrr      psrr_1mhz (dB), small-signal, about the operating point
     python3 benches/regulator.py ripple    ripple (mV) for 100 mV at 920 MHz, the same way
@@ -51,11 +52,12 @@ simulator's time step, so the startup and ref benches run twice, with a maximum 
 0.5 us and of 0.1 us, and print each figure once for each run: signoff judges every value. A run
 whose VREF ends under 0.3 V has not started, and it voids the bench.
 
-The reference's own rows (tc, lowrail, slowramp, dip) were plain decks; they power the whole block,
+The reference's own rows (tc, lowrail, slowramp) were plain decks; they power the whole block,
 whose release aborts many runs with a time step too small, so they run here, where an aborted run
-is run again under the other settings (RETRIES). Each keeps its 10 pF on VOUT and no load; lowrail,
-slowramp and dip keep their deck's stimulus and time steps, and tc reads the settled block's VREF
-from the warm start.
+is run again under the other settings (RETRIES). Each keeps its 10 pF on VOUT and no load; lowrail
+and slowramp keep their deck's stimulus and time steps, and tc reads the settled block's VREF
+from the warm start. The stretch row reference_restart reads VREF at the end of the dipreturn
+bench's run.
 """
 
 import math
@@ -186,8 +188,8 @@ class WarmMiss(RuntimeError):
 
 
 # the parameters that each bench takes from the header; vdd comes with every corner
-NEEDS = {"tc": [], "lowrail": [], "slowramp": [], "dip": [], "ref": ["cload"], "dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
-         "brownout": ["iload", "cload"], "linestep": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
+NEEDS = {"tc": [], "lowrail": [], "slowramp": [], "ref": ["cload"], "dc": ["iload", "cload"], "line": ["iload", "cload"], "loop": ["iload", "cload"], "startup": ["iload", "cload"],
+         "brownout": ["iload", "cload"], "linestep": ["iload", "cload"], "dipreturn": ["iload", "cload"], "load": ["cload"], "psrr": ["iload", "cload"],
          "ripple": ["iload", "cload"]}
 
 
@@ -211,6 +213,8 @@ def environment(mode):
             extra.append(".param cload=10p")
         else:
             raise BenchError(f"the header gives no {name}, which the {mode} bench needs")
+    if mode == "dipreturn" and "dipbottom" not in params:
+        extra.append(f".param dipbottom={DIP_BOTTOM}")
     return header_text, netlist.read_text(), extra, pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
@@ -449,6 +453,10 @@ BROWNOUT = (60, 111)     # us into the brownout's run from the settled state: VR
 BROWNOUT_END = 460       # us, PGOOD must be back well before
 LINESTEP_LEAD = 60       # us of the line step's run before its rise, from the settled state (.ic)
 LINESTEP_HOLD = 400      # us at each level of the line step
+DIP = (60, 71)           # us into the dip's run from the settled state: VRAW leaves {vdd} and comes back
+DIP_BOTTOM = 0.7         # V, VRAW in the dip unless the header sets dipbottom
+DIP_END = 380            # us, the end of the dip's run; PGOOD came back at most 200 us after the return
+                         # in runs of the bench's deck at the five corners (outside CI)
 LOAD_LEAD = 60           # us of the load's run before its step, from the settled state (.ic)
 LOAD_END = 260           # us, end of the load's run
 BAND = 0.02              # startup_settle: within 2 % of the final value
@@ -458,7 +466,7 @@ VREF_DEAD = 0.3          # V: a VREF under it at the end of a run is the state w
 REF_END = 300            # us, end of the ref run; its final value is the average of the last 20 us,
                          # after PGOOD's edge (some 180 to 230 us), where the boost's end kicks VREF
 REF_BAND = 0.01          # reference_settle: within 1 % of the final value (waveform.settle_time)
-REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr vh1r vh2r 0 reference"   # KOFF low: no hold latch, kick armed
+REF_ALONE = "xref vrawr vrefr 0 pgr ar vtr vfr vh1r vh2r 0 zr reference"   # KOFF low: no hold latch, kick armed
 
 
 def wave(header, cells, extra, workdir, stem, elements, stop, vectors, step="0.1u", initial=()):
@@ -616,6 +624,34 @@ def linestep(header, cells, extra, workdir):
             "pgood_falls": waveform.falls(pgood_high[after])}
 
 
+def dipreturn(header, cells, extra, workdir):
+    """VRAW from {vdd} down to {dipbottom} V (DIP_BOTTOM unless the header sets it) in 1 us, DIP[1] -
+    DIP[0] - 1 us there and back to {vdd} in 1 us, with the logic load and {cload}. The block is
+    settled at {vdd} (settle: the warm start, or DC_END us after a 1 us ramp); the dip's run starts
+    from the node voltages at its end (.ic) and leaves {vdd} DIP[0] us later. VOUT must be steady
+    before the dip. The return is a start-up that does not begin at 0 V, and PGOOD high over the
+    last 20 us shows that the block came back into its window; VOUT may still move by a few mV there
+    as the trim settles, which cannot raise the peak. vpeak is VOUT's highest value from the dip to
+    the end, vref VREF's average over the last 20 us."""
+    initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD)
+    start, back = DIP
+    source = (f"vraw vraw 0 pwl 0 {{vdd}} {start}u {{vdd}} {start + 1}u {{dipbottom}} {back}u {{dipbottom}} "
+              f"{back + 1}u {{vdd}}")
+    time, (vout, pgood, vref) = wave(header, cells, extra, workdir, "dipreturn", [source, LOGIC_LOAD], DIP_END,
+                                     ["v(vout)", "v(pgood)", "v(vref)"], initial=initial)
+    return dip_figures(time, vout, pgood, vref)
+
+
+def dip_figures(time, vout, pgood, vref, start=DIP[0], end=DIP_END):
+    """The dipreturn bench's figures from its waveforms (time in s, the dip leaving at start us, the
+    run ending at end us)."""
+    steady(time, vout, start, FINAL_DRIFT, "VOUT before the dip")
+    if not waveform.high(pgood, vout)[time >= (end - 20) * 1e-6].all():
+        raise BenchError("PGOOD is not high at the end of the run after the dip")
+    return {"vpeak": float(vout[time >= start * 1e-6].max()),
+            "vref": waveform.average(time, vref, (end - 20) * 1e-6, end * 1e-6)}
+
+
 def load(header, cells, extra, workdir):
     """0 to 50 uA and back with 1 us edges. The block is settled at {vdd} with no load (settle: the
     warm start, or DC_END us after a 1 us ramp); the step's run starts from the node voltages at its end (.ic, solved as an
@@ -719,16 +755,8 @@ def slowramp(header, cells, extra, workdir):
     return {"vref": found["vfinal"]}
 
 
-def dip(header, cells, extra, workdir):
-    """VREF over 692 to 712 us, 500 us after a 10 us dip of VRAW to 0.7 V with 1 us edges."""
-    found = vref_run(header, cells, extra, workdir, "dip",
-                     "vraw vraw 0 pwl 0 0 1u {vdd} 200u {vdd} 201u 0.7 211u 0.7 212u {vdd}", 712,
-                     {"vfinal": ("avg", 692, 712)})
-    return {"vref": found["vfinal"]}
-
-
-MODES = {"tc": tc, "lowrail": lowrail, "slowramp": slowramp, "dip": dip, "ref": ref, "dc": dc, "line": line,
-         "loop": loop, "startup": startup, "brownout": brownout, "linestep": linestep, "load": load,
+MODES = {"tc": tc, "lowrail": lowrail, "slowramp": slowramp, "ref": ref, "dc": dc, "line": line,
+         "loop": loop, "startup": startup, "brownout": brownout, "linestep": linestep, "dipreturn": dipreturn, "load": load,
          "psrr": psrr, "ripple": ripple}
 
 

@@ -1,11 +1,14 @@
 """Tests of the regulator's benches and current budget: the loop break, the second loop method, the
-measured quiescent current against the budget counted from the drawing, and the warm start of the
-settled benches (its judgement, and its figures against the start-up run it replaces)."""
+measured quiescent current against the budget counted from the drawing, the warm start of the
+settled benches (its judgement, and its figures against the start-up run it replaces) and the
+dipreturn bench (its figures from given waveforms, and a netlist whose hold latch is not set again
+by a dip)."""
 
 import importlib.util
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from akis import budget, sizing
@@ -33,13 +36,14 @@ def header_text(vdd=1.5, iload="0", cload="50p", corner=("mos_tt", "res_typ", "c
             f".param cload={cload}\n")
 
 
-def run_bench(tmp_path, mode, vdd=1.5, iload="0", cload="50p", corner=("mos_tt", "res_typ", "cap_typ"), both=False):
-    """One bench run as signoff would start it, at 27 C."""
+def run_bench(tmp_path, mode, vdd=1.5, iload="0", cload="50p", corner=("mos_tt", "res_typ", "cap_typ"), both=False,
+              netlist=None):
+    """One bench run as signoff would start it, at 27 C (on netlist, a text, in place of the build's)."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text(header_text(vdd, iload, cload, corner))
     cells = tmp_path / "cells.spice"
-    cells.write_text(NETLIST.read_text())
+    cells.write_text(netlist if netlist is not None else NETLIST.read_text())
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
     try:
         head, cells_text, extra, workdir = bench.environment(mode)
@@ -230,3 +234,77 @@ def test_a_warm_start_that_does_not_count_runs_the_start_up(tmp_path, monkeypatc
     figures = run_bench(tmp_path, "dc", vdd=1.5, cload="10p")
     assert "the warm start does not count (the held node" in capsys.readouterr().err
     assert figures["vout"] == pytest.approx(1.2, abs=0.01)
+
+
+# THE DIP'S RETURN
+
+def dip_waves(peaks=(), pgood_end=True):
+    """Waveforms as the dipreturn bench reads them: VOUT at 1.2 V with a peak at each (us, V) of
+    peaks; PGOOD follows VOUT, or is low over the last 30 us; VREF at 0.6 V."""
+    time = np.arange(0, bench.DIP_END * 10 + 1) * 1e-7
+    vout = np.full_like(time, 1.2)
+    for at, value in peaks:
+        vout[np.abs(time - at * 1e-6) < 0.05e-6] = value
+    pgood = vout.copy()
+    if not pgood_end:
+        pgood[time > (bench.DIP_END - 30) * 1e-6] = 0.0
+    return time, vout, pgood, np.full_like(time, 0.6)
+
+
+@pytest.mark.parametrize("peaks", [((100, 1.5), (200, 1.3)), ((100, 1.3), (200, 1.5))])
+def test_dip_peak_is_the_highest_after_the_dip_in_either_order(peaks):
+    figures = bench.dip_figures(*dip_waves(peaks + ((bench.DIP[0] - 25, 2.0),)))
+    assert figures["vpeak"] == pytest.approx(1.5)
+    assert figures["vref"] == pytest.approx(0.6)
+
+
+def test_dip_peak_counts_nothing_before_the_dip():
+    assert bench.dip_figures(*dip_waves(((bench.DIP[0] - 25, 2.9),)))["vpeak"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("drift, fails", [(1.9e-3, False), (2.1e-3, True), (-2.1e-3, True)])
+def test_dip_return_must_start_settled(drift, fails):
+    time, vout, pgood, vref = dip_waves()
+    early = (time >= 30e-6) & (time <= bench.DIP[0] * 1e-6)
+    vout[early] += drift
+    pgood = vout.copy()
+    if fails:
+        with pytest.raises(bench.BenchError, match="before the dip"):
+            bench.dip_figures(time, vout, pgood, vref)
+    else:
+        assert bench.dip_figures(time, vout, pgood, vref)["vpeak"] == pytest.approx(1.2 + max(drift, 0))
+
+
+def test_dip_return_needs_pgood_at_the_end():
+    with pytest.raises(bench.BenchError, match="PGOOD is not high"):
+        bench.dip_figures(*dip_waves(pgood_end=False))
+
+
+@pytest.mark.parametrize("params, bottom", [("", f".param dipbottom={bench.DIP_BOTTOM}"), (".param dipbottom=0.4\n", None)])
+def test_dip_bottom_comes_from_the_header_or_the_default(tmp_path, params, bottom):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.0\n.param iload=0\n.param cload=10p\n" + params)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NET)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
+    try:
+        _, _, extra, _ = bench.environment("dipreturn")
+    finally:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            os.environ.pop(name, None)
+    assert extra == ([bottom] if bottom else [])
+
+
+def test_dip_return_needs_the_load(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.0\n.param cload=10p\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NET)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
+    try:
+        with pytest.raises(bench.BenchError, match="no iload"):
+            bench.environment("dipreturn")
+    finally:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            os.environ.pop(name, None)
+

@@ -353,6 +353,34 @@ def test_linestep_figures_against_a_second_reader(tmp_path):
     assert figures["pgood_falls"] == int(np.sum(np.diff(level) == -1))
 
 
+# THE DIP'S RETURN
+
+def test_dipreturn_figures_against_a_second_reader(tmp_path):
+    """The dipreturn bench at tt, 3.0 V, 50 uA, 10 pF on the netlist without MKL and MKS, the two
+    pull-downs that set the hold latch again, against its own waveform file, read here: vpeak within
+    1 mV and vref against the plain mean of VREF's samples over the last 20 us within 1 mV. Without
+    them VOUT follows VRAW after the return (2.92 V in the issue's runs of this case on the circuit
+    before them), so vpeak must be far over the 1.32 V of row dip_peak. The deck's VRAW is checked
+    to leave 3.0 V at the dip's start, reach 0.7 V in 1 us and come back after 10 us in 1 us."""
+    assert NETLIST.exists(), "run make netlists first"
+    lines = NETLIST.read_text().splitlines()
+    kept = [line for line in lines if line.split()[:1] not in (["XMKL"], ["XMKS"])]
+    assert len(lines) - len(kept) == 2
+    figures = run_bench(tmp_path, "dipreturn", vdd=3.0, iload="50u", cload="10p", netlist="\n".join(kept) + "\n")
+    deck = (tmp_path / "dipreturn.sp").read_text()
+    assert ".param dipbottom=0.7" in deck
+    line = next(line for line in deck.splitlines() if line.split()[:1] == ["vraw"])
+    points = line.split()[line.split().index("pwl") + 1:]
+    start = bench.DIP[0]
+    assert points == ["0", "{vdd}", f"{start}u", "{vdd}", f"{start + 1}u", "{dipbottom}", f"{start + 11}u",
+                      "{dipbottom}", f"{start + 12}u", "{vdd}"], line
+    time, (vout, _, vref) = columns(tmp_path / "dipreturn.txt", 3)
+    assert figures["vpeak"] == pytest.approx(float(vout[time >= start * 1e-6].max()), abs=1e-3)
+    assert figures["vpeak"] > 2.5
+    last = time >= (bench.DIP_END - 20) * 1e-6
+    assert figures["vref"] == pytest.approx(float(vref[last].mean()), abs=1e-3)
+
+
 STEP_PATH = ("XCQ ", "XMSC ", "XMQF ", "XMQD ", "XMQM ", "XMQP ", "XMQS ")
 
 

@@ -95,7 +95,7 @@ def test_schematic_holds_the_sized_resistors(result):
 # moved its edges (tt, 2.0 V, in `.ci/run` on a clean clone of commit 421ce4b)
 BENCH = """* reference nodes 200 us after a 1 us VRAW ramp, KOFF low as on its own supply
 vraw vraw 0 pwl 0 0 1u {vdd}
-xref vraw vref 0 pg a vrt vft vh1 vh2 0 reference
+xref vraw vref 0 pg a vrt vft vh1 vh2 0 z reference
 .control
 tran 0.2u 200u
 meas tran vfinal avg v(vref) from=180u to=200u

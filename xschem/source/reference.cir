@@ -12,15 +12,18 @@
 * where the mirrors carry current into R2A and R2B alone, MZU wins and the start-up keeps
 * pulling PG down; once the core runs, or while the mirrors are flooded after the kick, MZ and
 * MZR hold Z at VSS and the start-up is off.
-* Kick disarmed by state: KOFF is the hold latch's HOLDB, high from REFOK until a power-on reset.
-* MZK1 and MZK2 then hold Z at VSS while the core carries current, so a rise of VRAW cannot fire
-* the kick; MZK2's gate is on A, so a core that has lost its current arms the kick and MZU again.
+* Kick disarmed by state: KOFF is the hold latch's HOLDB, high from REFOK until the latch is set
+* again. MZK1 and MZK2 then hold Z at VSS while the core carries current, so a rise of VRAW cannot
+* fire the kick; MZK2's gate is on A, so a core that has lost its current arms the kick and MZU
+* again. MZK2 is wide so that Z stays near VSS on a fast rise while the core runs at low current.
+* A kick that fires sets the hold latch: MKS pulls KOFF to VSS, so the flood that follows a dip
+* cannot reach REFIN or G. Z also goes out to restart REFOK's delay.
 * CPG keeps the mirrors' Vsg through a step of VRAW: PG's few tens of fF to nodes that do not
 * follow VRAW would otherwise leave it behind by tens of mV. A larger CPG slowed the reference
 * enough that REFOK came before VREF was within 2 %.
 * PG and A bias the other blocks.
-.subckt reference VRAW VREF VSS PG A VRT VFT VH1 VH2 KOFF
-*.PININFO VRAW:B VREF:O VSS:B PG:O A:O VRT:O VFT:O VH1:O VH2:O KOFF:I
+.subckt reference VRAW VREF VSS PG A VRT VFT VH1 VH2 KOFF Z
+*.PININFO VRAW:B VREF:O VSS:B PG:O A:O VRT:O VFT:O VH1:O VH2:O KOFF:B Z:O
 XMP1 A PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
 XMP2 B PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
 XMP3 VH2 PG VRAW VRAW sg13_hv_pmos w=4u l=20u ng=4 m=1
@@ -46,7 +49,8 @@ XMZU Z PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
 XMZ Z C VSS VSS sg13_hv_nmos w=4u l=5u ng=1 m=1
 XCZ VRAW Z cap_cmim w=14e-6 l=14e-6 m=1
 XMZK1 Z KOFF ZK VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMZK2 ZK A VSS VSS sg13_hv_nmos w=20u l=0.5u ng=1 m=1
+XMZK2 ZK A VSS VSS sg13_hv_nmos w=100u l=0.5u ng=1 m=1
+XMKS KOFF Z VSS VSS sg13_hv_nmos w=8u l=0.5u ng=1 m=1
 XCPG VRAW PG cap_cmim w=20u l=20u m=1
 XMTP NT PG VRAW VRAW sg13_hv_pmos w=0.3u l=40u ng=1 m=1
 XMTD NT NT VSS VSS sg13_hv_nmos w=0.4u l=10u ng=1 m=1

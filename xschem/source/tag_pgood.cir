@@ -21,6 +21,8 @@
 * MDK1 (on while DT is low) through MDK2 (off while HL is high, so it never fights MDR) takes DL
 * to VRAW at once: left to MDC, DL reached VRAW some 450 us later at 3.3 V, and MDC's gate charge,
 * as it left saturation, moved PG and VREF by 1 mV and VOUT by 2 to 4 mV at that late time.
+* MDLL and MDLZ restart the delay whenever the hold latch is set again after a dip (LD or the
+* reference's kick Z high), so REFOK cannot release the latch while VREF is still flooded.
 * REFOK = delay over, headroom good and DL high, at VRAW level. CDT and CHL start DT and HL at
 * VRAW, and DL starts at VSS on CD, which needs no current: MA5N in RN's stack and MA5P across it
 * keep REFOK low while DL is low. With 100 fF from every node to VSS (the benches' last retry), CDT
@@ -63,8 +65,8 @@
 * the window or REFOK is low, so it cannot wind up in dropout (review case Q1). Before the first
 * PGOOD the trim runs whenever RUN is high, so an untrimmed VOUT outside the window cannot lock it
 * out.
-.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB
-*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I VH1:I VH2:I RUN:I PGOOD:O REFOK:O BSTB:O TRN:O TRNB:O
+.subckt tag_pgood VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB LD Z
+*.PININFO VRAW:B VOUT:B VSS:B PG:I FB:I VREF:I VRT:I VFT:I VH1:I VH2:I RUN:I PGOOD:O REFOK:O BSTB:O TRN:O TRNB:O LD:I Z:I
 XMCT S2 PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XMC1 CO FB S2 S2 sg13_hv_pmos w=6u l=4u ng=1 m=1
 XMC2 N4 PREF S2 S2 sg13_hv_pmos w=6u l=4u ng=1 m=1
@@ -103,6 +105,8 @@ XMI3P HOK HL VRAW VRAW sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XMDC DL PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
 XCD DL VSS cap_cmim w=30u l=30u m=1
 XMDR DL HL VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1
+XMDLL DL LD VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMDLZ DL Z VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 XMDK1 DK DT VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 XMDK2 DL HL DK VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 XCDT VRAW DT cap_cmim w=5u l=5u m=1

@@ -6,8 +6,15 @@
 * The current buffer xbuf drives the pass gate G; the OTA xamp sets its DC level. C_D on VOUT is
 * six units of an hv nmos gate capacitor (CDN1 to CDN6) under a cap_cmim (CDM1 to CDM6).
 * Start-up: the latch MLN1, MLP1, MLN2, MLP2 powers up holding (HOLD follows VRAW through CHA,
-* HOLDB stays at VSS through CHB), so MHOLD holds G at VRAW and MRH holds REFIN at VSS. REFOK sets
-* the latch released through MREL, and only a power-on reset sets it again.
+* HOLDB stays at VSS through CHB), so MHOLD holds G at VRAW and MRH holds REFIN at VSS. REFOK
+* releases the latch through MREL. A power-on ramp sets it again, and so does a dip of VRAW that
+* takes the reference's current, because the reference then floods VREF on VRAW's return as it
+* does at power-on. MLD, a copy of the core current, into MAD (gate A, the size of M7) is the
+* loss detector: when M7's share of the core current collapses, LD rises and MKL pulls HOLDB low.
+* A dip too deep or too short for it is caught by the kick, through MKS in the reference. LD and
+* the kick's node Z also restart REFOK's delay in tag_pgood, so that HOLD follows and REFOK
+* releases the latch only after the flood. A brownout to 1.3 V leaves the core running, and the
+* regulator rides it in dropout.
 * Soft start: once released, the follower MF1, MF2, MFN1, MFN2 (tail MFT, some 30 nA, through MFE
 * while ENB is low) slews RX, and through RSS REFIN, up to VREF at some 60 mV/us into CSS, slow
 * enough for VOUT to follow in the loop's linear range. Charging CSS from VREF itself pulled VREF
@@ -22,10 +29,10 @@
 * keeps its preset while REFIN rises.
 .subckt tag_regulator VRAW VOUT PGOOD VREF REFOK VSS
 *.PININFO VRAW:B VOUT:O PGOOD:O VREF:O REFOK:O VSS:B
-xref VRAW VREF VSS PG A VRT VFT VH1 VH2 HOLDB reference
+xref VRAW VREF VSS PG A VRT VFT VH1 VH2 HOLDB Z reference
 xamp VRAW VOUT G FB REFIN PG N1 N2 BSTB VSS tag_amp
 xbuf VRAW VOUT G PG N1 N2 TRN TRNB HOLD HOLDB VSS tag_buffer
-xpg VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB tag_pgood
+xpg VRAW VOUT VSS PG FB VREF VRT VFT VH1 VH2 RUN PGOOD REFOK BSTB TRN TRNB LD Z tag_pgood
 XMPASS VOUT G SPASS VRAW sg13_hv_pmos w=10u l=0.45u ng=2 m=1
 XRPS VRAW SPASS VSS rppd w=2e-6 l=7.4u m=1 b=0
 XCDN1 VSS VOUT VSS VSS sg13_hv_nmos w=450u l=10u ng=45 m=1
@@ -58,6 +65,9 @@ XMLP1 HOLDB HOLD VRAW VRAW sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 XMLN2 HOLD HOLDB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
 XMLP2 HOLD HOLDB VRAW VRAW sg13_hv_pmos w=0.3u l=4u ng=1 m=1
 XMREL HOLD REFOK VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMLD LD PG VRAW VRAW sg13_hv_pmos w=0.3u l=20u ng=1 m=1
+XMAD LD A VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1
+XMKL HOLDB LD VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 XMHOLD G HOLDB VRAW VRAW sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMRS VREF RUN RX VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMRH REFIN HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1

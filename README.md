@@ -36,7 +36,7 @@ Every package of this stack is served by PyPI or Debian, so nothing is replaced 
 |---|---|
 | `akis/` | generators (`tech`, `draw`, `devices`, `primitives`, with the size variants of each primitive), the layout structure check (`akis.checks.structure`), the grid and cut size check (`akis.checks.grid`), the paper's equations (`akis.theory`), the reference's device data (`akis.devicedata`, writing `akis/data/`) and sizing (`akis.sizing`), the regulator's current budget (`akis.budget`), the loop probe's arithmetic (`akis.loopgain`), the transient benches' waveform figures (`akis.waveform`) and the reader of ngspice wrdata files both use (`akis.wrdata`), the schematic writer (`akis.schematic`) and the check of xschem netlists (`akis.netlist`) |
 | `xschem/` | the blocks' SPICE sources (`xschem/source/`) and the schematics and symbols written from them |
-| `benches/` | ngspice decks named after the benches of the specification rows, and `regulator.py`, the regulator's dc, line, loop, startup, brownout, linestep, load, psrr and ripple benches and the reference's ref, tc, lowrail, slowramp and dip benches, which signoff runs as commands |
+| `benches/` | ngspice decks named after the benches of the specification rows, and `regulator.py`, the regulator's dc, line, loop, startup, brownout, linestep, dipreturn, load, psrr and ripple benches and the reference's ref, tc, lowrail and slowramp benches, which signoff runs as commands |
 | `signoff/` | configurations, the locked `*.limits.toml` and `pending` |
 | `doc/` | design notes (the primitives, the tag regulator's sizing), the design review, the CI budget |
 | `tests/` | pytest; `tests/cases` holds inputs written here, `tests/faults` the planted faults |
