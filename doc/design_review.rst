@@ -1384,3 +1384,29 @@ the supply-step rows). It ran the benches' linestep, brownout, startup, dc, load
        over the 852 nA counted.
      - * row iq and row vout in `signoff run` on the circuit of commit 9efa22e
 
+
+Review of the dip-return change
+-------------------------------
+
+One reviewer who had no part in the change was given the requirements and the
+changed netlist before MDLL and MDLZ were drawn, and ran its own decks. Besides
+case D1 it found that a rise from 1.5 to 3.3 V in 0.1 us at ss_cold still takes
+VOUT to VRAW, and that dips to 1.0 to 1.2 V overshoot as the line step does
+(Tag regulator sizing, Open points). Deep and short dips, the line step, the
+brownout, the start-up and iq showed no fault.
+
+.. list-table:: Table 14. Case of the dip-return change
+   :header-rows: 1
+   :widths: 6 32 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - tt, 3.0 V to 0.7 V, 10 us, back over 20 us: HOLDB fell but REFOK
+       stayed high, and VOUT reached 2.999 V.
+     - high
+     - LD and Z restart REFOK's delay (MDLL, MDLZ).
+     - * the dipreturn deck with a 20 us return, five corners, outside CI

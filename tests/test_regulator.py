@@ -1,8 +1,7 @@
 """Tests of the regulator's benches and current budget: the loop break, the second loop method, the
 measured quiescent current against the budget counted from the drawing, the warm start of the
 settled benches (its judgement, and its figures against the start-up run it replaces) and the
-dipreturn bench (its figures from given waveforms, and a netlist whose hold latch is not set again
-by a dip)."""
+dipreturn bench's figures from given waveforms."""
 
 import importlib.util
 import os
@@ -280,31 +279,26 @@ def test_dip_return_needs_pgood_at_the_end():
         bench.dip_figures(*dip_waves(pgood_end=False))
 
 
-@pytest.mark.parametrize("params, bottom", [("", f".param dipbottom={bench.DIP_BOTTOM}"), (".param dipbottom=0.4\n", None)])
-def test_dip_bottom_comes_from_the_header_or_the_default(tmp_path, params, bottom):
+def dip_environment(tmp_path, header_text):
+    """bench.environment for the dipreturn bench on a header of header_text and the netlist NET."""
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=3.0\n.param iload=0\n.param cload=10p\n" + params)
+    header.write_text(header_text)
     cells = tmp_path / "cells.spice"
     cells.write_text(NET)
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
     try:
-        _, _, extra, _ = bench.environment("dipreturn")
+        return bench.environment("dipreturn")
     finally:
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             os.environ.pop(name, None)
+
+
+@pytest.mark.parametrize("params, bottom", [("", f".param dipbottom={bench.DIP_BOTTOM}"), (".param dipbottom=0.4\n", None)])
+def test_dip_bottom_comes_from_the_header_or_the_default(tmp_path, params, bottom):
+    extra = dip_environment(tmp_path, ".param vdd=3.0\n.param iload=0\n.param cload=10p\n" + params)[2]
     assert extra == ([bottom] if bottom else [])
 
 
 def test_dip_return_needs_the_load(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=3.0\n.param cload=10p\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(NET)
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
-    try:
-        with pytest.raises(bench.BenchError, match="no iload"):
-            bench.environment("dipreturn")
-    finally:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            os.environ.pop(name, None)
-
+    with pytest.raises(bench.BenchError, match="no iload"):
+        dip_environment(tmp_path, ".param vdd=3.0\n.param cload=10p\n")

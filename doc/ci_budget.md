@@ -118,3 +118,13 @@ So CI ends in 55 min 28 s on two cores, inside its 60 but with little to spare, 
 The tests beside the signoff runs did not shorten this run: it took 52 s longer than the run of commit 2ea23e7 and 7 CPU-minutes more, within the spread between runs here: the dc bench's runs, the same code in two 8-core runs of the change outside CI, summed to 26.9 minutes in one and 32.4 in the other. The change gave no time that could be told from that spread, and it printed each job's output only at its end, so `make test` runs its steps one after another again (commit following 50431eb). On two cores CI thus ends in 55 to 57 minutes, inside its 60 with 3 to 5 minutes to spare. That spare is too little for the layout's extraction, so issue 18 must cut the configuration's time further (section above: the start-up benches' aborts, the warm start's operating point, the linestep's holds at the 0.1 us step).
 
 The same commit has the line bench take its run from `transient`, the function the dc bench's start-up run uses, as it did before the warm start: that run starts under SETTLING again (30 fF on every node, the setting of every run whose only product is a DC state), where the warm start's first form had started it under GEAR (1 fF).
+
+## The dip-return bench (commit 287aed9)
+
+The dipreturn bench (row dip_peak and the stretch row reference_restart) adds 10 runs, each a warm start and a 380 us event run at the 0.1 us step, and the dip bench's 5 runs (a start-up and a dip over 712 us at the 0.5 us step, under 2 minutes summed in the run of commit 2ea23e7) are gone. pytest gains one such run, a second reader of the bench on the netlist without the latch's set devices.
+
+| run | cores | wall time | CPU time (user) | what ran beside it | result |
+|---|---|---|---|---|---|
+| `signoff run signoff/tag_regulator.toml` on the tree of commit 287aed9 (outside CI) | eight | 19 min 50 s | 109.1 CPU-minutes | scratch runs of the dip study, four at a time | FAIL only on row dip_peak, whose pending row was not yet written; every other row as pending |
+
+Summed over that run's points, the benches' wall times were dc 38.2 minutes, startup 30.8, ref 25.5, linestep 16.0, loop 12.2, brownout 10.1, load 6.9, dipreturn 6.1 and tc 3.9 (the rest under 2.5 each), with the machine shared, so they compare with the table above only roughly. The 2-core time of `.ci/run` on a clean clone of the commit that carries this section is recorded with the next change.

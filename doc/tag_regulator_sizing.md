@@ -20,7 +20,8 @@ The circuit is written as SPICE subcircuits in `xschem/source/` (reference, tag_
 | output capacitor C_D | CDN1 to CDN6 (hv nmos gates, 450/10 um each) under CDM1 to CDM6 (cap_cmim, 70 x 70 um each) | 158 pF on VOUT: 6 x (18.9 pF of gate, from an AC run at tt, 1.2 V, plus 7.36 pF of MIM) |
 | divider | RF0A to RF0D (Rf0), RF1A to RF1D (Rf1), eight rppd units of 825 kohm | VOUT = (1 + Rf0/Rf1) VREF, eq. (5) of "Regulated Voltage Supply for Passive RFID Tag", section 5; 182 nA (200 nA with 750 kohm units up to commit 27c76a4, review case Q6) |
 | feed-forward | CFF, 24.8 x 24.8 um (some 0.93 pF by area) across Rf0 | a tenth less area than with the 6 Mohm divider, so Rf0 CFF is unchanged |
-| start-up holds | latch MLN1, MLP1, MLN2, MLP2 with CHA (VRAW to HOLD) and CHB (HOLDB to VSS); MREL; MHOLD; MRH | the latch powers up holding: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises; REFOK releases it through MREL, and only a power-on reset sets it again |
+| start-up holds | latch MLN1, MLP1, MLN2, MLP2 with CHA (VRAW to HOLD) and CHB (HOLDB to VSS); MREL; MHOLD; MRH | the latch powers up holding: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises; REFOK releases it through MREL; a power-on ramp or a dip that takes the reference's current sets it again (section The return from a dip) |
+| latch set after a dip | MLD (0.3/20 um, a copy of PG) into LD, MAD (4/10 um, gate A), MKL (2/0.5 um, LD to HOLDB); MKS (8/0.5 um, Z to HOLDB) in the reference; MDLL and MDLZ (2/0.5 um, on LD and Z, DL to VSS) in tag_pgood | LD rises and MKL sets the latch when the core's current leaves M7; MKS sets it when the kick fires on VRAW's return; both restart REFOK's delay |
 | trim timer | MFC (a copy of PG, 6.7 nA) into CTD (16 x 16 um, 0.38 pF by area), reset by MFR while held; MTN1 against MTP1, MTN2, MTP2, CTDB, CRUN | RUN rises some 30 us after release: the trim's copies are switched in (MSQ1, MSQ2, through TRN), and PGOOD's timer may start |
 | start-up boost | MTB (a copy of PG, 115 nA by W/L), switched at its drain by MTBS (tag_amp) | adds to the OTA's tail from REFOK until the first threshold of PGOOD's timer, 11 to 25 us before PGOOD, and fades over some 10 us as BSTB rises from MBT (a copy of PG) into CBST (cases U3, Q3, R2-4, R3-1) |
 | buffer start-up | MPP with MPPS, MRD with MRDS (the trim's preset); MPBB, MCNB, MNDB, MNPB, MNPA, MNPC, MCPB, MPDE, MPDF with their transmission gates (fast bias) | while held, TR is preset to the nominal trim and the bias lines VBN and VBP slew at eight times their current |
@@ -91,7 +92,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 
 ## Current budget
 
-`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. The divider draws VOUT / (Rf0 + Rf1). The start-up's parts draw no static current once the soft start is over, so none has a row: the latch and its inverters are CMOS, the timer's and the delay's copies stop once their capacitors are charged, the follower, the boost, the trim's preset and the fast bias are switched out, and MHOLD and MRH are off. The old hold's row (HB, 3.7 nA) is gone with it. The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
+`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. The divider draws VOUT / (Rf0 + Rf1). The start-up's parts draw no static current once the soft start is over, so none has a row except the hold latch's loss-of-current sense MLD (section The return from a dip): the latch and its inverters are CMOS, the timer's and the delay's copies stop once their capacitors are charged, the follower, the boost, the trim's preset and the fast bias are switched out, and MHOLD and MRH are off. The old hold's row (HB, 3.7 nA) is gone with it. The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
 
 | block | branch | current | note |
 |---|---|---|---|
@@ -110,7 +111,8 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 | power-good | upper comparator tail MUT | 6.7 nA | MU3P is off while OKHX is high, in band |
 | power-good | headroom MH0 and pull-up MHR | 10.0 nA | MHX is cut off by MHS while the headroom is good |
 | power-good | delay threshold pull-up MDTP | 3.3 nA | MDC stops once CD is charged |
-| all | total at zero load | 852 nA | 15 % under the 1 uA limit |
+| start-up | loss-of-current sense MLD | 6.7 nA | into MAD (gate A), which holds LD near VSS |
+| all | total at zero load | 858 nA | 14 % under the 1 uA limit |
 
 The dc bench measured iq = 0.9415 uA at tt, 1.5 V and 0.9471 uA at 3.3 V in the run of `signoff run signoff/tag_regulator.toml` in `.ci/run` on a clean clone of commit 37be91f, 8 to 9 % above the count, and under the 950 nA of the architecture's target; `tests/test_regulator.py` holds the two within 10 %. The count runs low mostly on the copies of PG: MPB carries 10.2 nA in a transient against its 8.0 nA by W/L, so the stack carries some 306 nA against 240 nA counted. With power-good's upper comparator (commit f5322b6) the dc bench measured 0.948 uA at 1.5 V and 0.954 uA at 3.3 V, 9 % over the count of 870 nA and, at 3.3 V, over the 950 nA target (review case Q6). The divider of 6.6 Mohm (commit a574b54) takes 18 nA less: the dc bench then measured 0.930 uA at 1.5 V and 0.935 uA at 3.3 V in `signoff run signoff/tag_regulator.toml` on the tree of commit a574b54 (outside CI), 10 % over the count of 852 nA and 15 nA under the target. The load step paid 0.2 to 0.5 mV for it (review case R2-6). The later power-good parts (the timer's second threshold and the trim hold) draw nothing in regulation; CI's figure is in Measured rows.
 
@@ -299,7 +301,7 @@ load_step stays missed at 16 of 20 points, worst 42.8 mV at sf_hot, 1.5 V, 10 pF
 
 What changed, after the review of the current-buffer plan (design review, Table 8, cases U2 to U4):
 
-- Holds. A latch (MLN1, MLP1, MLN2, MLP2) powers up holding, because CHA lifts HOLD with VRAW and CHB keeps HOLDB at VSS, so neither state needs a current: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises. REFOK releases the latch through MREL, and only a power-on reset sets it again, so a dip that drops REFOK does not re-assert the holds (case U4). The old hold (MHU, MHD) is gone.
+- Holds. A latch (MLN1, MLP1, MLN2, MLP2) powers up holding, because CHA lifts HOLD with VRAW and CHB keeps HOLDB at VSS, so neither state needs a current: MHOLD holds G at VRAW and MRH holds REFIN at VSS while VRAW rises. REFOK releases the latch through MREL, and a dip that only drops REFOK does not re-assert the holds (case U4). A dip that takes the reference's current does (section The return from a dip). The old hold (MHU, MHD) is gone.
 - REFOK. CD is 30 x 30 um (1.35 pF by area, from 0.22 pF), so REFOK rises some 80 to 125 us after the ramp, once VREF is back from the kick's flood; CDT and CHL start DT and HL at VRAW, so REFOK cannot pulse while VRAW rises.
 - Soft start. After release a follower (MF1, MF2, MFN1, MFN2, on some 31 nA) slews REFIN from VSS up to VREF through RSS into CSS at some 60 mV/us, and MRS ties RX to VREF once RUN rises. Charging CSS from VREF itself pulled VREF down by a third for some 50 us.
 - Trim and buffer. A timer (MFC into CTD) raises RUN some 30 us after release; until then the trim's copies are off and TR keeps a preset that MPP and MRD set while held, and the buffer's bias lines get eight times their current while held. With pmos switches alone on the fast bias, VBP stayed 0.15 V high at fs_cold, 1.5 V, MPS carried 3 nA at release, and VOUT rose to VRAW (1.496 V at 50 pF); transmission gates took that peak to 1.171 V (runs outside CI on intermediate netlists of this change).
@@ -362,7 +364,7 @@ A step of 1.5 V in 1 us, at tt, against the buffer as it stood at commit a08187c
 
 #### What changed
 
-- The reference's kick is disarmed by state (review of the supply-step change, case Z2). MZK1, on the hold latch's HOLDB, and MZK2, on the core node A, hold Z at VSS once REFOK has released the latch and while the core carries current. Only a power-on reset, which sets the latch, or a core that has lost its current (A at VSS) arms the kick and MZU again. As drawn before, the rise took Z to 0.79 V, VREF to 2.7 V and VOUT to the rail (tt, 50 uA, 10 pF).
+- The reference's kick is disarmed by state (review of the supply-step change, case Z2). MZK1, on the hold latch's HOLDB, and MZK2, on the core node A, hold Z at VSS once REFOK has released the latch and while the core carries current. Only a set latch or a core that has lost its current (A at VSS) arms the kick and MZU again. MZK2 is 100/0.5 um since the return from a dip (section The return from a dip); it was 20/0.5 um in this attempt. As drawn before, the rise took Z to 0.79 V, VREF to 2.7 V and VOUT to the rail (tt, 50 uA, 10 pF).
 - CPG (20 x 20 um) from VRAW to PG. PG has some 20 fF to nodes that do not follow VRAW against some 0.8 pF of gate that does (AC runs of the reference alone at 1 MHz, with the benches' 10 fF retry shunt on every node: PG followed VRAW to within 2.8 %, and to within 1.3 % with 1 pF more to VRAW), so the mirrors' Vsg came out of a 1.5 V step some 40 mV off and the core took tens of us to recover. 30 x 30 um took REFOK's VREF error at ff_hot, 3.3 V to 3.4 % (row refok_vref), because the reference settles more slowly; 20 x 20 um gave 0.45 % there.
 - The supply-step injector in tag_buffer (cases Z1, Z3, Z4). CQ, the size of CCP, carries CQ dVRAW/dt into the node QI. On a fall MQF passes it out of SP; on a rise the diode MQD takes it and MQM, MQP and MQS push some 0.6 times it into SP (the mirror's gain is above 1 at 0.5 um, so MQM is 0.6 of MQD). SP then follows VRAW and MCP keeps its current through the step. QI rests between MQF and MQD with a few nA in each (the path's rest current from VRAW is some 5.5 nA at tt, 3.3 V, case R4-9), and the next edge in either sense drives it through one of them, so it needs no restoring circuit; after a fall QI and PI still take some 10 us to come back to rest (case R4-6). No capacitor couples VRAW into SP or SN (case U1). The path conducts nothing about the operating point: load_step at sf_hot, 1.5 V, 10 pF read 34.94 mV with it and 34.91 mV without (runs of the load bench's deck on copies of the netlist, with CPG at 30 x 30 um). MQG, a share of the fall's current out of G, was drawn at first and took that figure to 36.4 mV through its drain on G, so it is left out.
 - MSC, a pmos diode from VRAW to SP. In a dwell in dropout SP fell to 0.12 V, near G, and on VRAW's return MCP stayed off until MPS and the injector had recharged CCP, so G stayed near VSS and VOUT rose to 1.77 V at 50 uA (brownout with the dwell, tt). MSC keeps SP within a threshold of VRAW; it is off in regulation, where SP sits 0.14 V under VRAW.
@@ -395,7 +397,40 @@ With the warm start of the settled benches (commit 2ea23e7, section The warm sta
 
 Every edge still gives VOUT its largest excursion in the first 0.1 to 0.5 us, the part that QI's dead band lets through; ss_cold and ff_hot start from VOUT's own 1.265 and 1.138 V (row vout). The rows that must not get worse, from the same run against that of commit a08187c: load_step 22.7 to 34.9 mV (the same), phase_margin at least 49.3 deg (49.6), phase_margin_no_load 81.7 deg (81.9), line_regulation 1.39 mV/V (1.60), vout_mismatch 1.1615 to 1.2416 V (1.1606 to 1.2473), startup_peak 1.271 V (the same), refok_vref 1.05 % (1.67 %), iq 0.941 uA at 3.3 V and 0.931 uA at 1.5 V (0.935 and 0.930). The injector's rest current, some 5.5 nA at tt, 3.3 V, is not a branch of the budget, so the 3.3 V figure is 10.4 % over the 852 nA counted (review case R4-9). startup_settle is 95.8 to 170.3 us (99.2 to 158.3 us): CPG slows the reference. The stretch rows psrr_1mhz (5.03 to 5.62 dB) and ripple_920mhz (0.111 to 0.125 mV) were measured with the path in.
 
-The reviewer of the change (design review, Table 13) found that on a rise of 3 V/us at ss_cold MZK1 and MZK2 do not hold Z (it reached 0.87 V, VREF +52 %), because the stack sinks only some 0.2 uA there against CZ's 1 uA (case R4-2). A switch in MSP's source opened by the hold latch disarms the kick fully, but tried on a copy of the netlist it left the reference without current after the dip bench's 10 us dip to 0.7 V at four corners (VREF 0.06 to 0.15 V, the hold latch is not reset by that dip), so the clamp on A stays until a detector of lost core current with a logic output is drawn.
+The reviewer of the change (design review, Table 13) found that on a rise of 3 V/us at ss_cold MZK1 and MZK2 do not hold Z (it reached 0.87 V, VREF +52 %), because the stack sinks only some 0.2 uA there against CZ's 1 uA (case R4-2). A switch in MSP's source opened by the hold latch disarms the kick fully, but tried on a copy of the netlist it left the reference without current after the dip bench's 10 us dip to 0.7 V at four corners (VREF 0.06 to 0.15 V, the hold latch is not reset by that dip), so the clamp on A stays. The detector of lost core current drawn for the return from a dip (MLD, MAD, MKL) sets the hold latch, but does not switch the kick, and the 3 V/us rise was not run again with MZK2 at 100/0.5 um.
+
+### The return from a dip
+
+A passive tag's VRAW falls whenever the field fades, and its return is a start-up from a 1 us ramp that does not begin at 0 V. Below some 0.9 V the reference loses its current, and on the return its kick floods VREF to some 2.8 V, as at power-on. The holds must then keep the flood from REFIN and G, so a dip that takes the reference's current sets the hold latch again. Row dip_peak (bench dipreturn) holds the highest VOUT after a return to 3.0 V from 10 us at 0.7 V, with 1 us edges, from the settled block, to the start-up's 1.32 V.
+
+Two events set the latch:
+
+- Loss of the core's current. MLD (0.3/20 um on PG, 1/13 of MP1, some 6.7 nA at tt) feeds LD, and MAD (4/10 um on A, the size of M7) takes it away while M7 carries its share of the core current, I1 of I1 + I2 (a third at tt). In a dip to 0.7 V the core's current leaves M7 first. A falls, LD passes half of VRAW 3 to 9 us into the dip, and MKL pulls HOLDB to VSS. At ff_hot, 50 uA HOLDB fell only on the return, where the kick fires too. MHOLD then holds G at VRAW, and HOLD follows once REFOK is low. With MAD at 1.5 um LD rose in the warm start at ss_cold and fs_cold, while 2 um held it low, so 4 um leaves a factor of 2 to 2.7 there.
+- The kick. MKS (8/0.5 um on Z) pulls HOLDB to VSS when the kick fires on VRAW's return. It covers the dips too deep for MLD (at 0.4 V, LD reached only 0.24 V) and too short for A to fall (1 and 2 us at 0.7 V). With MZK2 at 20/0.5 um and MLD, MAD and MKL drawn, a return from 0.9 V let Z rise to 0.70 V at tt with no load, a part of a kick that took VREF to 0.96 V and VOUT to 2.19 V without setting the latch. At 100/0.5 um MZK2 holds Z near VSS there, and on the linestep bench's rise Z reached 0.06 V at ss_cold against 0.61 V.
+
+Either event also restarts REFOK's delay: MDLL (on LD) and MDLZ (on Z) discharge DL in tag_pgood. Without them a return over 20 us at tt took VOUT to 2.999 V (design review, case D1). HOLDB fell, but REFOK stayed high through the slow return, MREL kept HOLD low, and the latch went back to released as soon as the core ran again.
+
+A brownout to 1.3 V leaves the core running, so the regulator still rides it in dropout. The line step at the five corners, 50 uA, 10 pF read VOUT's extremes within 1.1 mV of those before, the brownout with the dwell within 0.8 mV except at fs_cold (Measured rows), and the hold latch stayed released in both (runs outside CI). The study below ran the dipreturn bench's deck at the five corners, no load and 50 uA, 10 pF, with VRAW's level, bottom and time at the bottom changed (runs outside CI on the netlist of commit 287aed9):
+
+| VRAW before and after | bottom | time at the bottom | highest VOUT | points over 1.32 V |
+|---|---|---|---|---|
+| 3.0 V | 0.7 V | 10 us | 1.268 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.0 V, back in 20 us | 0.7 V | 10 us | 1.268 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.0 V | 0.7 V | 1 us | 1.284 V (fs_cold, no load) | 0 of 10 |
+| 3.0 V | 0.7 V | 2 us | 1.268 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.0 V | 0.7 V | 5 us | 1.268 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.0 V | 0.4 V | 10 us | 1.268 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.0 V | 0 V | 10 us | 1.267 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.0 V | 0.9 V | 10 us | 1.290 V (sf_hot, 50 uA) | 0 of 10 |
+| 3.0 V | 1.0 V | 10 us | 1.350 V (ss_cold, 50 uA) | 4 of 10 |
+| 3.0 V | 1.1 V | 10 us | 1.406 V (tt, no load) | 4 of 10 |
+| 1.5 V | 0.7 V | 10 us | 1.263 V (ss_cold, no load) | 0 of 10 |
+| 1.5 V | 0.4 V | 10 us | 1.263 V (ss_cold, no load) | 0 of 10 |
+| 2.0 V | 0.7 V | 10 us | 1.265 V (ss_cold, no load) | 0 of 10 |
+| 3.3 V | 0.7 V | 10 us | 1.271 V (ss_cold, 50 uA) | 0 of 10 |
+| 3.3 V, falling over 500 us, back in 10 us | 0.7 V | 100 us | 1.270 V (ss_cold, 50 uA) | 0 of 10 |
+
+PGOOD was high at the end of every run, and it came back at most 200 us after the return (ss_cold). The dips to 1.0 and 1.1 V do not take the core's current, so the latch stays released. VREF then rises by up to 10 % on the return of some 2 V, as on the supply-step rows (Attempt 1 on the supply-step rows), and VOUT rises with it. They are listed with those rows under Open points.
 
 ## Measured rows
 
@@ -430,7 +465,11 @@ Worst figure of each row measured on the schematic, from `.ci/run` on a clean cl
 | vref_mismatch (stretch) | 0.5829 V; 0.6221 V | tt, samples 38 and 4 | 0.585 to 0.615 V | missed at 4 of 67 values (VREF read at 280 to 300 us) |
 | vref_cold, vref_room, vref_hot (stretch) | 0.5683 V; 0.6307 V | ff_hot; ss_cold | 0.585 to 0.615 V | missed at ss_cold and ff_hot |
 | reference_settle (stretch) | 162 us | ss_cold | at most 40 us | missed at every corner (214 us at a08187c) |
-| reference_slow_start, reference_restart (stretch) | 0.569 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
+| reference_slow_start (stretch) | 0.569 to 0.631 V | ff_hot; ss_cold | 0.5 to 0.7 V | met |
+| dip_peak | 1.268 V | ss_cold, 50 uA, 10 pF | at most 1.32 V | met, in `signoff run` on the circuit and benches of commit 287aed9 (2.912 to 2.999 V on the circuit of commit 31cc554) |
+| reference_restart (stretch) | 0.569 to 0.630 V | ff_hot; ss_cold | 0.5 to 0.7 V | met, at the end of the dipreturn bench's run, same run |
+
+With the dip-return change, `signoff run signoff/tag_regulator.toml` on the circuit and benches of commit 287aed9 (outside CI, 8 cores) read the same figures as the table to within its last digit, except: vout_mismatch 1.1632 to 1.2497 V (the added devices draw other mismatch samples), iq 0.950 uA at 3.3 V and 0.941 uA at 1.5 V (858 nA counted), line_regulation 1.37 mV/V, startup_settle 96.0 to 175.2 us, pgood_brownout 1.072 V (fs_cold, 50 uA), line_step_low 10 of 20 points under, line_step_vref 4.86 to 6.26 %, line_step_pgood at most 2 falls, brownout_peak 15 of 20 values over, refok_vref 1.02 % and reference_low_rail 0.049 %. brownout_peak at fs_cold, 50 uA read 1.348 and 1.327 V against 1.318 and 1.317 V in `signoff sim` on the circuit of commit 31cc554. In that dip VOUT sits near PGOOD's lower threshold, and whether PGOOD falls there, which moves the trim's hold and the return's peak, turns on the solver's path: runs of the deck at fs_cold, 50 uA (outside CI) gave 1.317 V with the dwell and 1.348 V without on copies of the netlist with MKS, MKL or the wider MZK2 taken out, and 1.327 and 1.318 V on the netlist itself.
 
 The startup and ref benches ran at both maximum steps, and no run ended at zero current. On the tree of commit f5322b6, before the timer and the trim hold, pgood_start read 1.107 V, pgood_start_high 1.282 V, pgood_brownout 0.813 V, pgood_brownout_high 1.625 V, iq 0.954 uA and startup_settle 115 to 200 us. In `.ci/run` on a clean clone of commit a265336, before the upper comparator, pgood_brownout_high read 1.903 V, iq 0.945 uA, reference_low_rail 0.31 %, refok_vref 1.64 % and startup_settle 123 to 206 us; of the other rows line_regulation moved most, from 1.53 to 1.58 mV/V.
 
@@ -491,7 +530,9 @@ vout, pgood_start and pgood_start_high move by up to some 2 % of VOUT beyond the
 - startup_settle misses at every point (Attempt 3 on the start-up rows): the reference's own settling after its kick, some 70 us at ss_cold and fs_cold, 3.3 V, sets it; a kick that ends on the core's current, tried in a study, did not start at every corner.
 - The release and RUN edges kick the reference: PG moves by some 1 mV and VREF by about 1 % for some 20 us (fs_cold, 3.3 V), through the drains of the switched copies of PG and through CSS when MRS ties RX to VREF.
 - The start-up's release still aborts runs with a time step too small (Transient rows): in `.ci/run` on a clean clone of commit 2ea23e7 95 times at 52 of the 100 points of the startup, ref, lowrail, slowramp and dip benches, and 4 times in event runs; the benches run them again under other settings. The settled benches no longer run the start-up (The warm start); before, about half of all transient runs aborted. A user's top-level run with large steps will meet the same. An aborted attempt costs more than a whole 600 us run (5.8 s against some 2.7 s alone; ngspice spent 1,212 iterations on the last time point), so the aborts set much of CI's time. In one aborted run (tt, 3.3 V, mismatch sample 12) the abort fell as DT fell through MA1's threshold, with RB at 0.65 V and REFOK not yet moving. 100 fF on every node of the schematic (not the devices' own nodes) left none of 48 aborting decks aborting; on tag_buffer's or tag_pgood's nodes alone 6 each, on both 2, and on any smaller set tried 15 to 32; gmin=1e-10, itl4=40, trtol=1, maxord=1 and chgtol=1e-16 did not help (runs of the dc bench's deck to 200 us outside CI). No single node was found. In the 252 decks of the dc bench under its first setting, to 200 us (runs outside CI on the netlist of commit d500e89), 41 aborted; with the fast-bias branches of tag_buffer (MPBB, MNDB, MNPC, MPDF, MPP and MRD) also cut at their rail by a switch, so that those branches stop at the release in place of slewing to a rail, 55 aborted (between 87 and 180 us), so those slewing nodes are not the cause. Every abort names node A, which is the first node of ngspice's list. A maximum step of 5 us aborted 85 times in the same 252 decks and 0.5 us 24 times, but the 0.5 us runs cost more than the retries they save (CI budget).
-- The supply-step rows miss in attempt 1 (section Attempt 1 on the supply-step rows): the injector's dead band of some 0.15 V lets the first part of each edge reach G, VREF moves some 5 % through a 1.5 V step, the kick is only clamped on A and not held at ss_cold at 3 V/us (case R4-2), the injector's node QI and the mirror PI are left away from rest for some 10 us after a fall (case R4-6), and its rest current is 5.5 nA at tt and some 35 nA at ff_hot, 3.3 V (case R4-9). Two directions for attempt 2: MCP's gate held to VSS rather than VRAW through the step (a capacitor to VSS and a slow path to VBP), so that a rise leaves MCP's Vsg alone, and a detector of lost core current with a logic output, so that the kick can be switched off rather than clamped.
+- The supply-step rows miss in attempt 1 (section Attempt 1 on the supply-step rows): the injector's dead band of some 0.15 V lets the first part of each edge reach G, VREF moves some 5 % through a 1.5 V step, the kick is only clamped on A and not held at ss_cold at 3 V/us (case R4-2), the injector's node QI and the mirror PI are left away from rest for some 10 us after a fall (case R4-6), and its rest current is 5.5 nA at tt and some 35 nA at ff_hot, 3.3 V (case R4-9). A direction for attempt 2: MCP's gate held to VSS rather than VRAW through the step (a capacitor to VSS and a slow path to VBP), so that a rise leaves MCP's Vsg alone. The detector of lost core current (MLD, MAD, MKL, section The return from a dip) sets the hold latch but gets no current from MLD below some 0.5 V, so the kick stays clamped on A and is not switched by the latch alone.
+- A rise from 1.5 to 3.3 V in 0.1 us at ss_cold fires the kick, and MKS sets the latch, but the flood speeds MDC's charge of CD, so REFOK releases the latch some 7 us later with VREF still near 3 V, and VOUT reaches 3.21 V at 50 uA (runs outside CI on the netlist of commit 287aed9; 3.299 V with no load before and after the change in the reviewer's runs). The rows' edges are 1 us.
+- Dips that do not take the core's current: a return to 3.0 V from 10 us at 1.0 V reads up to 1.350 V and from 1.1 V up to 1.406 V, 4 of 10 points over 1.32 V each (section The return from a dip). VREF rises by up to 10 % on a return of some 2 V, as on the supply-step rows, and the hold latch is not set. These edge peaks move by tens of mV with the solver's steps (1.476 V against 1.399 V at ss_cold, no load, from 1.1 V, on netlists that differ only in MDLL and MDLZ, with Z at most 0.29 V there). They are not rows; they close with line_step_peak and line_step_vref.
 - 10 fF more on every node moves line_step_vref from 5.2 to 7.5 % and line_step_low from 1.139 to 1.099 V at fs_cold, no load, 10 pF (The warm start). PG follows VRAW through CPG against its capacitance to nodes that do not follow VRAW, so the layout's wiring on PG counts against CPG, and CPG is sized again on the extracted netlist.
 - The trim holds while VOUT is out of the window once PGOOD has been high (Attempt 3, second part), so it no longer winds up in a dip after start-up (cases Y2, Q1); a dip before the first PGOOD still lets it run. Power-good (Attempt 3 on the power-good rows): the headroom detector falls at 1.03 to 1.30 V against about 1.35 V; the rate detector is not drawn; the upper comparator cannot see a VOUT that rises with a kicked VREF. The pass gate held to VRAW on a fall (case Z3) and the kick disarmed (Z2) come before the brownout's power-good rows can be met. PGOOD rises some 45 us after VOUT enters the window, which the rectifier's cold_start row (100 us) will pay for.
 - The over-voltage sink is not resized for C_D: MOV sinks up to some 1.3 uA (133 times the 10 nA that its comparator can give the diode MOD), some 8 mV/us on 168 pF.
