@@ -92,7 +92,7 @@ The schematic holds exactly these lengths, and a test fails if it and the sizing
 
 ## Current budget
 
-`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. The divider draws VOUT / (Rf0 + Rf1). The start-up's parts draw no static current once the soft start is over, so none has a row except the hold latch's loss-of-current sense MLD (section The return from a dip): the latch and its inverters are CMOS, the timer's and the delay's copies stop once their capacitors are charged, the follower, the boost, the trim's preset and the fast bias are switched out, and MHOLD and MRH are off. The old hold's row (HB, 3.7 nA) is gone with it. The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
+`python3 -m akis.budget` counts every static branch from VRAW at zero load from the drawn sizes: each branch is a copy of the core branch current I1 + I2 (pmos mirrors on PG, against MP1) or of I1 (nmos mirrors on A, against M7), scaled by its W/L, with I1 and I2 from the sizing. The divider draws VOUT / (Rf0 + Rf1). The hold latch's loss-of-current sense MLD (section The return from a dip) draws its copy into MAD all the time and has a row. The start-up's other parts draw no static current once the soft start is over, so none of them has a row: the latch and its inverters are CMOS, the timer's and the delay's copies stop once their capacitors are charged, the follower, the boost, the trim's preset and the fast bias are switched out, and MHOLD and MRH are off. The old hold's row (HB, 3.7 nA) is gone with it. The current buffer's stack carries the pmos line (MNB2's copy of MPB's current) times its mirror; the trim's own current is part of the stack.
 
 | block | branch | current | note |
 |---|---|---|---|
