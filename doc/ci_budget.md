@@ -127,4 +127,10 @@ The dipreturn bench (row dip_peak and the stretch row reference_restart) adds 10
 |---|---|---|---|---|---|
 | `signoff run signoff/tag_regulator.toml` on the tree of commit 287aed9 (outside CI) | eight | 19 min 50 s | 109.1 CPU-minutes | scratch runs of the dip study, four at a time | FAIL only on row dip_peak, whose pending row was not yet written; every other row as pending |
 
-Summed over that run's points, the benches' wall times were dc 38.2 minutes, startup 30.8, ref 25.5, linestep 16.0, loop 12.2, brownout 10.1, load 6.9, dipreturn 6.1 and tc 3.9 (the rest under 2.5 each), with the machine shared, so they compare with the table above only roughly. The 2-core time of `.ci/run` on a clean clone of the commit that carries this section is recorded with the next change.
+Summed over that run's points, the benches' wall times were dc 38.2 minutes, startup 30.8, ref 25.5, linestep 16.0, loop 12.2, brownout 10.1, load 6.9, dipreturn 6.1 and tc 3.9 (the rest under 2.5 each), with the machine shared, so they compare with the table above only roughly.
+
+| run | cores | wall time | what ran beside it | result |
+|---|---|---|---|---|
+| `.ci/run` on a clean clone of commit d10a508 (287aed9 with the pending rows and notes), empty HOME, pinned to two cores (`taskset -c 0,1`) | two | 58 min 18 s | nothing heavy on the other six cores | green: pytest 342 passed and 3 listed misses in 357 s, primitives SIGNOFF PASS, tag_regulator SIGNOFF OPEN with only pending rows failing, its spec check 3,081 s; values.csv the same, value for value, as that of the signoff run on 287aed9 |
+
+On two cores CI now ends in 58 min 18 s, 2 min 50 s more than for commit 2ea23e7, with under 2 minutes left of its 60. The next change must cut the configuration's time before it adds any run (the start-up benches' aborts, the warm start's operating point, the linestep's holds at the 0.1 us step).
