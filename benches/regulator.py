@@ -213,8 +213,6 @@ def environment(mode):
             extra.append(".param cload=10p")
         else:
             raise BenchError(f"the header gives no {name}, which the {mode} bench needs")
-    if mode == "dipreturn" and "dipbottom" not in params:
-        extra.append(f".param dipbottom={DIP_BOTTOM}")
     return header_text, netlist.read_text(), extra, pathlib.Path(os.environ["SIGNOFF_DIR"])
 
 
@@ -454,7 +452,7 @@ BROWNOUT_END = 460       # us, PGOOD must be back well before
 LINESTEP_LEAD = 60       # us of the line step's run before its rise, from the settled state (.ic)
 LINESTEP_HOLD = 400      # us at each level of the line step
 DIP = (60, 71)           # us into the dip's run from the settled state: VRAW leaves {vdd} and comes back
-DIP_BOTTOM = 0.7         # V, VRAW in the dip unless the header sets dipbottom
+DIP_BOTTOM = 0.7         # V, VRAW in the dip
 DIP_END = 380            # us, the end of the dip's run; PGOOD came back at most 200 us after the return
                          # in runs of the bench's deck at the five corners (outside CI)
 LOAD_LEAD = 60           # us of the load's run before its step, from the settled state (.ic)
@@ -625,8 +623,8 @@ def linestep(header, cells, extra, workdir):
 
 
 def dipreturn(header, cells, extra, workdir):
-    """VRAW from {vdd} down to {dipbottom} V (DIP_BOTTOM unless the header sets it) in 1 us, DIP[1] -
-    DIP[0] - 1 us there and back to {vdd} in 1 us, with the logic load and {cload}. The block is
+    """VRAW from {vdd} down to DIP_BOTTOM in 1 us, DIP[1] - DIP[0] - 1 us there and back to {vdd}
+    in 1 us, with the logic load and {cload}. The block is
     settled at {vdd} (settle: the warm start, or DC_END us after a 1 us ramp); the dip's run starts
     from the node voltages at its end (.ic) and leaves {vdd} DIP[0] us later. VOUT must be steady
     before the dip. The return is a start-up that does not begin at 0 V, and PGOOD high over the
@@ -635,7 +633,7 @@ def dipreturn(header, cells, extra, workdir):
     the end, vref VREF's average over the last 20 us."""
     initial = settled_start(header, cells, extra, workdir, LOGIC_LOAD)
     start, back = DIP
-    source = (f"vraw vraw 0 pwl 0 {{vdd}} {start}u {{vdd}} {start + 1}u {{dipbottom}} {back}u {{dipbottom}} "
+    source = (f"vraw vraw 0 pwl 0 {{vdd}} {start}u {{vdd}} {start + 1}u {DIP_BOTTOM} {back}u {DIP_BOTTOM} "
               f"{back + 1}u {{vdd}}")
     time, (vout, pgood, vref) = wave(header, cells, extra, workdir, "dipreturn", [source, LOGIC_LOAD], DIP_END,
                                      ["v(vout)", "v(pgood)", "v(vref)"], initial=initial)

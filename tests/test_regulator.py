@@ -293,12 +293,6 @@ def dip_environment(tmp_path, header_text):
             os.environ.pop(name, None)
 
 
-@pytest.mark.parametrize("params, bottom", [("", f".param dipbottom={bench.DIP_BOTTOM}"), (".param dipbottom=0.4\n", None)])
-def test_dip_bottom_comes_from_the_header_or_the_default(tmp_path, params, bottom):
-    extra = dip_environment(tmp_path, ".param vdd=3.0\n.param iload=0\n.param cload=10p\n" + params)[2]
-    assert extra == ([bottom] if bottom else [])
-
-
 def test_dip_return_needs_the_load(tmp_path):
     with pytest.raises(bench.BenchError, match="no iload"):
         dip_environment(tmp_path, ".param vdd=3.0\n.param cload=10p\n")

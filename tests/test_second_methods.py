@@ -368,12 +368,11 @@ def test_dipreturn_figures_against_a_second_reader(tmp_path):
     assert len(lines) - len(kept) == 2
     figures = run_bench(tmp_path, "dipreturn", vdd=3.0, iload="50u", cload="10p", netlist="\n".join(kept) + "\n")
     deck = (tmp_path / "dipreturn.sp").read_text()
-    assert ".param dipbottom=0.7" in deck
     line = next(line for line in deck.splitlines() if line.split()[:1] == ["vraw"])
     points = line.split()[line.split().index("pwl") + 1:]
     start = bench.DIP[0]
-    assert points == ["0", "{vdd}", f"{start}u", "{vdd}", f"{start + 1}u", "{dipbottom}", f"{start + 11}u",
-                      "{dipbottom}", f"{start + 12}u", "{vdd}"], line
+    assert points == ["0", "{vdd}", f"{start}u", "{vdd}", f"{start + 1}u", "0.7", f"{start + 11}u", "0.7",
+                      f"{start + 12}u", "{vdd}"], line
     time, (vout, _, vref) = columns(tmp_path / "dipreturn.txt", 3)
     assert figures["vpeak"] == pytest.approx(float(vout[time >= start * 1e-6].max()), abs=1e-3)
     assert figures["vpeak"] > 2.5
